@@ -1,0 +1,53 @@
+# citrel build and benches
+
+CORNER ?= tt
+CONFIG := signoff/citrel.toml
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup
+
+.PHONY: all build sim trim test signoff clean
+
+all: build
+
+build: build/seq/citrel_seq.spice build/cells/citrel_core.spice
+
+# sequencer netlist
+build/seq/citrel_seq.json: rtl/citrel_seq.sv
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -p "read_verilog -sv $<; \
+	  synth -top citrel_seq -flatten; \
+	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
+	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *_0; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; \
+	  stat -liberty $(LIBERTY); \
+	  write_json $@; write_verilog -noattr build/seq/citrel_seq.v"
+
+build/seq/citrel_seq.spice: build/seq/citrel_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py --cells $(CELLS_SPICE) $< $@
+
+# core netlist, compared with the committed one by signoff
+build/cells/citrel_core.spice: scripts/make_core.py
+	mkdir -p build/cells
+	$(PYTHON) scripts/make_core.py $@
+
+sim: build
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+trim: build
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* citrel channel fixture
+
+.param code=7
+.param cinj=10f
+.param charge=10
+.param ton=10u
+.param clock=1
+
+Vdd VDD 0 {vdd}
+
+* logic inputs through kit buffers
+* CLK edges of 1 ns keep ngspice from stepping across the flops' clock-to-Q window.
+Vclk CLKS 0 pulse(0 {vdd*clock} 0.5u 1n 1n 499n 1u)
+Ven ENS 0 pwl(0 0 {ton} 0 {ton+10n} {vdd})
+Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
+Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 TS2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 TS3 0 {vdd*floor(code/8)}
+xbclk CLKS 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_2
+xben ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
+xbt0 TS0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_2
+xbt1 TS1 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_2
+xbt2 TS2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_2
+xbt3 TS3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
+
+* ADC load
+Cload OUT 0 2p
+
+xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
+
+* tighter step control so that every counter flop resolves its clock edge
+.option trtol=1

@@ -1,0 +1,34 @@
+citrel wake-up bench
+.param ileak=1e-10
+.include cells/citrel_analog.spice
+.include cells/citrel.spice
+.include benches/fixture_channel.sp
+
+* detector
+Cdet IN 0 1p
+Ileak 0 IN {ileak}
+
+* one 10 fC step every 10 us from 100 us to 400 us, then the settled reference at 1 ms
+Vq QS 0 pwl(0 0 100u 0 100.01u 1 110u 1 110.01u 2 120u 2 120.01u 3 130u 3 130.01u 4
++ 140u 4 140.01u 5 150u 5 150.01u 6 160u 6 160.01u 7 170u 7 170.01u 8 180u 8 180.01u 9
++ 190u 9 190.01u 10 200u 10 200.01u 11 210u 11 210.01u 12 220u 12 220.01u 13 230u 13 230.01u 14
++ 240u 14 240.01u 15 250u 15 250.01u 16 260u 16 260.01u 17 270u 17 270.01u 18 280u 18 280.01u 19
++ 290u 19 290.01u 20 300u 20 300.01u 21 310u 21 310.01u 22 320u 22 320.01u 23 330u 23 330.01u 24
++ 340u 24 340.01u 25 350u 25 350.01u 26 360u 26 360.01u 27 370u 27 370.01u 28 380u 28 380.01u 29
++ 390u 29 390.01u 30 400u 30 400.01u 31 1000u 31 1000.01u 32)
+Rq QS QR 50
+Cq QR IN {cinj}
+
+.control
+save v(out) v(xdut.xanalog.csaout) v(ready)
+tran 1u 1006u
+wrdata wake_out.txt v(out)
+echo "wake_enable 10.005e-6"
+foreach start 100.005 110.005 120.005 130.005 140.005 150.005 160.005 170.005 180.005 190.005 200.005 210.005 220.005 230.005 240.005 250.005 260.005 270.005 280.005 290.005 300.005 310.005 320.005 330.005 340.005 350.005 360.005 370.005 380.005 390.005 400.005 1000.005
+  echo "wake_pulse $start"e-6
+end
+meas tran csamin min v(xdut.xanalog.csaout) from=80u to=1006u
+meas tran ready find v(ready) at=999u
+echo "diag csaout_min_v $&csamin ready_v $&ready"
+.endc
+.end

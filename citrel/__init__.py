@@ -1,0 +1,1 @@
+"""citrel measurement and trim code."""

@@ -1,0 +1,135 @@
+"""Figures computed from bench results."""
+
+import math
+
+ELECTRON = 1.602176634e-19
+
+
+class FigureError(ValueError):
+    """Results from which a figure cannot be computed."""
+
+
+def inl_pct(charges, amplitudes):
+    """Largest deviation from the least-squares line, as a share of full scale."""
+    if len(charges) != len(amplitudes) or len(charges) < 3:
+        raise FigureError("INL needs at least three charges, each with an amplitude")
+    count = len(charges)
+    mean_q = sum(charges) / count
+    mean_a = sum(amplitudes) / count
+    spread = sum((q - mean_q) ** 2 for q in charges)
+    if spread == 0:
+        raise FigureError("INL needs distinct charges")
+    slope = sum((q - mean_q) * (a - mean_a) for q, a in zip(charges, amplitudes)) / spread
+    offset = mean_a - slope * mean_q
+    full_scale = slope * max(charges) + offset
+    if full_scale <= 0:
+        raise FigureError("the fitted full scale is not positive")
+    worst = max(abs(a - (slope * q + offset)) for q, a in zip(charges, amplitudes))
+    return 100.0 * worst / full_scale
+
+
+def gain_change_pct(gain_low, gain_high):
+    """Change of gain from the low-leakage to the high-leakage point."""
+    if gain_low <= 0 or gain_high <= 0:
+        raise FigureError("gains must be positive")
+    return 100.0 * abs(gain_high - gain_low) / gain_low
+
+
+def trim_steps(gains):
+    """Span and adjacent steps of the gain over codes 0 upwards, in percent.
+
+    Gain falls as the code rises, so a step in the direction of the trim is positive.
+    """
+    if len(gains) < 2 or any(g <= 0 for g in gains):
+        raise FigureError("trim steps need at least two positive gains")
+    steps = [100.0 * (gains[k] / gains[k + 1] - 1.0) for k in range(len(gains) - 1)]
+    span = 100.0 * (gains[0] / gains[-1] - 1.0)
+    return span, max(steps), min(steps)
+
+
+def rms_from_spectrum(frequencies, densities):
+    """RMS value of a density in units per root hertz, by the trapezoidal rule."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise FigureError("a spectrum needs at least two points")
+    total = 0.0
+    for k in range(len(frequencies) - 1):
+        width = frequencies[k + 1] - frequencies[k]
+        if width <= 0:
+            raise FigureError("frequencies must rise")
+        total += 0.5 * width * (densities[k] ** 2 + densities[k + 1] ** 2)
+    return math.sqrt(total)
+
+
+def enc_electrons(noise_rms, peak, charge):
+    """Output noise divided by the peak of one electron."""
+    if peak <= 0 or charge <= 0:
+        raise FigureError("the pulse peak and its charge must be positive")
+    return noise_rms / (peak * ELECTRON / charge)
+
+
+def parabolic_peak(times, values, start, stop):
+    """Largest value in [start, stop], refined through its two neighbours."""
+    index = [k for k, t in enumerate(times) if start <= t <= stop]
+    if len(index) < 3:
+        raise FigureError(f"fewer than three samples between {start} and {stop}")
+    best = max(index, key=lambda k: values[k])
+    if best in (index[0], index[-1]):
+        raise FigureError(f"the peak between {start} and {stop} lies on the window's edge")
+    t0, t1, t2 = times[best - 1], times[best], times[best + 1]
+    v0, v1, v2 = values[best - 1], values[best], values[best + 1]
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+    b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+    if a >= 0:
+        return t1, v1
+    vertex = -b / (2 * a)
+    if not t0 <= vertex <= t2:
+        return t1, v1
+    c = v1 - a * t1 * t1 - b * t1
+    return vertex, a * vertex * vertex + b * vertex + c
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a sampled waveform."""
+    if not times[0] <= when <= times[-1]:
+        raise FigureError(f"time {when} lies outside the waveform")
+    for k in range(len(times) - 1):
+        if times[k] <= when <= times[k + 1]:
+            span = times[k + 1] - times[k]
+            if span == 0:
+                return values[k]
+            share = (when - times[k]) / span
+            return values[k] + share * (values[k + 1] - values[k])
+    raise FigureError(f"time {when} was not found")
+
+
+def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, window=4e-6):
+    """Time from enable until every later baseline and pulse matches the last pulse.
+
+    `pulses` are the injection times, the last one being the settled reference. Each
+    pulse gives a baseline just before it and one halfway to the next pulse.
+    """
+    if len(pulses) < 2:
+        raise FigureError("wake-up needs at least one pulse before the reference")
+    if sorted(pulses) != list(pulses) or pulses[0] <= enable:
+        raise FigureError("pulses must follow enable in order")
+    records = []
+    for k, start in enumerate(pulses):
+        base = value_at(times, values, start - 0.1e-6)
+        _, top = parabolic_peak(times, values, start, start + window)
+        later = [base]
+        if k + 1 < len(pulses):
+            later.append(value_at(times, values, 0.5 * (start + pulses[k + 1])))
+        records.append((start, later, top - base))
+    final_base = records[-1][1][0]
+    reference = records[-1][2]
+    if reference <= 0:
+        raise FigureError("the reference pulse has no positive amplitude")
+    settled_from = None
+    for start, bases, amplitude in reversed(records):
+        good = all(abs(b - final_base) <= baseline_mv * 1e-3 for b in bases)
+        good = good and abs(amplitude / reference - 1.0) <= peak_pct / 100.0
+        if not good:
+            break
+        settled_from = start
+    return settled_from - enable

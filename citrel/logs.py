@@ -1,0 +1,60 @@
+"""Readers for the files the benches write."""
+
+import math
+
+
+class LogError(ValueError):
+    """A bench output that is missing, empty or garbled."""
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LogError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise LogError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_points(path, tag, width):
+    """Rows of `width` numbers from lines 'TAG v1 v2 ...' in a run log."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise LogError(f"{path}: {error.strerror}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0] != tag:
+                continue
+            where = f"{path}:{number}"
+            if len(fields) != width + 1:
+                raise LogError(f"{where}: expected {width} values after '{tag}', found {len(fields) - 1}")
+            rows.append(tuple(_number(field, where) for field in fields[1:]))
+    if not rows:
+        raise LogError(f"{path}: no '{tag}' lines")
+    return rows
+
+
+def read_columns(path, count):
+    """Columns of a whitespace table as written by ngspice's wrdata."""
+    columns = [[] for _ in range(count)]
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise LogError(f"{path}: {error.strerror}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            where = f"{path}:{number}"
+            if len(fields) < count:
+                raise LogError(f"{where}: expected {count} columns, found {len(fields)}")
+            for column, field in zip(columns, fields):
+                column.append(_number(field, where))
+    if len(columns[0]) < 2:
+        raise LogError(f"{path}: fewer than two rows")
+    return columns

@@ -1,0 +1,128 @@
+"""Figures from bench results."""
+
+import math
+
+import pytest
+
+from citrel import figures
+
+
+def test_inl_of_a_straight_line_is_zero():
+    charges = [0.5, 1, 2, 4, 8, 15]
+    assert figures.inl_pct(charges, [0.06 * q for q in charges]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_finds_a_bent_point():
+    charges = [0, 5, 10, 15]
+    amplitudes = [0.0, 0.3, 0.6 + 0.009, 0.9]
+    # the fit is 0.0009 + 0.06018 q, so the residuals are -0.9, -1.8, +6.3 and -3.6 mV on 0.9036 V
+    assert figures.inl_pct(charges, amplitudes) == pytest.approx(100 * 0.0063 / 0.9036, rel=1e-6)
+
+
+def test_inl_sign_of_the_bend_does_not_matter():
+    charges = [0, 5, 10, 15]
+    up = figures.inl_pct(charges, [0.0, 0.3, 0.609, 0.9])
+    down = figures.inl_pct(charges, [0.0, 0.3, 0.591, 0.9])
+    assert up == pytest.approx(down, rel=0.05)
+    assert up > 0.5
+
+
+@pytest.mark.parametrize("charges, amplitudes", [([1, 2], [1, 2]), ([1, 1, 1], [1, 2, 3]), ([1, 2, 3], [1, 2])])
+def test_inl_rejects_too_little(charges, amplitudes):
+    with pytest.raises(figures.FigureError):
+        figures.inl_pct(charges, amplitudes)
+
+
+def test_gain_change_in_both_orders():
+    assert figures.gain_change_pct(60.0, 58.2) == pytest.approx(3.0)
+    assert figures.gain_change_pct(58.2, 60.0) == pytest.approx(100 * 1.8 / 58.2)
+
+
+def test_gain_change_rejects_nonpositive_gain():
+    with pytest.raises(figures.FigureError):
+        figures.gain_change_pct(0.0, 60.0)
+
+
+def test_trim_steps_of_a_geometric_table():
+    gains = [60.0 / (1 + 0.026 * code) for code in range(16)]
+    span, step_max, step_min = figures.trim_steps(gains)
+    assert span == pytest.approx(100 * 0.026 * 15)
+    assert step_max == pytest.approx(100 * 0.026 / 1.0)
+    assert step_min == pytest.approx(100 * 0.026 / (1 + 0.026 * 14))
+
+
+def test_trim_steps_report_a_reversed_step_as_negative():
+    span, step_max, step_min = figures.trim_steps([70.0, 68.0, 69.0, 60.0])
+    assert step_min == pytest.approx(100 * (68.0 / 69.0 - 1))
+    assert step_max == pytest.approx(100 * (69.0 / 60.0 - 1))
+    assert span == pytest.approx(100 * (70.0 / 60.0 - 1))
+
+
+def test_rms_of_a_flat_spectrum():
+    frequencies = [0.0, 1e6, 2e6]
+    assert figures.rms_from_spectrum(frequencies, [1e-8] * 3) == pytest.approx(1e-8 * math.sqrt(2e6))
+
+
+def test_rms_rejects_falling_frequencies():
+    with pytest.raises(figures.FigureError):
+        figures.rms_from_spectrum([1.0, 3.0, 2.0], [1.0, 1.0, 1.0])
+
+
+def test_enc_of_one_millivolt_on_sixty_millivolts_per_femtocoulomb():
+    # 60 mV/fC is 9.613 uV per electron, so 1 mV rms is 104.0 electrons
+    enc = figures.enc_electrons(1e-3, 0.6, 10e-15)
+    assert enc == pytest.approx(1e-3 / (0.6 / 10e-15 * figures.ELECTRON), rel=1e-9)
+    assert enc == pytest.approx(104.0, rel=1e-3)
+
+
+def test_parabolic_peak_recovers_a_vertex_between_samples():
+    times = [k * 0.1 for k in range(30)]
+    values = [1.0 - (t - 1.234) ** 2 for t in times]
+    when, top = figures.parabolic_peak(times, values, 0.5, 2.5)
+    assert when == pytest.approx(1.234, abs=1e-9)
+    assert top == pytest.approx(1.0, abs=1e-9)
+
+
+def test_parabolic_peak_refuses_a_peak_on_the_edge():
+    times = [k * 0.1 for k in range(30)]
+    with pytest.raises(figures.FigureError):
+        figures.parabolic_peak(times, times, 0.5, 2.5)
+
+
+def _train(enable, pulses, amplitude_of, baseline_of, step=50e-9):
+    """Piecewise CR-RC pulses on a moving baseline, sampled every step."""
+    tau = 1e-6
+    end = pulses[-1] + 10e-6
+    times = [k * step for k in range(int(end / step) + 1)]
+    values = []
+    for t in times:
+        value = baseline_of(t)
+        for start in pulses:
+            if t > start:
+                x = (t - start) / tau
+                value += amplitude_of(start) * x * math.exp(1 - x)
+        values.append(value)
+    return times, values
+
+
+def test_wake_time_is_the_first_pulse_after_which_all_agree():
+    enable = 10e-6
+    pulses = [100e-6 + 20e-6 * k for k in range(8)] + [600e-6]
+    # the amplitude recovers to within 1 % from the pulse at 160 us on
+    amplitude = lambda start: 0.6 * (0.97 if start < 160e-6 else 1.0)
+    times, values = _train(enable, pulses, amplitude, lambda t: 0.3)
+    assert figures.wake_time(times, values, enable, pulses) == pytest.approx(150e-6)
+
+
+def test_wake_time_follows_a_late_baseline():
+    enable = 10e-6
+    pulses = [100e-6 + 20e-6 * k for k in range(8)] + [600e-6]
+    # the baseline is 8 mV off until 200 us, so the first good pulse is the one at 220 us
+    baseline = lambda t: 0.3 + (0.008 if t < 200e-6 else 0.0)
+    times, values = _train(enable, pulses, lambda start: 0.6, baseline)
+    assert figures.wake_time(times, values, enable, pulses) == pytest.approx(220e-6 - enable)
+
+
+def test_wake_time_rejects_pulses_before_enable():
+    with pytest.raises(figures.FigureError):
+        figures.wake_time([0, 1e-3], [0, 0], 5e-6, [1e-6, 2e-6])

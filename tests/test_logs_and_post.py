@@ -1,0 +1,66 @@
+"""Bench output readers and post scripts."""
+
+import pytest
+
+from citrel import post
+from citrel.logs import LogError, read_columns, read_points
+
+CASES = "tests/cases"
+
+
+def test_read_points_keeps_only_its_tag(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise line\ninl_point 0.5 0.03\nother 1 2\ninl_point 15 0.9\n")
+    assert read_points(log, "inl_point", 2) == [(0.5, 0.03), (15.0, 0.9)]
+
+
+@pytest.mark.parametrize("text", ["", "inl_point 1\n", "inl_point 1 x\n", "inl_point 1 nan\n"])
+def test_read_points_fails_on_missing_or_garbled_lines(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(LogError):
+        read_points(log, "inl_point", 2)
+
+
+def test_read_points_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(LogError):
+        read_points(tmp_path / "absent.log", "inl_point", 2)
+
+
+def test_read_columns_fails_on_a_short_row(tmp_path):
+    table = tmp_path / "out.txt"
+    table.write_text("0 1\n1\n")
+    with pytest.raises(LogError):
+        read_columns(table, 2)
+
+
+def test_enc_of_a_flat_spectrum(capsys):
+    # 10 uV/rtHz over 1 MHz is 10 mV rms; 60 mV/fC is 9.613 uV per electron
+    assert post.main(["enc", "--dir", f"{CASES}/enc_good"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "enc_e"
+    assert float(value) == pytest.approx(0.01 / (0.06e15 * 1.602176634e-19), rel=1e-4)
+
+
+def test_enc_fails_on_a_garbled_spectrum(capsys):
+    assert post.main(["enc", "--dir", f"{CASES}/enc_garbled"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_leakage_takes_the_low_leakage_point_as_reference_in_either_order(tmp_path, capsys):
+    for lines in (["leakage_point 1e-10 60", "leakage_point 1e-9 58.5"],
+                  ["leakage_point 1e-9 58.5", "leakage_point 1e-10 60"]):
+        (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        assert post.main(["leakage", "--dir", str(tmp_path)]) == 0
+        assert capsys.readouterr().out.strip() == "gain_change_pct = 2.5"
+
+
+def test_trimsweep_needs_every_code(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("".join(f"trim_point {code} {70 - code}\n" for code in range(15)))
+    assert post.main(["trimsweep", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_post_fails_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["inl"]) == 1
