@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup
 
-.PHONY: all build sim trim test signoff clean
+.PHONY: all build sim trim test signoff check clean
 
 all: build
 
@@ -48,6 +48,18 @@ test:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# the full test: unit tests, every sign-off configuration, then what is still open
+check: build
+	$(PYTHON) -m pytest -q tests
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 citrel noise bench
 .param ileak=1e-9
+.include cells/citrel_analog.spice
 .include benches/fixture_analog.sp
 
 * detector
@@ -13,13 +14,16 @@ Vshot SHOT 0 0
 Fshot 0 IN Vshot 1
 
 .control
+* run the noise first, since its operating point fails to converge after a transient
+alter vq acmag = 1
+noise v(out) vq dec 20 100 100meg
+setplot noise1
+wrdata enc_noise.txt onoise_spectrum
+
 tran 5n 8u 0 5n
 meas tran base find v(out) at=1.95u
 meas tran peak max v(out) from=2u to=7u
 let amp = peak - base
 echo "enc_pulse 10 $&amp"
-noise v(out) vq dec 20 100 100meg
-setplot noise1
-wrdata enc_noise.txt onoise_spectrum
 .endc
 .end

@@ -1,7 +1,6 @@
 * citrel analog channel fixture
 
 .param code=7
-.param cinj=10f
 .param charge=10
 
 Vdd VDD 0 {vdd}
@@ -21,12 +20,18 @@ xbt2 TS2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_2
 xbt3 TS3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
 
 
-* precision capacitor, 10 ns edge from 50 ohm
-Vq QS 0 pwl(0 0 2u 0 2.01u {charge*1e-15/cinj})
+* precision capacitor of 1 fF per fC, 1 V step with a 10 ns edge from 50 ohm
+Vq QS 0 pwl(0 0 2u 0 2.01u 1)
 Rq QS QR 50
-Cq QR IN {cinj}
+Cq QR IN {charge*1e-15}
 
 * ADC load
 Cload OUT 0 2p
 
 xdut VDD 0 IN OUT EN FRST BIASOK T0 T1 T2 T3 citrel_analog
+
+* operating point by source stepping from near the working point
+* res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping.
+.options gminsteps=0
+.nodeset v(OUT)={0.135*vdd} v(xdut.xshaper.neg2)={0.444*vdd} v(xdut.xshaper.cp)={0.444*vdd}
++ v(xdut.S1OUT)={0.444*vdd} v(xdut.SUM)={0.444*vdd}

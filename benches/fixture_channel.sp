@@ -30,3 +30,9 @@ xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 
 * tighter step control so that every counter flop resolves its clock edge
 .option trtol=1
+
+* operating point by source stepping from near the working point
+* res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping.
+.options gminsteps=0
+.nodeset v(OUT)={0.135*vdd} v(xdut.xanalog.xshaper.neg2)={0.444*vdd} v(xdut.xanalog.xshaper.cp)={0.444*vdd}
++ v(xdut.xanalog.S1OUT)={0.444*vdd} v(xdut.xanalog.SUM)={0.444*vdd}

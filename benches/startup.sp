@@ -65,7 +65,7 @@ meas tran ok_a when v(BIASOK_a)=0.9 rise=last
 meas tran ok_b when v(BIASOK_b)=0.9 rise=last
 meas tran enable_b when v(EN_b)=0.9 rise=1
 
-* supply at 1.7 V, or at its end for a lower supply; a current settled earlier counts as 0
+* time at which the supply reaches 1.7 V, or its end for a lower supply
 let ramp_a = 20e-6 * 1.7 / supply
 if ramp_a > 20e-6
   let ramp_a = 20e-6
@@ -83,6 +83,7 @@ else
   if ok_b > start_b
     let start_b = ok_b
   end
+  * a current settled before that time counts as 0
   let start_a = (start_a - ramp_a) * 1e6
   let start_b = (start_b - enable_b) * 1e6
   if start_a < 0

@@ -8,6 +8,7 @@ from citrel import figures
 from citrel.logs import LogError, read_columns, read_points
 
 FEMTO = 1e-15
+INL_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12, 15)
 
 
 def run_dir():
@@ -19,6 +20,8 @@ def run_dir():
 
 def inl(folder):
     rows = read_points(os.path.join(folder, "run.log"), "inl_point", 2)
+    if len(rows) != len(INL_CHARGES_FC) or any(q != c for (q, _), c in zip(rows, INL_CHARGES_FC)):
+        raise LogError(f"expected INL points at {INL_CHARGES_FC} fC, found {[q for q, _ in rows]}")
     charges = [q for q, _ in rows]
     amplitudes = [a for _, a in rows]
     return {"inl_pct": figures.inl_pct(charges, amplitudes)}

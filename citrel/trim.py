@@ -11,6 +11,8 @@ CODES = 16
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 CHARGE_FC = 10.0
+CELL_LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                            "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 class SimulationError(RuntimeError):
@@ -87,15 +89,34 @@ class Session:
         self.log.close()
 
 
-def gain_at(session, code, vdd, temp):
-    """Gain in mV/fC at one code, supply and temperature, from a settled channel."""
-    session.command(f"alterparam code={code}")
-    session.command(f"alterparam vdd={vdd}")
-    session.command("reset")
-    session.command(f"option temp={temp}")
+def run_pulse(session, code, vdd, temp):
+    """Set the supply, temperature and code, then run one pulse and measure it."""
+    session.command(f"alter vdd dc = {vdd}")
+    session.command(f"alter ven dc = {vdd}")
+    for bit in range(4):
+        level = vdd if (code >> bit) & 1 else 0.0
+        session.command(f"alter vt{bit} dc = {level}")
+    session.command(f"option temp = {temp}")
     session.command("tran 5n 8u 0 5n")
     base = session.measure("meas tran base find v(out) at=1.95u")
     peak = session.measure("meas tran peak max v(out) from=2u to=7u")
+    return base, peak
+
+
+def gain_at(session, code, vdd, temp):
+    """Gain in mV/fC at one code, supply and temperature, from a settled channel.
+
+    Sources are altered in place, so each run starts near the last operating point. A
+    baseline outside 0.1 to 0.8 V is one of the poly resistors' false solutions: the
+    circuit is then reset, which keeps its mismatch sample, and run once more.
+    """
+    base, peak = run_pulse(session, code, vdd, temp)
+    if not 0.1 < base < 0.8:
+        print(f"trim: baseline {base:.3f} V at code {code}, resetting", file=sys.stderr)
+        session.command("reset")
+        base, peak = run_pulse(session, code, vdd, temp)
+    if not 0.1 < base < 0.8:
+        raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
     gain = (peak - base) / CHARGE_FC * 1e3
     print(f"trim: code {code:2d} at {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
     return gain
@@ -109,6 +130,7 @@ def write_deck(folder, root, leakage):
         handle.write("citrel trim search\n")
         handle.write(f".include {header}\n")
         handle.write(f".include {netlist}\n")
+        handle.write(f".include {CELL_LIBRARY}\n")
         handle.write(f".include {os.path.join(root, 'cells', 'citrel_analog.spice')}\n")
         handle.write(f".include {os.path.join(root, 'benches', 'fixture_analog.sp')}\n")
         handle.write(f".param ileak={leakage}\n")

@@ -1,0 +1,35 @@
+citrel feedback unit bench
+.param vin=1.1
+
+* feedback unit at IN against its 20 copies at SUM, both from CSAOUT
+Vin IN 0 {vin}
+Vsum SUM 0 {0.444*vdd}
+Vcsa CSAOUT 0 {0.344*vdd}
+Vgf VGF 0 1.1
+Vfold FOLD 0 0.2
+Vdd VDD 0 {vdd}
+xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
+
+.control
+* find the IN level at which M1 carries its 40 uA
+dc vin 0.5 1.7 1m
+meas dc level when i(vfold)=40u
+alterparam vin = $&level
+reset
+
+dc vgf 0.7 1.5 1m
+let iunit = -i(vin)
+let icopy = -i(vsum) / 20
+let worst = 0
+foreach leak 1e-10 1e-9
+  meas dc gate when iunit=$leak
+  meas dc unit find iunit at=gate
+  meas dc copy find icopy at=gate
+  let error = 100 * abs(copy / unit - 1)
+  if error > worst
+    let worst = error
+  end
+end
+echo "unit_error_pct = $&worst"
+.endc
+.end

@@ -1,0 +1,144 @@
+* citrel bias generator
+
+.subckt citrel_bias EN FRST IN CSAOUT SUM S1OUT VGF VR1 VRA IBCSA IBSH BIASOK VDD VSS
+
+* control inverters
+XENN enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XENP enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XRSN reset_n FRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRSP reset_n FRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* constant-gm core, 1 uA per branch
+XCN1 bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCN2A bias_p bias_n degen VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCN2B bias_p bias_n degen VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCN2C bias_p bias_n degen VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCN2D bias_p bias_n degen VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCP3 bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCP4 bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCR degen VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9.2
+
+* core power-down
+XCPDN bias_n enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCPDP bias_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* start-up, on until the detector sees current
+XSU1 bias_p good_n kick VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSU2 kick EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* current detector, trips near 0.2 uA
+* The pull-up is a resistor rather than a PMOS so that good_n stays high, and BIASOK
+* low, at any supply, including the start of a ramp below the PMOS threshold.
+XDT1 good_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XDT2 VDD good_n VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
+
+* bias good output
+* Wide pull-downs hold BIASOK low against the ramp coupled through the n-well below 0.5 V.
+XOK3 BIASOK good_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XOK4 BIASOK enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XOK5 nor_mid good_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XOK6 BIASOK enable_n nor_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+
+* reference outputs, 2 uA each
+XBC1 IBCSA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XBC2 IBCSA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XBS1 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XBS2 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* divider, 900 kohm
+XDVS divider_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDV4 divider_top tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=62.36
+XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.3
+XDV2 tap_r1 tap_csa VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.23
+XDV1 tap_csa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=42.0
+
+* VCSA filter
+XFC1 tap_csa csa_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
+XFC2 tap_csa FRST csa_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XFC3 VSS csa_ref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* VR1 filter, gate-oxide capacitor for density
+XFR1 tap_r1 VR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.18
+XFR2 tap_r1 FRST VR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XFR3 VSS VR1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XFR4 VSS VR1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+
+* VRA filter
+XFA1 tap_ra ra_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.18
+XFA2 tap_ra FRST ra_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XFA3 VSS ra_ref VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XFA4 VSS ra_ref VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+
+* replica current, about 0.3 nA per unit
+* NMOS here and below stay at l=15 or shorter, since l near 20 gives the ss model a NaN operating point.
+XRI1 replica_bias bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRI2 replica_bias replica_bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRI3 replica_stack replica_bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRI4 replica replica_bias replica_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* Mf replica, eight units
+XRU1 replica VGF replica1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL1 replica1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU2 replica VGF replica2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL2 replica2 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU3 replica VGF replica3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL3 replica3 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU4 replica VGF replica4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL4 replica4 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU5 replica VGF replica5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL5 replica5 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU6 replica VGF replica6 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL6 replica6 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU7 replica VGF replica7 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL7 replica7 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRU8 replica VGF replica8 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRL8 replica8 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* VGF buffer, 1 uA
+XGB0 vgf_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XGB1 vgf_mirror replica vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XGB2 VGF VGF vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XGB3 vgf_mirror vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XGB4 VGF vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XGB5 VGF enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The cascode node inside each replica unit is a pole near 200 kHz at 0.3 nA, so the
+* loop through the buffer is slowed to about 80 kHz by a capacitor on the replica drain.
+* The drain is held at VDD in power-down, so that the loop does not start by charging
+* it from the replica current alone.
+XGB6 replica VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XGB7 replica EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* VRA buffer input stage, 2 uA
+XAB0 vra_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAB1 vra_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAB2 vra_mirror VRA vra_tail VSS sky130_fd_pr__nfet_01v8 w=24 l=3 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XAB3 vra_gate ra_ref vra_tail VSS sky130_fd_pr__nfet_01v8 w=24 l=3 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XAB4 vra_mirror vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAB5 vra_gate vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* VRA output stage, 8 uA idle with the 3 uA load
+XAO1 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO2 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO3 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO4 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO5 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO6 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO7 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO8 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAS1 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS2 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS3 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS4 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS5 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XARZ vra_gate vra_zero VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.38
+XACC vra_zero VRA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XAPD1 vra_gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAPD2 VRA enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* fast-reset switches
+XSWA IN FRST CSAOUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSWB IN reset_n CSAOUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSWC SUM FRST S1OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSWD SUM reset_n S1OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+.ends citrel_bias

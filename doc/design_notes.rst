@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Figures name the run that made them and come from schematic simulations.
+
+Feedback unit did not match its copies
+--------------------------------------
+
+A single nfet_01v8 feedback transistor carried 7 to 15 % more current with its drain at IN (about 1.3 V) than a copy with its drain at SUM (0.82 V), at every corner, and the difference did not fall as the length grew from 2 to 15 um. The kit's model gives this device a strong drain dependence in weak inversion. The unit is now a split-length device: a long lower half (w=1, l=8) that sets the current and a wide upper half (w=4, l=0.5) that takes the drain swing. The unit bench (``signoff sim signoff/citrel.toml unit``) gives 0.86 % at tt, 0.52 % at ss and 1.22 % at ff, within the 1.5 % budget of the feedback_unit row.
+
+Input level too low for the feedback transistor
+-----------------------------------------------
+
+With M1 at l=0.5 the PMOS threshold is close to 1 V, so IN sat at 0.63 V at ss, below the CSAOUT working point. M1 is now w=400, l=0.18, which puts IN at 0.93 V (ss), 1.14 V (tt) and 1.42 V (ff), as the unit bench finds for a 40 uA drain current.
+
+Sequencer miscounted in ngspice
+-------------------------------
+
+The synthesised sequencer at transistor level counted 3, 6, 7, 10 with a 5 ns clock edge: ngspice stepped across the clock edge and the flops' clock-to-Q window in one step, so a flop saw its neighbour's new value. With 1 ns clock edges the count was still wrong once in 150 cycles. The whole-circuit fixture drives CLK with 1 ns edges and sets ``trtol=1``, with which the counter released FRST after 64 cycles and READY 64 cycles later in a 150 us run. The fix costs run time, about 0.4 s of CPU for each clock cycle.
+
+False operating points from the poly resistors
+----------------------------------------------
+
+res_xhigh_po is a behavioural resistor whose voltage coefficient turns its resistance negative at tens of volts across a short segment. Plain gmin stepping found operating points with S2's inverting input at -203 V. Every channel bench now steps the sources (``gminsteps=0``) from node sets near the working point, checks that the OUT baseline lies between 0.1 and 0.8 V, and resets and repeats a run once when it does not. Five of eight mismatch samples of the leakage bench still ended with ngspice's "out of range" error at tt and stay open.
+
+Noise analysis after a transient
+--------------------------------
+
+The .noise operating point failed to converge when it followed a transient in the same run. The noise bench runs .noise first.
+
+Amplifier input pairs and the class-AB output at 1.7 V
+-----------------------------------------------------
+
+The PMOS threshold is about 1 V at ss, so a PMOS input pair cannot sit at VR1 (0.755 V) on a 1.7 V supply, and a translinear class-AB level shifter has no room. S1 and S2 use NMOS input pairs, and the NMOS output device of S2 is driven through a 1 pF coupling capacitor from the PMOS gate and held at its bias through 1 Mohm. The output stage is push-pull for fast signals and class A at DC.
+
+Peaking time and the output baseline
+------------------------------------
+
+With both shaping time constants at 0.9 us the shaper alone peaked 1.07 us after the step, because the stage delays add almost one for one. The second time constant is 0.76 us (Rp = 152 kohm, Cp = 5 pF) and the S2 gain is 7.36, which also puts the baseline, g VR1 - (g - 1) VRA, at 0.30 V rather than the 0.24 V that a gain of 8.15 gives.
+
+VGF could not follow from the replica alone
+-------------------------------------------
+
+A diode-connected replica charges its own gates at about 10 mV/us and the 21 feedback gates far more slowly. The VGF buffer now sits inside the replica loop, with the replica's gate on VGF and its drain at the buffer input. The cascode node of the split-length unit made that loop oscillate near 200 kHz, and 130 fF on the replica drain slows the loop enough to keep it stable. VGF settles within 2 mV 46 to 65 us after EN in the bias block's own runs.
+
+BIASOK glitched during a supply ramp
+------------------------------------
+
+A PMOS pull-up in the current detector lost to NMOS leakage below 1 V and let BIASOK rise during the ramp. The detector now pulls up through a 4 Mohm poly resistor, and the output NOR has wider pull-downs against the ramp coupled through the n-well.
+
+Power-down leakage of the shaper's drivers
+------------------------------------------
+
+Inverters with l=0.15 leaked 126 nA in power-down at ff and 70 C. Every driver in the shaper has l=0.5 and the shaper draws 0.48 nA.
+
+Long NMOS at the slow corner
+----------------------------
+
+nfet_01v8 with l of 19.5 um or more gave NaN operating points at ss when its source was away from VSS. Every NMOS is kept at l of 15 um or less.
+
+Noise far above the budget
+--------------------------
+
+The enc bench gives 1725 e at tt and 1 nA against the 350 e row. The charge amplifier's own runs show its sink mirror dominating: the 28 to 1 mirror multiplies the noise of its 2 uA diode, and CSAOUT carries 1.44 mV rms over 50 kHz to 1 MHz, falling to 0.34 mV with the mirror gate grounded for AC. The VRA buffer adds about 60 nV/sqrt(Hz) that reaches OUT times 7.15. Filtering the sink and load mirror gates and a quieter VRA buffer are the next steps. Note also that the kit's res_xhigh_po makes no thermal noise in .noise, so the figure omits the noise of R1, Rp, Ra, Rb and the divider.
