@@ -31,7 +31,9 @@ Cload OUT 0 2p
 xdut VDD 0 IN OUT EN FRST BIASOK T0 T1 T2 T3 citrel_analog
 
 * operating point by source stepping from near the working point
-* res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping.
-.options gminsteps=0
+* res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping, and its
+* voltage term overflows during source stepping where a node has no other path to ground. 1 Tohm
+* from every node gives each one, and draws 1.2 pA from IN, about 1 % of the least leakage.
+.options gminsteps=0 rshunt=1e12
 .nodeset v(OUT)={0.135*vdd} v(xdut.xshaper.neg2)={0.444*vdd} v(xdut.xshaper.cp)={0.444*vdd}
 + v(xdut.S1OUT)={0.444*vdd} v(xdut.SUM)={0.444*vdd}

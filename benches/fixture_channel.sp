@@ -31,6 +31,11 @@ xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 * tighter step control so that every counter flop resolves its clock edge
 .option trtol=1
 
+* 1 Tohm from every node to ground
+* The kit's cells carry no junction areas, and at ff and 70 C a stacked node left floating stalls the
+* time step. 1 Tohm draws 1.2 pA from IN, about 1 % of the least detector leakage.
+.option rshunt=1e12
+
 * operating point by source stepping from near the working point
 * res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping.
 .options gminsteps=0

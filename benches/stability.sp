@@ -41,8 +41,8 @@ Ips1 0 S1DRIVE dc 0 ac 0
 Vps2 S2DRIVE OUT dc 0 ac 0
 Ips2 0 S2DRIVE dc 0 ac 0
 
-* operating point by source stepping from near the working point
-.options gminsteps=0
+* operating point by source stepping from near the working point, 1 Tohm from every node
+.options gminsteps=0 rshunt=1e12
 .nodeset v(OUT)={0.135*vdd} v(xshaper.neg2)={0.444*vdd} v(xshaper.cp)={0.444*vdd}
 + v(S1OUT)={0.444*vdd} v(SUM)={0.444*vdd}
 

@@ -24,8 +24,8 @@ save v(out) v(xdut.xanalog.csaout) v(ready)
 tran 1u 1006u
 wrdata wake_out.txt v(out)
 echo "wake_enable 10.005e-6"
-foreach start 100.005 110.005 120.005 130.005 140.005 150.005 160.005 170.005 180.005 190.005 200.005 210.005 220.005 230.005 240.005 250.005 260.005 270.005 280.005 290.005 300.005 310.005 320.005 330.005 340.005 350.005 360.005 370.005 380.005 390.005 400.005 1000.005
-  echo "wake_pulse $start"e-6
+foreach start 100.005e-6 110.005e-6 120.005e-6 130.005e-6 140.005e-6 150.005e-6 160.005e-6 170.005e-6 180.005e-6 190.005e-6 200.005e-6 210.005e-6 220.005e-6 230.005e-6 240.005e-6 250.005e-6 260.005e-6 270.005e-6 280.005e-6 290.005e-6 300.005e-6 310.005e-6 320.005e-6 330.005e-6 340.005e-6 350.005e-6 360.005e-6 370.005e-6 380.005e-6 390.005e-6 400.005e-6 1000.005e-6
+  echo "wake_pulse $start"
 end
 meas tran csamin min v(xdut.xanalog.csaout) from=80u to=1006u
 meas tran ready find v(ready) at=999u

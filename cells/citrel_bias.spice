@@ -37,7 +37,41 @@ XDT2 VDD good_n VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
 XOK3 BIASOK good_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XOK4 BIASOK enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XOK5 nor_mid good_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
-XOK6 BIASOK enable_n nor_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XOK6 nor_low enable_n nor_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XOK7 BIASOK saturated nor_low VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XOK8 BIASOK saturated VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* saturation detector, 1 uA
+* CSAOUT above 0.86 VDD means the amplifier has railed after a supply rise with FRST low.
+* BIASOK is then pulled low so that the sequencer restarts and the reset switch recovers IN.
+* The pair drives a current-source load rather than a PMOS mirror, because a mirror diode
+* needs about 1.1 V and would leave the pair in triode with its inputs 0.25 V below VDD.
+XST0 saturation_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* l=8 gives the pair a Vgs near 1 V, so that saturation_sense swings low enough to turn on XSO1
+XST1 saturation_sense CSAOUT saturation_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XST2 VDD trip_ref saturation_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* two XCP4 units in series give half the tail, so the detector trips where the pair is balanced
+XST3 saturation_sense bias_p load_stack VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XST4 load_stack bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* threshold hysteresis
+* Extra load while clear raises the trip point about 30 mV above the clearing point.
+XSH1 hysteresis bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSH2 saturation_sense saturated hysteresis VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* detector output
+* saturation_hold is set at once but cleared through about 0.1 uA into 0.1 pF, so a trip
+* holds BIASOK low for 0.2 us or more even when FRST pulls CSAOUT back at once.
+XSO1 saturation_hold saturation_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XSO2 saturation_hold bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSO3 VSS saturation_hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSO4 csa_clear saturation_hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSO5 csa_clear saturation_hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XSO6 saturated csa_clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSO7 saturated csa_clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* detector power-down
+XSPD1 saturation_hold EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * reference outputs, 2 uA each
 XBC1 IBCSA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -47,10 +81,20 @@ XBS2 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58
 
 * divider, 900 kohm
 XDVS divider_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDV4 divider_top tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=62.36
+XDV5 divider_top trip_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=17.06
+XDV4 trip_ref tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45.3
 XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.3
 XDV2 tap_r1 tap_csa VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.23
 XDV1 tap_csa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=42.0
+
+* divider clamps, off in operation
+* Drain junctions on the taps steer the operating point search away from the false
+* res_xhigh_po solutions of hundreds of volts.
+XDCP1 trip_ref VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDCP2 tap_ra VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDCP3 tap_r1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDCP4 tap_csa VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDCN1 trip_ref VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VCSA filter
 XFC1 tap_csa csa_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
