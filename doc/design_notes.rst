@@ -21,7 +21,12 @@ The synthesised sequencer at transistor level counted 3, 6, 7, 10 with a 5 ns cl
 False operating points from the poly resistors
 ----------------------------------------------
 
-res_xhigh_po is a behavioural resistor whose voltage coefficient turns its resistance negative at tens of volts across a short segment. Plain gmin stepping found operating points with S2's inverting input at -203 V. Every channel bench now steps the sources (``gminsteps=0``) from node sets near the working point, checks that the OUT baseline lies between 0.1 and 0.8 V, and resets and repeats a run once when it does not. Five of eight mismatch samples of the leakage bench still ended with ngspice's "out of range" error at tt and stay open.
+res_xhigh_po is a behavioural resistor whose voltage coefficient turns its resistance negative at tens of volts across a short segment. Plain gmin stepping found operating points with S2's inverting input at -203 V, and source stepping at ss overflowed a segment's voltage term ("out of range for ^"), which ngspice reports as an error although it recovers. Switching to the KLU solver cured one ss case and not the next. Every bench now steps the sources (``gminsteps=0``) from node sets near the working point with 1 Tohm from every node to ground (``rshunt=1e12``), which gives the trim segments' inner nodes a path and removed the overflow in the ss INL run. 10 Gohm was tried first and loaded the high-impedance nodes enough to stop the channel. The shunt draws 1.2 pA from IN, about 1 % of the least leakage. The channel benches also check that the OUT baseline lies between 0.1 and 0.8 V, and reset and repeat a run once when it does not. The bias block clamps its divider taps with off transistors for the same reason.
+
+Whole-circuit run stalled at ff
+-------------------------------
+
+At ff and 70 C the whole-circuit benches stopped with "timestep too small" at an inner node of a standard cell, 5 ns after EN rose. The kit's cell netlists carry no junction areas, so a node between two off transistors of a stack has almost no capacitance and no DC path. The 1 Tohm shunt above cured it; a 0.1 fF shunt capacitance and the Gear method did not.
 
 Noise analysis after a transient
 --------------------------------
@@ -62,3 +67,13 @@ Noise far above the budget
 --------------------------
 
 The enc bench gives 1725 e at tt and 1 nA against the 350 e row. The charge amplifier's own runs show its sink mirror dominating: the 28 to 1 mirror multiplies the noise of its 2 uA diode, and CSAOUT carries 1.44 mV rms over 50 kHz to 1 MHz, falling to 0.34 mV with the mirror gate grounded for AC. The VRA buffer adds about 60 nV/sqrt(Hz) that reaches OUT times 7.15. Filtering the sink and load mirror gates and a quieter VRA buffer are the next steps. Note also that the kit's res_xhigh_po makes no thermal noise in .noise, so the figure omits the noise of R1, Rp, Ra, Rb and the divider.
+
+Early pulses larger than settled ones
+-------------------------------------
+
+In the pulse bench at tt the pulse at 300 us, while CSAOUT still slews down from the reset level with the feedback transistors off, is 1.7 % larger than the settled pulse at 1 ms (60.92 against 59.91 mV/fC), and in the wakeup bench every pulse from 100 to 400 us lies 1.0 % above the reference. The charge amplifier's output is loaded by the conductance of the 21 feedback units once they conduct, which lowers its loop gain and raises its charge loss. The wake-up row, which asks for a pulse within 1 % of its settled peak, fails on this. A cascoded load in the charge amplifier, which raises its output resistance, is the intended fix.
+
+CSAOUT saturated by a rising supply
+-----------------------------------
+
+When VDD rises after FRST has fallen, IN must follow it and the charge amplifier pushes about ten times the supply change onto CSAOUT. A 100 mV step at tt drove CSAOUT from 0.63 V to 1.78 V with VDD at 1.9 V, and it was still at 1.63 V 270 us later, since only the leakage recharges IN once the feedback transistor is off. The bias block now compares CSAOUT with a divider tap at 0.86 VDD and holds BIASOK low while CSAOUT is above it, with 28 to 39 mV of hysteresis and a 0.24 us minimum low time, so the sequencer restarts and FRST ties IN to CSAOUT again. In block runs with an ideal stand-in for the sequencer, BIASOK fell 92 to 233 ns after the crossing at every corner and CSAOUT returned to the IN level, with no trip at FRST release or on a 15 fC pulse. The threshold sits only 96 mV below the railed CSAOUT at ss, so a step of less than about 90 mV is not caught there. These runs are not part of the project's benches; the whole-circuit supply ramp and step are still to be added.

@@ -60,5 +60,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C1
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major
-     - Not yet fixed. A restart of the sequencer when CSAOUT saturates near VDD is the candidate.
-     - Not yet run. A supply ramp and a supply step are to be added to the wakeup bench.
+     - The bias block holds BIASOK low while CSAOUT is above 0.86 VDD, so the sequencer restarts and FRST ties IN to CSAOUT again.
+     - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply ramp and step are not yet built.
