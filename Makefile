@@ -6,7 +6,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup
+BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit seq_tb seq_flow
 
 .PHONY: all build sim trim test signoff check clean
 

@@ -36,8 +36,10 @@ xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 * time step. 1 Tohm draws 1.2 pA from IN, about 1 % of the least detector leakage.
 .option rshunt=1e12
 
-* operating point by source stepping from near the working point
-* res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping.
+* operating point by source stepping from the power-down state
+* The run starts with EN low, where the shaper's nodes sit at VSS. Without these node sets the
+* operating point at ss put S2's inverting input at -203 V, a false solution of res_xhigh_po that
+* the transient keeps.
 .options gminsteps=0
-.nodeset v(OUT)={0.135*vdd} v(xdut.xanalog.xshaper.neg2)={0.444*vdd} v(xdut.xanalog.xshaper.cp)={0.444*vdd}
-+ v(xdut.xanalog.S1OUT)={0.444*vdd} v(xdut.xanalog.SUM)={0.444*vdd}
+.nodeset v(OUT)=0 v(xdut.xanalog.xshaper.neg2)=0 v(xdut.xanalog.xshaper.cp)=0
++ v(xdut.xanalog.S1OUT)=0 v(xdut.xanalog.SUM)=0

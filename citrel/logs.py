@@ -17,14 +17,17 @@ def _number(text, where):
     return value
 
 
+def _open(path):
+    try:
+        return open(path)
+    except OSError as error:
+        raise LogError(f"{path}: {error.strerror}") from None
+
+
 def read_points(path, tag, width):
     """Rows of `width` numbers from lines 'TAG v1 v2 ...' in a run log."""
     rows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise LogError(f"{path}: {error.strerror}") from None
-    with handle:
+    with _open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields or fields[0] != tag:
@@ -41,11 +44,7 @@ def read_points(path, tag, width):
 def read_columns(path, count):
     """Columns of a whitespace table as written by ngspice's wrdata."""
     columns = [[] for _ in range(count)]
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise LogError(f"{path}: {error.strerror}") from None
-    with handle:
+    with _open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
