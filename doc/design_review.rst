@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With both shaping time constants at 1.0 us, the stage delays put the peak at 1.12 to 1.15 us at tt, past the 1.1 us row.
      - blocking
      - Shaping at 0.9 us and 0.76 us, with the S2 gain re-solved to 7.64. The delays are budgeted at 60 ns for the CSA, 30 ns for S1 and 100 ns for S2.
-     - pulse bench, which prints the half-amplitude times of CSAOUT, S1OUT and OUT. Run at tt.
+     - pulse bench, which prints the half-amplitude times of CSAOUT, S1OUT and OUT (40, 74 and 386 ns after the charge at tt). Run at tt, ss and ff: the peak is at 1.045 us at tt.
    * - R2
      - A current difference between Mf at IN and its copies at SUM moves the gain between the leakage ends. The drains differ by 0.25 to 0.56 V.
      - major
      - Split-length feedback unit (w=1, l=8 below w=4, l=0.5). The systematic error is budgeted at 1.5 %.
-     - unit bench (feedback_unit row), run at tt, ss and ff: 0.86, 0.52 and 1.22 %. leakage bench, run at tt. Its mismatch samples are not yet run to completion.
+     - unit bench (feedback_unit row), run at tt, ss and ff: 0.86, 0.52 and 1.22 %. leakage bench, run at tt, ss and ff: 2.50, 2.23 and 2.63 %. Of its 8 mismatch samples at tt, 2 exceed 3 % and 2 give no figure, which is open.
    * - R3
      - VRA as a filtered tap feeds Ra's DC and pulse current through the filter resistor, which lifts and bends the baseline and steps OUT when the bypass opens.
      - blocking
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - VGF charged by the 0.3 nA replica alone takes milliseconds, so CSAOUT reaches its floor after READY.
      - blocking
      - The VGF buffer is placed inside the replica loop and drives the 21 gates.
-     - startup bench, run at tt (bias start-up 0.46 us). wakeup bench, run at tt at 0.1 nA. The 1 nA run and the other corners are not yet run.
+     - startup bench, run at tt, ss and ff (bias start-up under 1.4 us). wakeup bench, run at tt, ss and ff at 0.1 nA, with CSAOUT no lower than 0.51 V. The 1 nA wake-up run is not yet made.
    * - R6
      - After FRST, CSAOUT takes up to 0.6 ms to reach its working point, so pulses taken soon after READY hide the copy error.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CSAOUT falls to 0.40 V at the fast, hot, low-supply crossing and drives the sink and cascode into triode.
      - major
      - Sink and cascode biased for a saturation voltage under 0.12 V at every corner.
-     - The charge amplifier's block runs at ff with 1.7 V and 15 fC kept 90 mV of margin. The project's bench for that crossing is not yet run.
+     - The charge amplifier's block runs at ff with 1.7 V and 15 fC kept 90 mV of margin. inl bench run at ff (0.62 % at 1 nA). The project's bench for the crossing is not yet run.
    * - R8
      - A supply ramp with EN high powers the flops up in any state.
      - major
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A full 16-code trim scan on every trim run costs 12 to 24 minutes of CI.
      - major
      - Bisection with the nearer bracketing code, in one ngspice session for each run.
-     - tests/test_trim.py (bisection against a full scan, ties in both orders), run. The timed whole run is not yet made.
+     - tests/test_trim.py (bisection against a full scan, ties in both orders), run. A whole signoff run takes about an hour on 8 cores; the time of each bench is not yet recorded.
    * - C1
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major

@@ -17,9 +17,28 @@ The channel resets itself continuously and adapts to the detector leakage. A sat
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), from the runs named in the last column. Every row of the specification, met or not, is held by `signoff run signoff/citrel.toml`; what is still open is listed in `signoff/pending`.
+All figures are from the schematic, in the whole `signoff run signoff/citrel.toml` that `.ci/run` makes on a clean clone; ngspice's .noise estimates the noise. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.91 | 53.72 | 67.10 | met |
+| Peaking time | 0.9 to 1.1 us at tt | 1.045 | 1.351 | 0.780 | met at tt |
+| ENC at 1 nA | at most 350 e | 1705 | 1607 | 1865 | missed |
+| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.33 / 0.33 | 0.31 / 0.48 | 0.24 / 0.62 | met |
+| Gain change from 0.1 to 1 nA | at most 3 % | 2.50 | 2.23 | 2.63 | met; 2 of 8 mismatch samples over 3 % |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.8 to 60.3 | 60.3 to 60.4 | 60.0 to 60.4 | met; 3 of 8 mismatch samples give no figure |
+| Gain before trim, code 7 | reported | 59.8 to 60.3 | 53.7 to 53.8 | 66.9 to 67.2 | reported |
+| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | no figure | 40.8, 2.55, 1.99 | met, step min 1.86 | open at tt |
+| Wake-up from EN at 0.1 nA | at most 250 us | 990 | 990 | 390 | missed |
+| Active power | at most 360 uW at tt | 218.2 | | | met |
+| Power-down current, clock stopped | at most 500 nA | 4.3 | 3.5 | 42.1 | met |
+| Phase margin, CSA / S1 / S2 | at least 60 deg | 106 / 91 / 107 | 109 / 95 / 116 | 103 / 86 / 97 | met |
+| Bias start-up | at most 25 us | 0.93 | 1.31 | 0.66 | met |
+| Feedback unit against a branch copy | at most 1.5 % | 0.86 | 0.52 | 1.22 | met |
+| Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
+| Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 797.4 / 799.0, hold 0.95 / 0.19; 0 | | | met |
+
+The channel draws 121 uA at tt. The trim search picks code 7 at tt, 2 at ss and 12 at ff. The misses and the parts not yet built (the drawn core, the model, the spectrum and the datasheet) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Ports
 
