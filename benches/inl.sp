@@ -8,7 +8,7 @@ Cdet IN 0 1p
 Ileak 0 IN {ileak}
 
 .control
-* scale the precision capacitor, so each run starts from the last operating point
+* scale the precision capacitor rather than reload the circuit
 * A run whose baseline shows a false operating point is reset and run once more.
 foreach q 0.5 1 2 4 6 8 10 12 15
   let precision = $q * 1e-15

@@ -106,9 +106,9 @@ def run_pulse(session, code, vdd, temp):
 def gain_at(session, code, vdd, temp):
     """Gain in mV/fC at one code, supply and temperature, from a settled channel.
 
-    Sources are altered in place, so each run starts near the last operating point. A
-    baseline outside 0.1 to 0.8 V is one of the poly resistors' false solutions: the
-    circuit is then reset, which keeps its mismatch sample, and run once more.
+    Sources are altered in place rather than the circuit reloaded. A baseline outside
+    0.1 to 0.8 V is one of the poly resistors' false solutions: the circuit is then reset,
+    which keeps its mismatch sample, and run once more.
     """
     base, peak = run_pulse(session, code, vdd, temp)
     if not 0.1 < base < 0.8:
