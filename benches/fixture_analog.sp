@@ -2,38 +2,52 @@
 
 .param code=7
 .param charge=10
+.param ton=2u
+.param tfrst=100u
+.param tsettle=120u
+.param tq=300u
 
 Vdd VDD 0 {vdd}
 
 * logic inputs through kit buffers
-Ven ENS 0 {vdd}
-Vfrst FRSTS 0 0
+* The channel starts in power-down and is woken as the sequencer would: EN, then FRST
+* held for the bias to settle, then SETTLE, then a settled wait before the charge.
+Ven ENS 0 pwl(0 0 {ton} 0 {ton+10n} {vdd})
+Vfrst FRSTS 0 pwl(0 {vdd} {tfrst} {vdd} {tfrst+10n} 0)
+Vsettle SETTLES 0 pwl(0 0 {tfrst} 0 {tfrst+10n} {vdd} {tsettle} {vdd} {tsettle+10n} 0)
 Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
 Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 TS2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 TS3 0 {vdd*floor(code/8)}
 xben ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
 xbfrst FRSTS 0 0 VDD VDD FRST sky130_fd_sc_hd__buf_2
+xbsettle SETTLES 0 0 VDD VDD SETTLE sky130_fd_sc_hd__buf_2
 xbt0 TS0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_2
 xbt1 TS1 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_2
 xbt2 TS2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_2
 xbt3 TS3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
 
-
 * precision capacitor of 1 fF per fC, 1 V step with a 10 ns edge from 50 ohm
-Vq QS 0 pwl(0 0 2u 0 2.01u 1)
+Vq QS 0 pwl(0 0 {tq} 0 {tq+10n} 1)
 Rq QS QR 50
 Cq QR IN {charge*1e-15}
+
+* time points every 10 ns from just before the charge
+Vtick TICK 0 pwl(0 0 10n 1 20n 0 r=0 td={tq-0.5u})
+Rtick TICK 0 1k
 
 * ADC load
 Cload OUT 0 2p
 
-xdut VDD 0 IN OUT EN FRST BIASOK T0 T1 T2 T3 citrel_analog
+xdut VDD 0 IN OUT EN FRST SETTLE BIASOK T0 T1 T2 T3 citrel_analog
 
-* operating point by source stepping from near the working point
-* res_xhigh_po admits false solutions of hundreds of volts under plain gmin stepping, and its
-* voltage term overflows during source stepping where a node has no other path to ground. 1 Tohm
-* from every node gives each one, and draws 1.2 pA from IN, about 1 % of the least leakage.
+* 1 Tohm from every node to ground
+* It gives the trim segments' inner nodes and the cells' stacked nodes a DC path, and draws
+* 1.2 pA from IN, about 1 % of the least detector leakage.
 .options gminsteps=0 rshunt=1e12
-.nodeset v(OUT)={0.135*vdd} v(xdut.xshaper.neg2)={0.444*vdd} v(xdut.xshaper.cp)={0.444*vdd}
-+ v(xdut.S1OUT)={0.444*vdd} v(xdut.SUM)={0.444*vdd}
+
+* operating point in power-down
+* With EN low the clamps define every node, and these node sets keep the source stepping away
+* from the poly resistors' false solutions.
+.nodeset v(OUT)=0 v(xdut.xshaper.neg2)=0 v(xdut.xshaper.cp)=0
++ v(xdut.S1OUT)=0 v(xdut.SUM)=0

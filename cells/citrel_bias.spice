@@ -1,12 +1,14 @@
 * citrel bias generator
 
-.subckt citrel_bias EN FRST IN CSAOUT SUM S1OUT VGF VR1 VRA IBCSA IBSH BIASOK VDD VSS
+.subckt citrel_bias EN FRST SETTLE IN CSAOUT SUM S1OUT VGF VR1 VRA IBCSA IBSH BIASOK VDD VSS
 
 * control inverters
 XENN enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XENP enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XRSN reset_n FRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRSP reset_n FRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XSTN settle_n SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSTP settle_n SETTLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * constant-gm core, 1 uA per branch
 XCN1 bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -119,6 +121,15 @@ XRI1 replica_bias bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=
 XRI2 replica_bias replica_bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRI3 replica_stack replica_bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRI4 replica replica_bias replica_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* settling current, two replica stacks, about 4.5 nA into IN while SETTLE is high
+* After FRST this walks CSAOUT down from the IN level at about 45 mV/us, where the
+* leakage alone would take it down at 1 mV/us.
+XSE1 settle_stack replica_bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSE2 settle_drain replica_bias settle_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSE3 settle_stack replica_bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSE4 settle_drain replica_bias settle_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSE5 IN settle_n settle_drain VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Mf replica, eight units
 XRU1 replica VGF replica1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
