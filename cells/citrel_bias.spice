@@ -1,6 +1,7 @@
 * citrel bias generator
 
-.subckt citrel_bias EN FRST SETTLE IN CSAOUT SUM S1OUT VGF VR1 VRA IBCSA IBSH BIASOK VDD VSS
+* The level above ties VGFDRIVE to VGF and VRADRIVE to VRA; the stability bench opens the loops there.
+.subckt citrel_bias EN FRST SETTLE IN CSAOUT SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD VSS
 
 * control inverters
 XENN enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -152,9 +153,9 @@ XRL8 replica8 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps
 * VGF buffer, 1 uA
 XGB0 vgf_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XGB1 vgf_mirror replica vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XGB2 VGF VGF vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XGB2 VGFDRIVE VGFDRIVE vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XGB3 vgf_mirror vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XGB4 VGF vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XGB4 VGFDRIVE vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XGB5 VGF enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * The cascode node inside each replica unit is a pole near 200 kHz at 0.3 nA, so the
 * loop through the buffer is slowed to about 80 kHz by a capacitor on the replica drain.
@@ -172,19 +173,19 @@ XAB4 vra_mirror vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=
 XAB5 vra_gate vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * VRA output stage, 8 uA idle with the 3 uA load
-XAO1 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO2 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO3 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO4 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO5 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO6 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO7 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAO8 VRA vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAS1 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XAS2 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XAS3 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XAS4 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XAS5 VRA bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAO1 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO2 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO3 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO4 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO5 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO6 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO7 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAO8 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAS1 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS2 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS3 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS4 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS5 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XARZ vra_gate vra_zero VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.38
 XACC vra_zero VRA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XAPD1 vra_gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
