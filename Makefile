@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit seq_tb seq_flow
 
-.PHONY: all build sim trim test signoff check clean
+.PHONY: all build sim trim crossings test signoff check clean
 
 all: build
 
@@ -42,6 +42,18 @@ sim: build
 
 trim: build
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := unit startup stability leakage
+crossings: build
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim crossings/citrel.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.txt; \
+	  done; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -8,21 +8,16 @@ Cdet IN 0 1p
 Ileak 0 IN {ileak}
 
 .control
-* scale the precision capacitor rather than reload the circuit
-* A run whose baseline shows a false operating point is reset and run once more.
+* wake the channel from power-down for each charge
+* The precision capacitor is scaled rather than the circuit reloaded. A baseline outside
+* 0.1 to 0.8 V is printed as a false operating point, and the post then finds a charge missing.
 foreach q 0.5 1 2 4 6 8 10 12 15
   let precision = $q * 1e-15
   set capacitance = $&precision
   alter cq = $capacitance
-  tran 5n 8u 0 5n
-  meas tran base find v(out) at=1.95u
-  if base < 0.1 or base > 0.8
-    reset
-    alter cq = $capacitance
-    tran 5n 8u 0 5n
-    meas tran base find v(out) at=1.95u
-  end
-  meas tran peak max v(out) from=2u to=7u
+  tran 0.2u 306u
+  meas tran base find v(out) at=299.9u
+  meas tran peak max v(out) from=300u to=305u
   let amp = peak - base
   if base > 0.1 and base < 0.8
     echo "inl_point $q $&amp"
@@ -30,5 +25,6 @@ foreach q 0.5 1 2 4 6 8 10 12 15
     echo "inl_false_operating_point $q $&base"
   end
 end
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

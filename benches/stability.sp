@@ -1,18 +1,22 @@
 citrel loop stability bench
-.param ileak=1e-10
+.param ileak=1e-9
 .param code=7
 
 Vdd VDD 0 {vdd}
 
 * logic inputs through kit buffers
-Ven ENS 0 {vdd}
-Vfrst FRSTS 0 0
+* The DC values are the working state, for the operating point of the .ac runs. The transient
+* starts from their pwl values, in power-down, and wakes the channel as the sequencer does.
+Ven ENS 0 dc {vdd} pwl(0 0 2u 0 2.01u {vdd})
+Vfrst FRSTS 0 dc 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+Vsettle SETTLES 0 dc 0 pwl(0 0 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0)
 Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
 Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 TS2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 TS3 0 {vdd*floor(code/8)}
 xben ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
 xbfrst FRSTS 0 0 VDD VDD FRST sky130_fd_sc_hd__buf_2
+xbsettle SETTLES 0 0 VDD VDD SETTLE sky130_fd_sc_hd__buf_2
 xbt0 TS0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_2
 xbt1 TS1 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_2
 xbt2 TS2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_2
@@ -27,7 +31,7 @@ Cload OUT 0 2p
 xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
 xcsa FOLD CSADRIVE IBCSA EN VDD 0 citrel_csa
 xshaper SUM S1DRIVE S1OUT S2DRIVE OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
-xbias EN FRST 0 IN CSAOUT SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
+xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
 cwire_in IN 0 50f
 cwire_csaout CSAOUT 0 100f
 cwire_sum SUM 0 100f
@@ -40,6 +44,10 @@ Vps1 S1DRIVE S1OUT dc 0 ac 0
 Ips1 0 S1DRIVE dc 0 ac 0
 Vps2 S2DRIVE OUT dc 0 ac 0
 Ips2 0 S2DRIVE dc 0 ac 0
+Vpvgf VGFDRIVE VGF dc 0 ac 0
+Ipvgf 0 VGFDRIVE dc 0 ac 0
+Vpvra VRADRIVE VRA dc 0 ac 0
+Ipvra 0 VRADRIVE dc 0 ac 0
 
 * operating point by source stepping from near the working point, 1 Tohm from every node
 .options gminsteps=0 rshunt=1e12
@@ -47,40 +55,72 @@ Ips2 0 S2DRIVE dc 0 ac 0
 + v(S1OUT)={0.444*vdd} v(SUM)={0.444*vdd}
 
 .control
-op
-echo "diag op csaout $&v(csaout) s1out $&v(s1out) out $&v(out) vgf $&v(vgf)"
+* compare the operating point with the working point that a wake-up from power-down reaches
+* The .ac runs are of a circuit that exists only if the two agree within 5 mV.
+set worst = 0
+foreach leak 1e-10 1e-9
+  alter ileak dc = $leak
+  tran 1u 300u
+  let last = length(v(out)) - 1
+  let w1 = v(in)[last]
+  let w2 = v(csaout)[last]
+  let w3 = v(sum)[last]
+  let w4 = v(s1out)[last]
+  let w5 = v(out)[last]
+  let w6 = v(vgf)[last]
+  set woken = ( $&w1 $&w2 $&w3 $&w4 $&w5 $&w6 )
+  op
+  let error = 1000 * abs(v(in) - $woken[1])
+  let next = 1000 * abs(v(csaout) - $woken[2])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(v(sum) - $woken[3])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(v(s1out) - $woken[4])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(v(out) - $woken[5])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(v(vgf) - $woken[6])
+  if next > error
+    let error = next
+  end
+  echo "diag woken $leak in $woken[1] csaout $woken[2] sum $woken[3] s1out $woken[4] out $woken[5] vgf $woken[6]"
+  echo "diag op $leak in $&v(in) csaout $&v(csaout) sum $&v(sum) s1out $&v(s1out) out $&v(out) vgf $&v(vgf)"
+  if error > $worst
+    set worst = "$&error"
+  end
+end
+echo "op_error_mv = $worst"
 
-* one voltage and one current injection for each loop, ac1 to ac6
-foreach loop csa s1 s2
+* loop gain by Tian's formula from one voltage and one current injection
+* The phase margin is read at the last unity crossing. Every loop is opened at 1 nA, and the
+* charge amplifier's loop again at 0.1 nA, where Mf conducts ten times less.
+set loops = ( csa s1 s2 vgf vra csa )
+foreach index 1 2 3 4 5 6
+  set loop = $loops[$index]
+  if $index = 6
+    set leak = 1e-10
+    alter ileak dc = $leak
+    op
+  end
   alter vp{$loop} acmag = 1
   ac dec 40 100 1g
   alter vp{$loop} acmag = 0
+  set voltage_run = $curplot
   alter ip{$loop} acmag = 1
   ac dec 40 100 1g
   alter ip{$loop} acmag = 0
-end
-
-* loop gain by Tian's formula, phase margin at the last unity crossing
-let plotv = 1
-foreach loop csa s1 s2
-  if plotv = 1
-    let v1 = ac1.v(csadrive)
-    let i1 = ac1.i(vpcsa)
-    let v2 = ac2.v(csadrive)
-    let i2 = ac2.i(vpcsa)
-  end
-  if plotv = 3
-    let v1 = ac3.v(s1drive)
-    let i1 = ac3.i(vps1)
-    let v2 = ac4.v(s1drive)
-    let i2 = ac4.i(vps1)
-  end
-  if plotv = 5
-    let v1 = ac5.v(s2drive)
-    let i1 = ac5.i(vps2)
-    let v2 = ac6.v(s2drive)
-    let i2 = ac6.i(vps2)
-  end
+  let v1 = {$voltage_run}.v({$loop}drive)
+  let i1 = {$voltage_run}.i(vp{$loop})
+  let v2 = v({$loop}drive)
+  let i2 = i(vp{$loop})
   let loopgain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
   let loopmag = mag(loopgain)
   let loopdeg = 180/pi*cph(loopgain)
@@ -88,7 +128,8 @@ foreach loop csa s1 s2
   meas ac phase find loopdeg at=unity
   let margin = 180 + phase
   echo "{$loop}_pm_deg = $&margin"
-  let plotv = plotv + 2
+  echo "diag {$loop} at $leak unity_hz $&unity"
 end
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

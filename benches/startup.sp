@@ -99,6 +99,7 @@ else
   echo "startup: supply ramp $&start_a us, enable $&start_b us"
   echo "start_us = $&worst"
 end
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 
 .end

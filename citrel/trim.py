@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -90,31 +91,28 @@ class Session:
 
 
 def run_pulse(session, code, vdd, temp):
-    """Set the supply, temperature and code, then run one pulse and measure it."""
-    session.command(f"alter vdd dc = {vdd}")
-    session.command(f"alter ven dc = {vdd}")
-    for bit in range(4):
-        level = vdd if (code >> bit) & 1 else 0.0
-        session.command(f"alter vt{bit} dc = {level}")
+    """Wake the channel from power-down at one code, supply and temperature, and run one pulse.
+
+    Parameters are altered and the circuit reset rather than reloaded, which keeps the
+    mismatch sample. The temperature is set after the reset, which would restore the deck's own.
+    """
+    session.command(f"alterparam vdd = {vdd}")
+    session.command(f"alterparam code = {code}")
+    session.command("reset")
     session.command(f"option temp = {temp}")
-    session.command("tran 5n 8u 0 5n")
-    base = session.measure("meas tran base find v(out) at=1.95u")
-    peak = session.measure("meas tran peak max v(out) from=2u to=7u")
+    session.command("tran 0.2u 306u")
+    base = session.measure("meas tran base find v(out) at=299.9u")
+    peak = session.measure("meas tran peak max v(out) from=300u to=305u")
     return base, peak
 
 
 def gain_at(session, code, vdd, temp):
     """Gain in mV/fC at one code, supply and temperature, from a settled channel.
 
-    Sources are altered in place rather than the circuit reloaded. A baseline outside
-    0.1 to 0.8 V is one of the poly resistors' false solutions: the circuit is then reset,
-    which keeps its mismatch sample, and run once more.
+    A baseline outside 0.1 to 0.8 V is one of the poly resistors' false solutions and
+    fails the run.
     """
     base, peak = run_pulse(session, code, vdd, temp)
-    if not 0.1 < base < 0.8:
-        print(f"trim: baseline {base:.3f} V at code {code}, resetting", file=sys.stderr)
-        session.command("reset")
-        base, peak = run_pulse(session, code, vdd, temp)
     if not 0.1 < base < 0.8:
         raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
     gain = (peak - base) / CHARGE_FC * 1e3
@@ -161,6 +159,8 @@ def main():
         return 1
     finally:
         session.close()
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"diag cpu_s {used.ru_utime + used.ru_stime:.1f}")
     print(f"code = {code}")
     print(f"untrimmed_mv_fc = {untrimmed:.6g}")
     print(f"trimmed_mv_fc = {trimmed:.6g}")
