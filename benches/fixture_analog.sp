@@ -12,9 +12,9 @@ Vdd VDD 0 {vdd}
 * logic inputs through kit buffers
 * The channel starts in power-down and is woken as the sequencer would: EN, then FRST
 * held for the bias to settle, then SETTLE, then a settled wait before the charge.
-Ven ENS 0 pwl(0 0 {ton} 0 {ton+10n} {vdd})
-Vfrst FRSTS 0 pwl(0 {vdd} {tfrst} {vdd} {tfrst+10n} 0)
-Vsettle SETTLES 0 pwl(0 0 {tfrst} 0 {tfrst+10n} {vdd} {tsettle} {vdd} {tsettle+10n} 0)
+Ven ENS 0 dc {vdd} pwl(0 0 {ton} 0 {ton+10n} {vdd})
+Vfrst FRSTS 0 dc 0 pwl(0 {vdd} {tfrst} {vdd} {tfrst+10n} 0)
+Vsettle SETTLES 0 dc 0 pwl(0 0 {tfrst} 0 {tfrst+10n} {vdd} {tsettle} {vdd} {tsettle+10n} 0)
 Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
 Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 TS2 0 {vdd*(floor(code/4)-2*floor(code/8))}
