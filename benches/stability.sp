@@ -25,7 +25,7 @@ Cload OUT 0 2p
 
 * channel wired as citrel_analog, with each loop opened at its amplifier's output
 xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
-xcsa FOLD CSADRIVE IBCSA EN VDD 0 citrel_csa
+xcsa FOLD CSADRIVE IBCSA EN FRST VDD 0 citrel_csa
 xshaper SUM S1DRIVE S1OUT S2DRIVE OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST 0 IN CSAOUT SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
 cwire_in IN 0 50f

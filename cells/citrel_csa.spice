@@ -1,40 +1,59 @@
 * citrel charge amplifier
 
-.subckt citrel_csa FOLD CSAOUT IBCSA EN VDD VSS
+.subckt citrel_csa FOLD CSAOUT IBCSA EN FRST VDD VSS
 
 * enable inverter
 XINVP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * reference diode, 2 uA
-XPREF IBCSA IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPREF IBCSA IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * pmos mirror
-* every output is built from 2 um fingers so that it matches the diode without a width offset
-XPLOAD CSAOUT IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XPSINK VBN IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPCASC VBC IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* every output is built from 4 um fingers so that it matches the diode without a width offset
+XPLOAD CSAOUT LOADG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XPSINK SINKD IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPCASC CASCD IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * sink bias
-XNREF VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNREF SINKD SINKD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * cascode bias
 * long diode puts VBC one cascode Vgs above a FOLD of 0.19 to 0.23 V over the corners
-XNCB VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNCB CASCD CASCD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* gate filters, bypassed during reset
+* The mirrors would copy the bias generator's noise 28 and 5 times into the amplifier,
+* so each gate sits behind 25 Mohm and 10 to 20 pF, with corners of 300 to 700 Hz.
+XRFS SINKD VBN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
+XSFS SINKD FRST VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCFS1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XCFS2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XRFL IBCSA LOADG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
+XSFL IBCSA FRST LOADG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCFL VDD LOADG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XRFC CASCD VBC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
+XSFC CASCD FRST VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCFC VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
 * folding sink
 * 28 fingers rather than 25 because the sink sits at Vds = 0.2 V and the diode at 0.66 V.
-* l=1 keeps Vdsat under 0.12 V at ff with the reference 30 % high.
-XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1 nf=28 as=16.24 ad=16.24 ps=112.58 pd=112.58
+* l=4 gives the sink the gate area for its 1/f noise budget at the same Vdsat.
+XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 as=64.96 ad=64.96 ps=450.32 pd=450.32
 
 * output cascode
 XNCASC CSAOUT VBC FOLD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * power-down
-* CSAOUT goes to VDD, so M1 sees Vsg = 0 once the reset switch ties IN to it
+* CSAOUT goes to VDD, so M1 sees Vsg = 0 once the reset switch ties IN to it.
+* The clamps sit on the diode side, since their leakage into a filtered gate would
+* shift it by tens of millivolts at ff; the filtered gates follow through the links.
 XPOFFREF IBCSA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPOFFOUT CSAOUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNOFFSINK VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFFCASC VBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFFSINK SINKD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFFCASC CASCD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XLOFFS SINKD ENB VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XLOFFC CASCD ENB VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XLOFFL IBCSA EN LOADG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends citrel_csa
