@@ -1,0 +1,121 @@
+* citrel poly-resistor noise companions
+* Written by scripts/make_companions.py, so edit the script and not this file.
+* The kit's res_xhigh_po body is a behavioural resistor that .noise leaves silent.
+* Each companion is a plain resistor of the body's value at the run's corner, shorted
+* by a 0 V source whose noise current an F source copies across the body (t1, t2).
+
+.func xhigh_body(w, l) {sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(w-0.056+2*sw_polycd-0.0672*max(0.69-w,0))}
+
+* citrel_csa
+Rc_xcsa_xrfs cn_xcsa_xrfs 0 {xhigh_body(0.35, 3390)}
+Vc_xcsa_xrfs cn_xcsa_xrfs 0 0
+Fc_xcsa_xrfs xdut.xcsa.xrfs.t1 xdut.xcsa.xrfs.t2 Vc_xcsa_xrfs 1
+Rc_xcsa_xrfl cn_xcsa_xrfl 0 {xhigh_body(0.35, 3390)}
+Vc_xcsa_xrfl cn_xcsa_xrfl 0 0
+Fc_xcsa_xrfl xdut.xcsa.xrfl.t1 xdut.xcsa.xrfl.t2 Vc_xcsa_xrfl 1
+Rc_xcsa_xrfc cn_xcsa_xrfc 0 {xhigh_body(0.35, 3390)}
+Vc_xcsa_xrfc cn_xcsa_xrfc 0 0
+Fc_xcsa_xrfc xdut.xcsa.xrfc.t1 xdut.xcsa.xrfc.t2 Vc_xcsa_xrfc 1
+
+* citrel_shaper
+Rc_xshaper_xs1rz cn_xshaper_xs1rz 0 {xhigh_body(0.35, 2.74)}
+Vc_xshaper_xs1rz cn_xshaper_xs1rz 0 0
+Fc_xshaper_xs1rz xdut.xshaper.xs1rz.t1 xdut.xshaper.xs1rz.t2 Vc_xshaper_xs1rz 1
+Rc_xshaper_xr1 cn_xshaper_xr1 0 {xhigh_body(0.35, 102.66)}
+Vc_xshaper_xr1 cn_xshaper_xr1 0 0
+Fc_xshaper_xr1 xdut.xshaper.xr1.t1 xdut.xshaper.xr1.t2 Vc_xshaper_xr1 1
+Rc_xshaper_xr1b3a cn_xshaper_xr1b3a 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3a cn_xshaper_xr1b3a 0 0
+Fc_xshaper_xr1b3a xdut.xshaper.xr1b3a.t1 xdut.xshaper.xr1b3a.t2 Vc_xshaper_xr1b3a 1
+Rc_xshaper_xr1b3b cn_xshaper_xr1b3b 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3b cn_xshaper_xr1b3b 0 0
+Fc_xshaper_xr1b3b xdut.xshaper.xr1b3b.t1 xdut.xshaper.xr1b3b.t2 Vc_xshaper_xr1b3b 1
+Rc_xshaper_xr1b3c cn_xshaper_xr1b3c 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3c cn_xshaper_xr1b3c 0 0
+Fc_xshaper_xr1b3c xdut.xshaper.xr1b3c.t1 xdut.xshaper.xr1b3c.t2 Vc_xshaper_xr1b3c 1
+Rc_xshaper_xr1b3d cn_xshaper_xr1b3d 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3d cn_xshaper_xr1b3d 0 0
+Fc_xshaper_xr1b3d xdut.xshaper.xr1b3d.t1 xdut.xshaper.xr1b3d.t2 Vc_xshaper_xr1b3d 1
+Rc_xshaper_xr1b3e cn_xshaper_xr1b3e 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3e cn_xshaper_xr1b3e 0 0
+Fc_xshaper_xr1b3e xdut.xshaper.xr1b3e.t1 xdut.xshaper.xr1b3e.t2 Vc_xshaper_xr1b3e 1
+Rc_xshaper_xr1b3f cn_xshaper_xr1b3f 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3f cn_xshaper_xr1b3f 0 0
+Fc_xshaper_xr1b3f xdut.xshaper.xr1b3f.t1 xdut.xshaper.xr1b3f.t2 Vc_xshaper_xr1b3f 1
+Rc_xshaper_xr1b3g cn_xshaper_xr1b3g 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3g cn_xshaper_xr1b3g 0 0
+Fc_xshaper_xr1b3g xdut.xshaper.xr1b3g.t1 xdut.xshaper.xr1b3g.t2 Vc_xshaper_xr1b3g 1
+Rc_xshaper_xr1b3h cn_xshaper_xr1b3h 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b3h cn_xshaper_xr1b3h 0 0
+Fc_xshaper_xr1b3h xdut.xshaper.xr1b3h.t1 xdut.xshaper.xr1b3h.t2 Vc_xshaper_xr1b3h 1
+Rc_xshaper_xr1b2a cn_xshaper_xr1b2a 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b2a cn_xshaper_xr1b2a 0 0
+Fc_xshaper_xr1b2a xdut.xshaper.xr1b2a.t1 xdut.xshaper.xr1b2a.t2 Vc_xshaper_xr1b2a 1
+Rc_xshaper_xr1b2b cn_xshaper_xr1b2b 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b2b cn_xshaper_xr1b2b 0 0
+Fc_xshaper_xr1b2b xdut.xshaper.xr1b2b.t1 xdut.xshaper.xr1b2b.t2 Vc_xshaper_xr1b2b 1
+Rc_xshaper_xr1b2c cn_xshaper_xr1b2c 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b2c cn_xshaper_xr1b2c 0 0
+Fc_xshaper_xr1b2c xdut.xshaper.xr1b2c.t1 xdut.xshaper.xr1b2c.t2 Vc_xshaper_xr1b2c 1
+Rc_xshaper_xr1b2d cn_xshaper_xr1b2d 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b2d cn_xshaper_xr1b2d 0 0
+Fc_xshaper_xr1b2d xdut.xshaper.xr1b2d.t1 xdut.xshaper.xr1b2d.t2 Vc_xshaper_xr1b2d 1
+Rc_xshaper_xr1b1a cn_xshaper_xr1b1a 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b1a cn_xshaper_xr1b1a 0 0
+Fc_xshaper_xr1b1a xdut.xshaper.xr1b1a.t1 xdut.xshaper.xr1b1a.t2 Vc_xshaper_xr1b1a 1
+Rc_xshaper_xr1b1b cn_xshaper_xr1b1b 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b1b cn_xshaper_xr1b1b 0 0
+Fc_xshaper_xr1b1b xdut.xshaper.xr1b1b.t1 xdut.xshaper.xr1b1b.t2 Vc_xshaper_xr1b1b 1
+Rc_xshaper_xr1b0a cn_xshaper_xr1b0a 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b0a cn_xshaper_xr1b0a 0 0
+Fc_xshaper_xr1b0a xdut.xshaper.xr1b0a.t1 xdut.xshaper.xr1b0a.t2 Vc_xshaper_xr1b0a 1
+Rc_xshaper_xrp cn_xshaper_xrp 0 {xhigh_body(0.35, 20.64)}
+Vc_xshaper_xrp cn_xshaper_xrp 0 0
+Fc_xshaper_xrp xdut.xshaper.xrp.t1 xdut.xshaper.xrp.t2 Vc_xshaper_xrp 1
+Rc_xshaper_xrab cn_xshaper_xrab 0 {xhigh_body(0.35, 135.6)}
+Vc_xshaper_xrab cn_xshaper_xrab 0 0
+Fc_xshaper_xrab xdut.xshaper.xrab.t1 xdut.xshaper.xrab.t2 Vc_xshaper_xrab 1
+Rc_xshaper_xs2rz cn_xshaper_xs2rz 0 {xhigh_body(0.35, 1.385)}
+Vc_xshaper_xs2rz cn_xshaper_xs2rz 0 0
+Fc_xshaper_xs2rz xdut.xshaper.xs2rz.t1 xdut.xshaper.xs2rz.t2 Vc_xshaper_xs2rz 1
+Rc_xshaper_xra cn_xshaper_xra 0 {xhigh_body(0.35, 4.11)}
+Vc_xshaper_xra cn_xshaper_xra 0 0
+Fc_xshaper_xra xdut.xshaper.xra.t1 xdut.xshaper.xra.t2 Vc_xshaper_xra 1
+Rc_xshaper_xrb cn_xshaper_xrb 0 {xhigh_body(0.35, 27.14)}
+Vc_xshaper_xrb cn_xshaper_xrb 0 0
+Fc_xshaper_xrb xdut.xshaper.xrb.t1 xdut.xshaper.xrb.t2 Vc_xshaper_xrb 1
+
+* citrel_bias
+Rc_xbias_xcr cn_xbias_xcr 0 {xhigh_body(0.35, 9.2)}
+Vc_xbias_xcr cn_xbias_xcr 0 0
+Fc_xbias_xcr xdut.xbias.xcr.t1 xdut.xbias.xcr.t2 Vc_xbias_xcr 1
+Rc_xbias_xdt2 cn_xbias_xdt2 0 {xhigh_body(0.35, 542)}
+Vc_xbias_xdt2 cn_xbias_xdt2 0 0
+Fc_xbias_xdt2 xdut.xbias.xdt2.t1 xdut.xbias.xdt2.t2 Vc_xbias_xdt2 1
+Rc_xbias_xdv5 cn_xbias_xdv5 0 {xhigh_body(0.35, 17.06)}
+Vc_xbias_xdv5 cn_xbias_xdv5 0 0
+Fc_xbias_xdv5 xdut.xbias.xdv5.t1 xdut.xbias.xdv5.t2 Vc_xbias_xdv5 1
+Rc_xbias_xdv4 cn_xbias_xdv4 0 {xhigh_body(0.35, 45.3)}
+Vc_xbias_xdv4 cn_xbias_xdv4 0 0
+Fc_xbias_xdv4 xdut.xbias.xdv4.t1 xdut.xbias.xdv4.t2 Vc_xbias_xdv4 1
+Rc_xbias_xdv3 cn_xbias_xdv3 0 {xhigh_body(0.35, 5.3)}
+Vc_xbias_xdv3 cn_xbias_xdv3 0 0
+Fc_xbias_xdv3 xdut.xbias.xdv3.t1 xdut.xbias.xdv3.t2 Vc_xbias_xdv3 1
+Rc_xbias_xdv2 cn_xbias_xdv2 0 {xhigh_body(0.35, 12.23)}
+Vc_xbias_xdv2 cn_xbias_xdv2 0 0
+Fc_xbias_xdv2 xdut.xbias.xdv2.t1 xdut.xbias.xdv2.t2 Vc_xbias_xdv2 1
+Rc_xbias_xdv1 cn_xbias_xdv1 0 {xhigh_body(0.35, 42)}
+Vc_xbias_xdv1 cn_xbias_xdv1 0 0
+Fc_xbias_xdv1 xdut.xbias.xdv1.t1 xdut.xbias.xdv1.t2 Vc_xbias_xdv1 1
+Rc_xbias_xfc1 cn_xbias_xfc1 0 {xhigh_body(0.35, 27.14)}
+Vc_xbias_xfc1 cn_xbias_xfc1 0 0
+Fc_xbias_xfc1 xdut.xbias.xfc1.t1 xdut.xbias.xfc1.t2 Vc_xbias_xfc1 1
+Rc_xbias_xfr1 cn_xbias_xfr1 0 {xhigh_body(0.35, 271.18)}
+Vc_xbias_xfr1 cn_xbias_xfr1 0 0
+Fc_xbias_xfr1 xdut.xbias.xfr1.t1 xdut.xbias.xfr1.t2 Vc_xbias_xfr1 1
+Rc_xbias_xfa1 cn_xbias_xfa1 0 {xhigh_body(0.35, 271.18)}
+Vc_xbias_xfa1 cn_xbias_xfa1 0 0
+Fc_xbias_xfa1 xdut.xbias.xfa1.t1 xdut.xbias.xfa1.t2 Vc_xbias_xfa1 1
+Rc_xbias_xarz cn_xbias_xarz 0 {xhigh_body(0.35, 1.38)}
+Vc_xbias_xarz cn_xbias_xarz 0 0
+Fc_xbias_xarz xdut.xbias.xarz.t1 xdut.xbias.xarz.t2 Vc_xbias_xarz 1
