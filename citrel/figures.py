@@ -1,5 +1,6 @@
 """Figures computed from bench results."""
 
+import fnmatch
 import math
 
 ELECTRON = 1.602176634e-19
@@ -133,3 +134,69 @@ def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, wind
             break
         settled_from = start
     return settled_from - enable
+
+
+# noise groups in print order, each with the device paths (fnmatch patterns) in it
+# Resistors come first, so that a resistor inside an amplifier's block is counted
+# with its own kind.
+NOISE_GROUPS = (
+    ("detector", ("rshot",)),
+    ("res_r1", ("xdut.xshaper.xr1", "xdut.xshaper.xr1b*")),
+    ("res_rp", ("xdut.xshaper.xrp",)),
+    ("res_ra_rb", ("xdut.xshaper.xra", "xdut.xshaper.xrb")),
+    ("res_rab", ("xdut.xshaper.xrab",)),
+    ("res_zero", ("xdut.xshaper.xs1rz", "xdut.xshaper.xs2rz", "xdut.xbias.xarz")),
+    ("res_divider", ("xdut.xbias.xdv*", "xdut.xbias.xcr", "xdut.xbias.xdt2")),
+    ("res_filter", ("xdut.xbias.xfc1", "xdut.xbias.xfr1", "xdut.xbias.xfa1", "xdut.xcsa.xrf*")),
+    ("mf", ("xdut.xcore.xmf*",)),
+    ("branch", ("xdut.xcore.xmb*",)),
+    ("m1", ("xdut.xcore.xm1",)),
+    ("csa_amplifier", ("xdut.xcsa.xnsink", "xdut.xcsa.xpload", "xdut.xcsa.xncasc")),
+    ("csa_reference", ("xdut.xcsa.*", "xdut.xbias.xbc*")),
+    ("vra_buffer", ("xdut.xbias.xab*", "xdut.xbias.xao*", "xdut.xbias.xas*", "xdut.xbias.xacc",
+                    "xdut.xbias.xapd*")),
+    ("s1", ("xdut.xshaper.xs1*", "xdut.xshaper.xr1s*", "xdut.xshaper.xc1*")),
+    ("s2", ("xdut.xshaper.xs2*", "xdut.xshaper.xcab", "xdut.xshaper.xcb")),
+    ("bias_filters", ("xdut.xbias.*", "xdut.xshaper.*")),
+    ("other", ("*",)),
+)
+
+
+def device_path(name):
+    """Instance path of a noise2 entry: MOS and kit-resistor parts lose their last field.
+
+    A companion rc_INSTANCE_NAME stands for xdut.INSTANCE.NAME.
+    """
+    if name.startswith(("m.", "r.")):
+        return name[2:].rsplit(".", 1)[0]
+    if name.startswith("rc_"):
+        instance, _, resistor = name[3:].partition("_")
+        if not resistor:
+            raise FigureError(f"companion '{name}' names no instance")
+        return f"xdut.{instance}.{resistor}"
+    return name
+
+
+def noise_group(path):
+    """Name of the block a device path belongs to."""
+    for group, patterns in NOISE_GROUPS:
+        if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns):
+            return group
+    raise FigureError(f"no noise group for '{path}'")
+
+
+def group_noise(contributions):
+    """Root-sum-square of the devices' integrated output noise in each group."""
+    squares = {group: 0.0 for group, _ in NOISE_GROUPS}
+    for name, value in contributions.items():
+        if value < 0:
+            raise FigureError(f"'{name}' has a negative noise contribution")
+        squares[noise_group(device_path(name))] += value * value
+    return {group: math.sqrt(total) for group, total in squares.items()}
+
+
+def worst_difference(first, second):
+    """Largest absolute difference between two equal-length rows of values."""
+    if len(first) != len(second) or not first:
+        raise FigureError("the rows to compare must have the same, non-zero length")
+    return max(abs(a - b) for a, b in zip(first, second))

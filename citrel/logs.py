@@ -57,3 +57,32 @@ def read_columns(path, count):
     if len(columns[0]) < 2:
         raise LogError(f"{path}: fewer than two rows")
     return columns
+
+
+def read_contributions(path):
+    """Each device's integrated output noise from a printed ngspice noise2 plot.
+
+    Only whole devices are kept: a name that extends another by '.part' or '_part'
+    (.1overf, .id, _thermal) is one of that device's parts.
+    """
+    values = {}
+    total = None
+    with _open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 3 or fields[1] != "=" or not fields[0].startswith("onoise_total"):
+                continue
+            name = fields[0][len("onoise_total"):]
+            value = _number(fields[2], f"{path}:{number}")
+            if not name:
+                total = value
+            else:
+                values[name.lstrip("._")] = value
+    if total is None or not values:
+        raise LogError(f"{path}: no onoise_total lines")
+    devices = {}
+    for name, value in values.items():
+        cuts = [k for k, char in enumerate(name) if char in "._"]
+        if not any(name[:k] in values for k in cuts):
+            devices[name] = value
+    return total, devices

@@ -1,11 +1,12 @@
 """Figures from a bench's own output, run after its deck."""
 
 import argparse
+import math
 import os
 import sys
 
 from citrel import figures
-from citrel.logs import LogError, read_columns, read_points
+from citrel.logs import LogError, read_columns, read_contributions, read_points
 
 FEMTO = 1e-15
 INL_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12, 15)
@@ -46,14 +47,42 @@ def trimsweep(folder):
     return {"span_pct": span, "step_max_pct": step_max, "step_min_pct": step_min}
 
 
+ENC_NODES = ("in", "csaout", "sum", "s1out", "out", "vgf")
+ENC_NODE_LIMIT_MV = 5.0
+ENC_TOTAL_TOLERANCE = 0.05
+
+
 def enc(folder):
-    frequencies, densities = read_columns(os.path.join(folder, "enc_noise.txt"), 2)
-    rows = read_points(os.path.join(folder, "run.log"), "enc_pulse", 2)
+    log = os.path.join(folder, "run.log")
+    rows = read_points(log, "enc_pulse", 2)
     if len(rows) != 1:
         raise LogError(f"expected one enc pulse, found {len(rows)}")
     charge_fc, peak = rows[0]
-    noise = figures.rms_from_spectrum(frequencies, densities)
-    return {"enc_e": figures.enc_electrons(noise, peak, charge_fc * FEMTO)}
+    nodes = {int(row[0]): row[1:] for row in read_points(log, "enc_node", 1 + len(ENC_NODES))}
+    if sorted(nodes) != [1, 2]:
+        raise LogError(f"expected enc_node lines 1 (operating point) and 2 (transient), found {sorted(nodes)}")
+    total, devices = read_contributions(os.path.join(folder, "enc_devices.txt"))
+    frequencies, densities = read_columns(os.path.join(folder, "enc_noise.txt"), 2)
+
+    # check that the noise ran at the working point that the transient reached
+    worst_mv = 1e3 * figures.worst_difference(nodes[1], nodes[2])
+    if worst_mv > ENC_NODE_LIMIT_MV:
+        raise figures.FigureError(f"the noise operating point is {worst_mv:.3g} mV from the transient's, "
+                                  f"more than {ENC_NODE_LIMIT_MV} mV")
+
+    # check that the breakdown accounts for the whole noise
+    groups = figures.group_noise(devices)
+    summed = math.sqrt(sum(noise * noise for noise in groups.values()))
+    if abs(summed / total - 1.0) > ENC_TOTAL_TOLERANCE:
+        raise figures.FigureError(f"the devices add up to {summed:.4g} V against a total of {total:.4g} V")
+
+    electron = figures.enc_electrons(1.0, peak, charge_fc * FEMTO) ** -1
+    enc_e = figures.enc_electrons(figures.rms_from_spectrum(frequencies, densities), peak, charge_fc * FEMTO)
+    print(f"diag enc_op_error_mv {worst_mv:.3g}")
+    for group, noise in groups.items():
+        print(f"diag enc_{group}_e {noise / electron:.4g}")
+    print(f"diag enc_noise2_e {total / electron:.4g}")
+    return {"enc_e": enc_e}
 
 
 def wakeup(folder):

@@ -37,7 +37,8 @@ def test_read_columns_fails_on_a_short_row(tmp_path):
 def test_enc_of_a_flat_spectrum(capsys):
     # 10 uV/rtHz over 1 MHz is 10 mV rms; 60 mV/fC is 9.613 uV per electron
     assert post.main(["enc", "--dir", f"{CASES}/enc_good"]) == 0
-    name, value = capsys.readouterr().out.split(" = ")
+    figures = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("diag ")]
+    name, value = figures[0].split(" = ")
     assert name == "enc_e"
     assert float(value) == pytest.approx(0.01 / (0.06e15 * 1.602176634e-19), rel=1e-4)
 
