@@ -46,6 +46,11 @@ xdut VDD 0 IN OUT EN FRST SETTLE BIASOK T0 T1 T2 T3 citrel_analog
 * 1.2 pA from IN, about 1 % of the least detector leakage.
 .options gminsteps=0 rshunt=1e12
 
+* Gear integration
+* With the trapezoidal rule, transients from power-down landed now and then on states with
+* nodes far above VDD, one of the poly resistors' false solutions, and stayed there.
+.options method=gear
+
 * operating point in power-down
 * With EN low the clamps define every node, and these node sets keep the source stepping away
 * from the poly resistors' false solutions.

@@ -187,7 +187,7 @@ XAS3 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=
 XAS4 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XAS5 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XARZ vra_gate vra_zero VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.38
-XACC vra_zero VRA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XACC vra_zero VRA sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XAPD1 vra_gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XAPD2 VRA enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
