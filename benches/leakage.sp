@@ -8,24 +8,41 @@ Cdet IN 0 1p
 Ileak 0 IN {ileak}
 
 .control
-* A run whose baseline shows a false operating point is reset and run once more.
+save v(out) v(in) v(xdut.csaout) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
+
+* one wake-up from power-down for each leakage
+* A run whose baseline is out of range prints no point, so the post script fails on it.
 foreach leak 1e-10 1e-9
   alter ileak dc = $leak
-  tran 5n 8u 0 5n
-  meas tran base find v(out) at=1.95u
-  if base < 0.1 or base > 0.8
-    reset
-    alter ileak dc = $leak
-    tran 5n 8u 0 5n
-    meas tran base find v(out) at=1.95u
-  end
-  meas tran peak max v(out) from=2u to=7u
+  tran 1u 306u
+
+  meas tran base find v(out) at=299.9u
+  meas tran peak max v(out) from=300u to=305u
   let gain = (peak - base) / 10e-3
   if base > 0.1 and base < 0.8
     echo "leakage_point $leak $&gain"
   else
-    echo "leakage_false_operating_point $leak $&base"
+    echo "leakage_no_figure $leak $&base"
   end
+
+  * working point of the feedback units just before the charge
+  meas tran vin find v(in) at=299.9u
+  meas tran vcsa find v(xdut.csaout) at=299.9u
+  meas tran vsum find v(xdut.sum) at=299.9u
+  meas tran vnf find v(xdut.xcore.nf) at=299.9u
+  meas tran vnb find v(xdut.xcore.nb1) at=299.9u
+  meas tran vgf find v(xdut.vgf) at=299.9u
+  meas tran csamin min v(xdut.csaout) from=300u to=306u
+  meas tran s1max max v(xdut.s1out) from=300u to=306u
+  let mflow = vnf - vcsa
+  let mfup = vin - vnf
+  let copylow = vnb - vcsa
+  let copyup = vsum - vnb
+  echo "diag leak $leak in $&vin csaout $&vcsa sum $&vsum vgf $&vgf csaout_min $&csamin s1out_max $&s1max"
+  echo "diag leak $leak mf_lower_vds $&mflow mf_upper_vds $&mfup copy_lower_vds $&copylow copy_upper_vds $&copyup"
+  destroy all
 end
+
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -3,8 +3,8 @@ citrel feedback unit bench
 
 * feedback unit at IN against its 20 copies at SUM, both from CSAOUT
 Vin IN 0 {vin}
-Vsum SUM 0 {0.444*vdd}
-Vcsa CSAOUT 0 {0.344*vdd}
+Vsum SUM 0 {0.575*vdd}
+Vcsa CSAOUT 0 {0.362*vdd}
 Vgf VGF 0 1.1
 Vfold FOLD 0 0.2
 Vdd VDD 0 {vdd}
@@ -17,19 +17,25 @@ meas dc level when i(vfold)=40u
 alterparam vin = $&level
 reset
 
+* copy error at each leakage end
 dc vgf 0.7 1.5 1m
 let iunit = -i(vin)
 let icopy = -i(vsum) / 20
 let worst = 0
+let signed = 0
 foreach leak 1e-10 1e-9
   meas dc gate when iunit=$leak
   meas dc unit find iunit at=gate
   meas dc copy find icopy at=gate
-  let error = 100 * abs(copy / unit - 1)
-  if error > worst
-    let worst = error
+  let error = 100 * (copy / unit - 1)
+  if abs(error) > worst
+    let worst = abs(error)
   end
+  let signed = error
 end
 echo "unit_error_pct = $&worst"
+echo "unit_eps_pct = $&signed"
+
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -83,12 +83,14 @@ XBS1 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58
 XBS2 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * divider, 900 kohm
+* VR1 sits at 0.575 VDD so that the branch copies keep about 0.3 V from CSAOUT to SUM,
+* and VRA moves with it to hold the OUT baseline near 0.3 V.
 XDVS divider_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDV5 divider_top trip_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=17.06
-XDV4 trip_ref tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45.3
-XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.3
-XDV2 tap_r1 tap_csa VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.23
-XDV1 tap_csa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=42.0
+XDV4 trip_ref tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.04
+XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.7
+XDV2 tap_r1 tap_csa VSS sky130_fd_pr__res_xhigh_po w=0.35 l=25.96
+XDV1 tap_csa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44.12
 
 * divider clamps, off in operation
 * Drain junctions on the taps steer the operating point search away from the false
@@ -133,22 +135,32 @@ XSE4 settle_drain replica_bias settle_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l
 XSE5 IN settle_n settle_drain VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Mf replica, eight units
+* The upper halves are w=4 rather than the core's w=20, because the wider drains slowed the
+* replica node enough to make the VGF loop ring for 100 us after EN. CSAOUT stays within 1 mV at tt.
 XRU1 replica VGF replica1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL1 replica1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL1A replica1 VGF replica1s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL1B replica1s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU2 replica VGF replica2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL2 replica2 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL2A replica2 VGF replica2s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL2B replica2s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU3 replica VGF replica3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL3 replica3 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL3A replica3 VGF replica3s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL3B replica3s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU4 replica VGF replica4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL4 replica4 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL4A replica4 VGF replica4s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL4B replica4s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU5 replica VGF replica5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL5 replica5 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL5A replica5 VGF replica5s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL5B replica5s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU6 replica VGF replica6 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL6 replica6 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL6A replica6 VGF replica6s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL6B replica6s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU7 replica VGF replica7 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL7 replica7 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL7A replica7 VGF replica7s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL7B replica7s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRU8 replica VGF replica8 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XRL8 replica8 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL8A replica8 VGF replica8s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRL8B replica8s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * VGF buffer, 1 uA
 XGB0 vgf_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

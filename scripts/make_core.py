@@ -19,27 +19,43 @@ HEADER = """\
 XM1 FOLD IN VDD VDD sky130_fd_pr__pfet_01v8 w={m1_w} l={m1_l} as={m1_as} ad={m1_ad} ps={m1_ps} pd={m1_pd}
 
 * feedback unit
-* Mf is one split-length device: the long lower half sets the current and the wide upper
-* half takes the drain swing, so the unit at IN and its copies at SUM match within 1 %
-XMFA IN VGF NF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMFB NF VGF CSAOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 100 fF, bottom plate on the driven CSAOUT
+* Mf is one split-length device. The lower half (two l=8 segments in series) sets the current,
+* and the wide upper half keeps it about 130 mV of Vds at ss, so that both halves stay saturated.
+{mf}* 100 fF, bottom plate on the driven CSAOUT
 XCF IN CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * compensating branch
 """
 
 UNIT = """\
-XMB{k}A SUM VGF NB{k} VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMB{k}B NB{k} VGF CSAOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCB{k} SUM CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+{copy}XCB{k} SUM CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 """
+
+# feedback unit halves, width and length in um; the lower half is a series stack
+UPPER = {"w": 20.0, "l": 0.5}
+LOWER = {"w": 1.0, "l": 8.0, "segments": 2}
 
 # input transistor width and length in um
 M1 = {"w": 400.0, "l": 0.18}
 
 # diffusion extension beyond the gate, um
 DIFFUSION = 0.29
+
+
+def mos(name, drain, gate, source, width, length):
+    area = round(width * DIFFUSION, 3)
+    perimeter = round(2 * (width + DIFFUSION), 3)
+    return (f"{name} {drain} {gate} {source} VSS sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} "
+            f"as={area} ad={area} ps={perimeter} pd={perimeter}\n")
+
+
+def unit(prefix, drain, middle, source):
+    """One feedback unit: the wide upper half, then the long lower stack."""
+    text = mos(f"{prefix}A", drain, "VGF", middle, UPPER["w"], UPPER["l"])
+    nodes = [middle] + [f"{middle}S{i}" for i in range(1, LOWER["segments"])] + [source]
+    for i in range(LOWER["segments"]):
+        text += mos(f"{prefix}B{i + 1}", nodes[i], "VGF", nodes[i + 1], LOWER["w"], LOWER["l"])
+    return text
 
 
 def netlist():
@@ -49,8 +65,9 @@ def netlist():
         "m1_as": round(width * DIFFUSION, 3), "m1_ad": round(width * DIFFUSION, 3),
         "m1_ps": round(2 * (width + DIFFUSION), 3), "m1_pd": round(2 * (width + DIFFUSION), 3),
     }
+    values["mf"] = unit("XMF", "IN", "NF", "CSAOUT")
     text = HEADER.format(**values)
-    text += "".join(UNIT.format(k=k) for k in range(1, UNITS + 1))
+    text += "".join(UNIT.format(k=k, copy=unit(f"XMB{k}", "SUM", f"NB{k}", "CSAOUT")) for k in range(1, UNITS + 1))
     text += ".ends citrel_core\n"
     return text
 

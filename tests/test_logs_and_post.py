@@ -64,3 +64,9 @@ def test_trimsweep_needs_every_code(tmp_path, capsys):
 def test_post_fails_without_a_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["inl"]) == 1
+
+
+def test_leakage_fails_when_a_run_gave_no_figure(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("leakage_point 1e-10 60\nleakage_no_figure 1e-9 1.95\n")
+    assert post.main(["leakage", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
