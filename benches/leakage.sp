@@ -14,7 +14,7 @@ save v(out) v(in) v(xdut.csaout) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xc
 * A run whose baseline is out of range prints no point, so the post script fails on it.
 foreach leak 1e-10 1e-9
   alter ileak dc = $leak
-  tran 1u 306u
+  tran 0.2u 306u
 
   meas tran base find v(out) at=299.9u
   meas tran peak max v(out) from=300u to=305u

@@ -51,6 +51,10 @@ Ipvra 0 VRADRIVE dc 0 ac 0
 
 * operating point by source stepping from near the working point, 1 Tohm from every node
 .options gminsteps=0 rshunt=1e12
+
+* source stepping from zero for every operating point, and Gear integration
+* Both keep the runs off the poly resistors' false solutions, as in the channel fixture.
+.options noopiter method=gear reltol=1e-4
 .nodeset v(OUT)={0.135*vdd} v(xshaper.neg2)={0.444*vdd} v(xshaper.cp)={0.444*vdd}
 + v(S1OUT)={0.444*vdd} v(SUM)={0.444*vdd}
 
@@ -59,40 +63,41 @@ Ipvra 0 VRADRIVE dc 0 ac 0
 * The .ac runs are of a circuit that exists only if the two agree within 5 mV.
 set worst = 0
 foreach leak 1e-10 1e-9
+  reset
   alter ileak dc = $leak
-  tran 1u 300u
-  let last = length(v(out)) - 1
-  let w1 = v(in)[last]
-  let w2 = v(csaout)[last]
-  let w3 = v(sum)[last]
-  let w4 = v(s1out)[last]
-  let w5 = v(out)[last]
-  let w6 = v(vgf)[last]
-  set woken = ( $&w1 $&w2 $&w3 $&w4 $&w5 $&w6 )
   op
-  let error = 1000 * abs(v(in) - $woken[1])
-  let next = 1000 * abs(v(csaout) - $woken[2])
+  let s1 = v(in)
+  let s2 = v(csaout)
+  let s3 = v(sum)
+  let s4 = v(s1out)
+  let s5 = v(out)
+  let s6 = v(vgf)
+  set solved = ( $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 )
+  tran 0.2u 300u
+  let last = length(v(out)) - 1
+  let error = 1000 * abs(v(in)[last] - $solved[1])
+  let next = 1000 * abs(v(csaout)[last] - $solved[2])
   if next > error
     let error = next
   end
-  let next = 1000 * abs(v(sum) - $woken[3])
+  let next = 1000 * abs(v(sum)[last] - $solved[3])
   if next > error
     let error = next
   end
-  let next = 1000 * abs(v(s1out) - $woken[4])
+  let next = 1000 * abs(v(s1out)[last] - $solved[4])
   if next > error
     let error = next
   end
-  let next = 1000 * abs(v(out) - $woken[5])
+  let next = 1000 * abs(v(out)[last] - $solved[5])
   if next > error
     let error = next
   end
-  let next = 1000 * abs(v(vgf) - $woken[6])
+  let next = 1000 * abs(v(vgf)[last] - $solved[6])
   if next > error
     let error = next
   end
-  echo "diag woken $leak in $woken[1] csaout $woken[2] sum $woken[3] s1out $woken[4] out $woken[5] vgf $woken[6]"
-  echo "diag op $leak in $&v(in) csaout $&v(csaout) sum $&v(sum) s1out $&v(s1out) out $&v(out) vgf $&v(vgf)"
+  echo "diag op $leak in $solved[1] csaout $solved[2] sum $solved[3] s1out $solved[4] out $solved[5] vgf $solved[6]"
+  echo "diag woken $leak in $&v(in)[last] csaout $&v(csaout)[last] sum $&v(sum)[last] s1out $&v(s1out)[last] out $&v(out)[last] vgf $&v(vgf)[last]"
   if error > $worst
     set worst = "$&error"
   end
@@ -102,11 +107,15 @@ echo "op_error_mv = $worst"
 * loop gain by Tian's formula from one voltage and one current injection
 * The phase margin is read at the last unity crossing. Every loop is opened at 1 nA, and the
 * charge amplifier's loop again at 0.1 nA, where Mf conducts ten times less.
+reset
+alter ileak dc = 1e-9
+op
 set loops = ( csa s1 s2 vgf vra csa )
 foreach index 1 2 3 4 5 6
   set loop = $loops[$index]
   if $index = 6
     set leak = 1e-10
+    reset
     alter ileak dc = $leak
     op
   end

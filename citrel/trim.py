@@ -100,7 +100,7 @@ def run_pulse(session, code, vdd, temp):
     session.command(f"alterparam code = {code}")
     session.command("reset")
     session.command(f"option temp = {temp}")
-    session.command("tran 1u 306u")
+    session.command("tran 0.2u 306u")
     base = session.measure("meas tran base find v(out) at=299.9u")
     peak = session.measure("meas tran peak max v(out) from=300u to=305u")
     return base, peak
