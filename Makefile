@@ -12,7 +12,7 @@ BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability
 
 all: build
 
-build: build/seq/citrel_seq.spice build/cells/citrel_core.spice
+build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp
 
 # sequencer netlist
 build/seq/citrel_seq.json: rtl/citrel_seq.sv
@@ -33,6 +33,11 @@ build/seq/citrel_seq.spice: build/seq/citrel_seq.json scripts/seq_spice.py
 build/cells/citrel_core.spice: scripts/make_core.py
 	mkdir -p build/cells
 	$(PYTHON) scripts/make_core.py $@
+
+# noise companions of the poly resistors, compared with the committed ones by signoff
+build/benches/enc_companions.sp: scripts/make_companions.py $(wildcard cells/*.spice)
+	mkdir -p build/benches
+	$(PYTHON) scripts/make_companions.py $@
 
 sim: build
 	@for bench in $(BENCHES); do \

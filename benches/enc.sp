@@ -33,6 +33,8 @@ print all > enc_devices.txt
 
 * working point from power-down and the 10 fC pulse
 save v(in) v(xdut.csaout) v(xdut.sum) v(xdut.s1out) v(out) v(xdut.vgf)
+* wake each run by source stepping from zero, away from the last working state
+option noopiter
 tran 0.2u 306u
 meas tran in_tran find v(in) at=299.9u
 meas tran csaout_tran find v(xdut.csaout) at=299.9u

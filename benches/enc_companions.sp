@@ -24,51 +24,18 @@ Fc_xshaper_xs1rz xdut.xshaper.xs1rz.t1 xdut.xshaper.xs1rz.t2 Vc_xshaper_xs1rz 1
 Rc_xshaper_xr1 cn_xshaper_xr1 0 {xhigh_body(0.35, 102.66)}
 Vc_xshaper_xr1 cn_xshaper_xr1 0 0
 Fc_xshaper_xr1 xdut.xshaper.xr1.t1 xdut.xshaper.xr1.t2 Vc_xshaper_xr1 1
-Rc_xshaper_xr1b3a cn_xshaper_xr1b3a 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3a cn_xshaper_xr1b3a 0 0
-Fc_xshaper_xr1b3a xdut.xshaper.xr1b3a.t1 xdut.xshaper.xr1b3a.t2 Vc_xshaper_xr1b3a 1
-Rc_xshaper_xr1b3b cn_xshaper_xr1b3b 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3b cn_xshaper_xr1b3b 0 0
-Fc_xshaper_xr1b3b xdut.xshaper.xr1b3b.t1 xdut.xshaper.xr1b3b.t2 Vc_xshaper_xr1b3b 1
-Rc_xshaper_xr1b3c cn_xshaper_xr1b3c 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3c cn_xshaper_xr1b3c 0 0
-Fc_xshaper_xr1b3c xdut.xshaper.xr1b3c.t1 xdut.xshaper.xr1b3c.t2 Vc_xshaper_xr1b3c 1
-Rc_xshaper_xr1b3d cn_xshaper_xr1b3d 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3d cn_xshaper_xr1b3d 0 0
-Fc_xshaper_xr1b3d xdut.xshaper.xr1b3d.t1 xdut.xshaper.xr1b3d.t2 Vc_xshaper_xr1b3d 1
-Rc_xshaper_xr1b3e cn_xshaper_xr1b3e 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3e cn_xshaper_xr1b3e 0 0
-Fc_xshaper_xr1b3e xdut.xshaper.xr1b3e.t1 xdut.xshaper.xr1b3e.t2 Vc_xshaper_xr1b3e 1
-Rc_xshaper_xr1b3f cn_xshaper_xr1b3f 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3f cn_xshaper_xr1b3f 0 0
-Fc_xshaper_xr1b3f xdut.xshaper.xr1b3f.t1 xdut.xshaper.xr1b3f.t2 Vc_xshaper_xr1b3f 1
-Rc_xshaper_xr1b3g cn_xshaper_xr1b3g 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3g cn_xshaper_xr1b3g 0 0
-Fc_xshaper_xr1b3g xdut.xshaper.xr1b3g.t1 xdut.xshaper.xr1b3g.t2 Vc_xshaper_xr1b3g 1
-Rc_xshaper_xr1b3h cn_xshaper_xr1b3h 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b3h cn_xshaper_xr1b3h 0 0
-Fc_xshaper_xr1b3h xdut.xshaper.xr1b3h.t1 xdut.xshaper.xr1b3h.t2 Vc_xshaper_xr1b3h 1
-Rc_xshaper_xr1b2a cn_xshaper_xr1b2a 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b2a cn_xshaper_xr1b2a 0 0
-Fc_xshaper_xr1b2a xdut.xshaper.xr1b2a.t1 xdut.xshaper.xr1b2a.t2 Vc_xshaper_xr1b2a 1
-Rc_xshaper_xr1b2b cn_xshaper_xr1b2b 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b2b cn_xshaper_xr1b2b 0 0
-Fc_xshaper_xr1b2b xdut.xshaper.xr1b2b.t1 xdut.xshaper.xr1b2b.t2 Vc_xshaper_xr1b2b 1
-Rc_xshaper_xr1b2c cn_xshaper_xr1b2c 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b2c cn_xshaper_xr1b2c 0 0
-Fc_xshaper_xr1b2c xdut.xshaper.xr1b2c.t1 xdut.xshaper.xr1b2c.t2 Vc_xshaper_xr1b2c 1
-Rc_xshaper_xr1b2d cn_xshaper_xr1b2d 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b2d cn_xshaper_xr1b2d 0 0
-Fc_xshaper_xr1b2d xdut.xshaper.xr1b2d.t1 xdut.xshaper.xr1b2d.t2 Vc_xshaper_xr1b2d 1
-Rc_xshaper_xr1b1a cn_xshaper_xr1b1a 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b1a cn_xshaper_xr1b1a 0 0
-Fc_xshaper_xr1b1a xdut.xshaper.xr1b1a.t1 xdut.xshaper.xr1b1a.t2 Vc_xshaper_xr1b1a 1
-Rc_xshaper_xr1b1b cn_xshaper_xr1b1b 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b1b cn_xshaper_xr1b1b 0 0
-Fc_xshaper_xr1b1b xdut.xshaper.xr1b1b.t1 xdut.xshaper.xr1b1b.t2 Vc_xshaper_xr1b1b 1
-Rc_xshaper_xr1b0a cn_xshaper_xr1b0a 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b0a cn_xshaper_xr1b0a 0 0
-Fc_xshaper_xr1b0a xdut.xshaper.xr1b0a.t1 xdut.xshaper.xr1b0a.t2 Vc_xshaper_xr1b0a 1
+Rc_xshaper_xr1b3 cn_xshaper_xr1b3 0 {xhigh_body(0.35, 21.08)}
+Vc_xshaper_xr1b3 cn_xshaper_xr1b3 0 0
+Fc_xshaper_xr1b3 xdut.xshaper.xr1b3.t1 xdut.xshaper.xr1b3.t2 Vc_xshaper_xr1b3 1
+Rc_xshaper_xr1b2 cn_xshaper_xr1b2 0 {xhigh_body(0.35, 10.55)}
+Vc_xshaper_xr1b2 cn_xshaper_xr1b2 0 0
+Fc_xshaper_xr1b2 xdut.xshaper.xr1b2.t1 xdut.xshaper.xr1b2.t2 Vc_xshaper_xr1b2 1
+Rc_xshaper_xr1b1 cn_xshaper_xr1b1 0 {xhigh_body(0.35, 5.29)}
+Vc_xshaper_xr1b1 cn_xshaper_xr1b1 0 0
+Fc_xshaper_xr1b1 xdut.xshaper.xr1b1.t1 xdut.xshaper.xr1b1.t2 Vc_xshaper_xr1b1 1
+Rc_xshaper_xr1b0 cn_xshaper_xr1b0 0 {xhigh_body(0.35, 2.66)}
+Vc_xshaper_xr1b0 cn_xshaper_xr1b0 0 0
+Fc_xshaper_xr1b0 xdut.xshaper.xr1b0.t1 xdut.xshaper.xr1b0.t2 Vc_xshaper_xr1b0 1
 Rc_xshaper_xrp cn_xshaper_xrp 0 {xhigh_body(0.35, 20.64)}
 Vc_xshaper_xrp cn_xshaper_xrp 0 0
 Fc_xshaper_xrp xdut.xshaper.xrp.t1 xdut.xshaper.xrp.t2 Vc_xshaper_xrp 1
@@ -95,16 +62,16 @@ Fc_xbias_xdt2 xdut.xbias.xdt2.t1 xdut.xbias.xdt2.t2 Vc_xbias_xdt2 1
 Rc_xbias_xdv5 cn_xbias_xdv5 0 {xhigh_body(0.35, 17.06)}
 Vc_xbias_xdv5 cn_xbias_xdv5 0 0
 Fc_xbias_xdv5 xdut.xbias.xdv5.t1 xdut.xbias.xdv5.t2 Vc_xbias_xdv5 1
-Rc_xbias_xdv4 cn_xbias_xdv4 0 {xhigh_body(0.35, 45.3)}
+Rc_xbias_xdv4 cn_xbias_xdv4 0 {xhigh_body(0.35, 27.04)}
 Vc_xbias_xdv4 cn_xbias_xdv4 0 0
 Fc_xbias_xdv4 xdut.xbias.xdv4.t1 xdut.xbias.xdv4.t2 Vc_xbias_xdv4 1
-Rc_xbias_xdv3 cn_xbias_xdv3 0 {xhigh_body(0.35, 5.3)}
+Rc_xbias_xdv3 cn_xbias_xdv3 0 {xhigh_body(0.35, 7.7)}
 Vc_xbias_xdv3 cn_xbias_xdv3 0 0
 Fc_xbias_xdv3 xdut.xbias.xdv3.t1 xdut.xbias.xdv3.t2 Vc_xbias_xdv3 1
-Rc_xbias_xdv2 cn_xbias_xdv2 0 {xhigh_body(0.35, 12.23)}
+Rc_xbias_xdv2 cn_xbias_xdv2 0 {xhigh_body(0.35, 25.96)}
 Vc_xbias_xdv2 cn_xbias_xdv2 0 0
 Fc_xbias_xdv2 xdut.xbias.xdv2.t1 xdut.xbias.xdv2.t2 Vc_xbias_xdv2 1
-Rc_xbias_xdv1 cn_xbias_xdv1 0 {xhigh_body(0.35, 42)}
+Rc_xbias_xdv1 cn_xbias_xdv1 0 {xhigh_body(0.35, 44.12)}
 Vc_xbias_xdv1 cn_xbias_xdv1 0 0
 Fc_xbias_xdv1 xdut.xbias.xdv1.t1 xdut.xbias.xdv1.t2 Vc_xbias_xdv1 1
 Rc_xbias_xfc1 cn_xbias_xfc1 0 {xhigh_body(0.35, 27.14)}

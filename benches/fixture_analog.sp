@@ -46,11 +46,6 @@ xdut VDD 0 IN OUT EN FRST SETTLE BIASOK T0 T1 T2 T3 citrel_analog
 * 1.2 pA from IN, about 1 % of the least detector leakage.
 .options gminsteps=0 rshunt=1e12
 
-* operating point by source stepping from zero for every run
-* Without noopiter a run after an altered one started Newton from the last working state and
-* could settle on a false power-down solution with SUM near -0.8 V.
-.options noopiter
-
 * Gear integration, tighter tolerance and a 0.2 us step limit in the benches
 * With the trapezoidal rule and 1 us steps, the wake-up from power-down now and then accepted a
 * step that left nodes a volt outside the rails (S2's A2 at -0.9 V, OUT above VDD) and stayed there.

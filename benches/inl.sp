@@ -9,8 +9,10 @@ Ileak 0 IN {ileak}
 
 .control
 * wake the channel from power-down for each charge
+* Each operating point is found by source stepping from zero, away from the last working state.
 * The precision capacitor is scaled rather than the circuit reloaded. A baseline outside
 * 0.1 to 0.8 V is printed as a false operating point, and the post then finds a charge missing.
+option noopiter
 foreach q 0.5 1 2 4 6 8 10 12 15
   let precision = $q * 1e-15
   set capacitance = $&precision

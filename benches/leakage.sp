@@ -8,6 +8,8 @@ Cdet IN 0 1p
 Ileak 0 IN {ileak}
 
 .control
+* wake each run by source stepping from zero, away from the last working state
+option noopiter
 save v(out) v(in) v(xdut.csaout) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
 
 * one wake-up from power-down for each leakage

@@ -52,70 +52,43 @@ Ipvra 0 VRADRIVE dc 0 ac 0
 * operating point by source stepping from near the working point, 1 Tohm from every node
 .options gminsteps=0 rshunt=1e12
 
-* source stepping from zero for every operating point, and Gear integration
-* Both keep the runs off the poly resistors' false solutions, as in the channel fixture.
-.options noopiter method=gear reltol=1e-4
-.nodeset v(OUT)={0.135*vdd} v(xshaper.neg2)={0.444*vdd} v(xshaper.cp)={0.444*vdd}
-+ v(S1OUT)={0.444*vdd} v(SUM)={0.444*vdd}
+* Gear integration and a tighter tolerance, as in the channel fixture
+.options method=gear reltol=1e-4
+.nodeset v(OUT)={0.17*vdd} v(xshaper.neg2)={0.575*vdd} v(xshaper.cp)={0.575*vdd}
++ v(S1OUT)={0.575*vdd} v(SUM)={0.575*vdd}
 
 .control
-* compare the operating point with the working point that a wake-up from power-down reaches
-* The .ac runs are of a circuit that exists only if the two agree within 5 mV.
-set worst = 0
-foreach leak 1e-10 1e-9
-  reset
-  alter ileak dc = $leak
-  op
-  let s1 = v(in)
-  let s2 = v(csaout)
-  let s3 = v(sum)
-  let s4 = v(s1out)
-  let s5 = v(out)
-  let s6 = v(vgf)
-  set solved = ( $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 )
-  tran 0.2u 300u
-  let last = length(v(out)) - 1
-  let error = 1000 * abs(v(in)[last] - $solved[1])
-  let next = 1000 * abs(v(csaout)[last] - $solved[2])
-  if next > error
-    let error = next
-  end
-  let next = 1000 * abs(v(sum)[last] - $solved[3])
-  if next > error
-    let error = next
-  end
-  let next = 1000 * abs(v(s1out)[last] - $solved[4])
-  if next > error
-    let error = next
-  end
-  let next = 1000 * abs(v(out)[last] - $solved[5])
-  if next > error
-    let error = next
-  end
-  let next = 1000 * abs(v(vgf)[last] - $solved[6])
-  if next > error
-    let error = next
-  end
-  echo "diag op $leak in $solved[1] csaout $solved[2] sum $solved[3] s1out $solved[4] out $solved[5] vgf $solved[6]"
-  echo "diag woken $leak in $&v(in)[last] csaout $&v(csaout)[last] sum $&v(sum)[last] s1out $&v(s1out)[last] out $&v(out)[last] vgf $&v(vgf)[last]"
-  if error > $worst
-    set worst = "$&error"
-  end
-end
-echo "op_error_mv = $worst"
+* operating points of the working channel, from the node sets
+alter ileak dc = 1e-10
+op
+let s1 = v(in)
+let s2 = v(csaout)
+let s3 = v(sum)
+let s4 = v(s1out)
+let s5 = v(out)
+let s6 = v(vgf)
+set solved_low = ( $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 )
+echo "diag op 1e-10 in csaout sum s1out out vgf $&s1 $&s2 $&s3 $&s4 $&s5 $&s6"
+alter ileak dc = 1e-9
+op
+let s1 = v(in)
+let s2 = v(csaout)
+let s3 = v(sum)
+let s4 = v(s1out)
+let s5 = v(out)
+let s6 = v(vgf)
+set solved_high = ( $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 )
+echo "diag op 1e-9 in csaout sum s1out out vgf $&s1 $&s2 $&s3 $&s4 $&s5 $&s6"
 
 * loop gain by Tian's formula from one voltage and one current injection
 * The phase margin is read at the last unity crossing. Every loop is opened at 1 nA, and the
 * charge amplifier's loop again at 0.1 nA, where Mf conducts ten times less.
-reset
-alter ileak dc = 1e-9
-op
+set leak = 1e-9
 set loops = ( csa s1 s2 vgf vra csa )
 foreach index 1 2 3 4 5 6
   set loop = $loops[$index]
   if $index = 6
     set leak = 1e-10
-    reset
     alter ileak dc = $leak
     op
   end
@@ -139,6 +112,54 @@ foreach index 1 2 3 4 5 6
   echo "{$loop}_pm_deg = $&margin"
   echo "diag {$loop} at $leak unity_hz $&unity"
 end
+
+* wake the channel from power-down and compare with the operating points
+* The .ac runs are of a circuit that exists only if the two agree within 5 mV. Each wake-up
+* starts by source stepping from zero, away from the last working state.
+option noopiter
+set worst = 0
+foreach leak 1e-10 1e-9
+  alter ileak dc = $leak
+  tran 0.2u 300u
+  if $leak = 1e-10
+    set solved = ( $solved_low )
+  else
+    set solved = ( $solved_high )
+  end
+  let last = length(v(out)) - 1
+  let w1 = v(in)[last]
+  let w2 = v(csaout)[last]
+  let w3 = v(sum)[last]
+  let w4 = v(s1out)[last]
+  let w5 = v(out)[last]
+  let w6 = v(vgf)[last]
+  echo "diag woken $leak in csaout sum s1out out vgf $&w1 $&w2 $&w3 $&w4 $&w5 $&w6"
+  let error = 1000 * abs(w1 - $solved[1])
+  let next = 1000 * abs(w2 - $solved[2])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(w3 - $solved[3])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(w4 - $solved[4])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(w5 - $solved[5])
+  if next > error
+    let error = next
+  end
+  let next = 1000 * abs(w6 - $solved[6])
+  if next > error
+    let error = next
+  end
+  if error > $worst
+    set worst = "$&error"
+  end
+end
+echo "op_error_mv = $worst"
 shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

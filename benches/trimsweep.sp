@@ -9,8 +9,10 @@ Ileak 0 IN {ileak}
 
 .control
 * wake the channel from power-down at each code
+* Each operating point is found by source stepping from zero, away from the last working state.
 * A baseline outside 0.1 to 0.8 V is printed as a false operating point, and the post then
 * finds a code missing.
+option noopiter
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset

@@ -60,7 +60,7 @@ XS1CC X1 Z1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS1RZ Z1 S1DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.74
 
 * C1 fixed part
-* Each trim bit adds 22 fF units to C1 and shorts 19.4 kohm units of R1.
+* Each trim bit adds 22 fF units to C1 and shorts 19.4 kohm of R1 per unit.
 XC1 SUM S1OUT sky130_fd_pr__cap_mim_m3_1 w=20.42 l=20.42
 
 * C1 bit 0
@@ -107,33 +107,24 @@ XC1Z3P CS3 T3 VR1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58
 XR1 S1OUT RN3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.66
 
 * R1 bit 3
-XR1B3A RN3 RB3A VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3B RB3A RB3B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3C RB3B RB3C VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3D RB3C RB3D VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3E RB3D RB3E VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3F RB3E RB3F VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3G RB3F RB3G VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B3H RB3G RN2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
+* one resistor of the same value as eight 19.4 kohm units, since the kit resistor admits
+* false solutions at nodes between two poly segments with nothing else on them
+XR1B3 RN3 RN2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=21.08
 XR1S3N RN3 T3 RN2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S3P RN3 T3B RN2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * R1 bit 2
-XR1B2A RN2 RB2A VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B2B RB2A RB2B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B2C RB2B RB2C VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B2D RB2C RN1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
+XR1B2 RN2 RN1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.55
 XR1S2N RN2 T2 RN1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S2P RN2 T2B RN1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * R1 bit 1
-XR1B1A RN1 RB1A VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
-XR1B1B RB1A RN0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
+XR1B1 RN1 RN0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.29
 XR1S1N RN1 T1 RN0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S1P RN1 T1B RN0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * R1 bit 0
-XR1B0A RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
+XR1B0 RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
 XR1S0N RN0 T0 SUM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S0P RN0 T0B SUM VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
@@ -181,5 +172,13 @@ XS2RZ Z2 S2DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
 XRA NEG2 VRA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.11
 XRB NEG2 OUT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
 XCB NEG2 OUT sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+
+* S2 input clamps, off in operation
+* NEG2 and CP see only poly resistors, capacitors and gates. Drain junctions on them rule out
+* the res_xhigh_po solutions of hundreds of volts that ngspice otherwise finds there.
+XS2K1 NEG2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XS2K2 NEG2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XS2K3 CP VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XS2K4 CP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 .ends citrel_shaper

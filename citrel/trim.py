@@ -151,6 +151,7 @@ def main():
     deck = write_deck(folder, root, leakage)
     session = Session(deck, folder)
     try:
+        session.command("option noopiter")
         code, _ = bisect(lambda c: gain_at(session, c, TRIM_VDD, TRIM_TEMP))
         trimmed = gain_at(session, code, vdd, temp)
         untrimmed = gain_at(session, NOMINAL_CODE, vdd, temp)

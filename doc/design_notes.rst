@@ -77,3 +77,35 @@ CSAOUT saturated by a rising supply
 -----------------------------------
 
 When VDD rises after FRST has fallen, IN must follow it and the charge amplifier pushes about ten times the supply change onto CSAOUT. A 100 mV step at tt drove CSAOUT from 0.63 V to 1.78 V with VDD at 1.9 V, and it was still at 1.63 V 270 us later, since only the leakage recharges IN once the feedback transistor is off. The bias block now compares CSAOUT with a divider tap at 0.86 VDD and holds BIASOK low while CSAOUT is above it, with 28 to 39 mV of hysteresis and a 0.24 us minimum low time, so the sequencer restarts and FRST ties IN to CSAOUT again. In block runs with an ideal stand-in for the sequencer, BIASOK fell 92 to 233 ns after the crossing at every corner and CSAOUT returned to the IN level, with no trip at FRST release or on a 15 fC pulse. The threshold sits only 96 mV below the railed CSAOUT at ss, so a step of less than about 90 mV is not caught there. These runs are not part of the project's benches; the whole-circuit supply ramp and step are still to be added.
+
+Noise of the charge amplifier's reference chain
+-----------------------------------------------
+
+The per-device .noise breakdown at tt, 1 nA and code 7 gave 1720 of the 1740 e to the bias generator and the CSA's reference devices, seen through the 28:1 sink mirror and the 5:1 load mirror. The sink, load and cascode gates now sit behind 25 Mohm of poly and 10 to 20 pF of MOS capacitance, with corners of 320 to 640 Hz, and FRST bypasses each resistor through an NMOS switch so that the gates settle during the reset. The sink is w=224 l=4 in 28 fingers and the load mirror l=4, for their 1/f noise. The reference chain now gives 1.8 e. The power-down clamps were first placed on the filtered gates, and at ff their leakage through 25 Mohm moved the load gate by 85 mV. The clamps now sit on the diode side, and links driven by EN pull the filtered gates with them.
+
+The enc bench gives 224, 236 and 217 e at tt, ss and ff (``signoff sim signoff/citrel.toml enc --corner tt``, schematic). The sink's channel thermal noise (about 70 e) no longer falls with gate area, and a lower gm at this current needs a larger saturation voltage than the headroom allows. The VRA buffer (78 e, the thermal noise of its input pair at 1 uA a side) and S1 with S2 (80 e) are over their budget lines, which keeps the 200 e stretch out of reach.
+
+Silent poly resistors in .noise
+-------------------------------
+
+The kit's res_xhigh_po body is a behavioural resistor, and ngspice gives it no thermal noise. ``scripts/make_companions.py`` writes ``benches/enc_companions.sp``, a noise-only companion across the body of each of the 36 poly resistors, whose value is the kit's own body formula at the run's corner. ``tests/test_enc.py`` runs ngspice on one kit resistor of 1 Mohm and reads 128.7 nV/sqrt(Hz), which is 4kTR, against 1.9 nV/sqrt(Hz) without the companion. R1, Rp and Ra with Rb now add 37, 21 and 30 e at tt.
+
+False operating points after an altered run
+-------------------------------------------
+
+With every bench waking the channel from power-down, 3 of 16 trim-sweep codes and 1 of 9 INL charges still ended with the baseline at 1.78 V or near 0 V. The transient started from a false power-down solution, with SUM at -0.77 V and CSAOUT at 1.67 V, because each operating point after the first started Newton from the last run's working state. ``.options noopiter`` makes every operating point go through source stepping from zero, and the same sample then wakes correctly.
+
+Transient steps outside the rails
+---------------------------------
+
+At ss and 0.1 nA a wake-up accepted one 0.3 us step in which S2's first-stage output A2 fell from 1.69 to -1.02 V and OUT rose to 2.16 V, and the run stayed there. A run of the same circuit with 5 ns steps and reltol=1e-4 did not. The channel benches now integrate with Gear's method at reltol=1e-4 and a 0.2 us step limit, and either measure alone cleared the case. A run costs about 10 s of CPU at tt.
+
+Cost of the pulse window
+------------------------
+
+A tick source with 2.5 ns breakpoints around the pulse took 11,500 of the 12,000 time points of a 306 us run. Breakpoints every 10 ns (a 20 ns tick) move the 10 fC gain by 0.01 % and cut the run to 9 s.
+
+VRA buffer phase margin
+-----------------------
+
+The stability bench now opens the VRA buffer's loop at its output. With a 200 fF compensation capacitor the loop crossed unity at 22 MHz with 38 degrees of margin at tt. The capacitor is now 1.35 pF (26 x 26 um), which gives 68, 68 and 63 degrees at tt, ss and ff.
