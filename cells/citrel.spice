@@ -1,6 +1,6 @@
 * citrel channel with sequencer
 
 .subckt citrel VDD VSS IN OUT EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY
-xanalog VDD VSS IN OUT EN FRST VSS BIASOK TRIM0 TRIM1 TRIM2 TRIM3 citrel_analog
-xseq CLK EN BIASOK FRST READY VDD VSS citrel_seq
+xanalog VDD VSS IN OUT EN FRST SETTLE BIASOK TRIM0 TRIM1 TRIM2 TRIM3 citrel_analog
+xseq CLK EN BIASOK FRST SETTLE READY VDD VSS citrel_seq
 .ends citrel

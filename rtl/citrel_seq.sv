@@ -5,16 +5,18 @@ module citrel_seq (
     input  logic en,
     input  logic biasok,
     output logic frst,
+    output logic settle,
     output logic ready
 );
 
-    localparam int unsigned RESET_CYCLES = 64;
-    localparam int unsigned READY_CYCLES = 128;
+    localparam int unsigned RESET_CYCLES = 96;
+    localparam int unsigned SETTLE_CYCLES = 20;
+    localparam int unsigned READY_CYCLES = 190;
 
     logic       arm_n;
     logic [1:0] sync;
     logic       run_n;
-    logic [6:0] count;
+    logic [7:0] count;
 
     // hold everything in reset while disabled or unbiased
     assign arm_n = en & biasok;
@@ -26,16 +28,21 @@ module citrel_seq (
     end
     assign run_n = sync[1];
 
-    // count the reset and settling windows, then stop
+    // count the reset, settling and waiting windows, then stop
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            count <= '0;
-            frst  <= 1'b1;
-            ready <= 1'b0;
+            count  <= '0;
+            frst   <= 1'b1;
+            settle <= 1'b0;
+            ready  <= 1'b0;
         end else if (!ready) begin
-            count <= count + 7'd1;
-            if (count == 7'(RESET_CYCLES - 1)) frst  <= 1'b0;
-            if (count == 7'(READY_CYCLES - 1)) ready <= 1'b1;
+            count <= count + 8'd1;
+            if (count == 8'(RESET_CYCLES - 1)) begin
+                frst   <= 1'b0;
+                settle <= 1'b1;
+            end
+            if (count == 8'(RESET_CYCLES + SETTLE_CYCLES - 1)) settle <= 1'b0;
+            if (count == 8'(READY_CYCLES - 1)) ready <= 1'b1;
         end
     end
 

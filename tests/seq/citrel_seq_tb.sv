@@ -7,8 +7,12 @@ module citrel_seq_tb;
     localparam int PERIOD = 1000;
     localparam int HALF = PERIOD / 2;
     localparam int SYNC_EDGES = 2;
-    localparam int RESET_CYCLES = 64;
-    localparam int READY_CYCLES = 64;
+    localparam int RESET_CYCLES = 96;
+    localparam int SETTLE_CYCLES = 20;
+    localparam int READY_CYCLES = 190;
+    localparam int SETTLE_EDGE = SYNC_EDGES + RESET_CYCLES;
+    localparam int WAIT_EDGE = SETTLE_EDGE + SETTLE_CYCLES;
+    localparam int READY_EDGE = SYNC_EDGES + READY_CYCLES;
     localparam int RANDOM_STEPS = 500;
     localparam int REPORT_LIMIT = 20;
     localparam longint WATCHDOG_NS = 200_000_000;
@@ -16,7 +20,7 @@ module citrel_seq_tb;
     // Inputs never change within GUARD of a clock edge, so the synchroniser's
     // first stage is never asked to resolve a tie that silicon would leave metastable.
     localparam int GUARD = 20;
-    localparam int SETTLE = 10;
+    localparam int PROPAGATION = 10;
 
     logic clk_phase = 1'b0;
     logic clk_on = 1'b0;
@@ -24,12 +28,13 @@ module citrel_seq_tb;
     logic biasok;
     wire  clk = clk_phase & clk_on;
     wire  frst;
+    wire  settle;
     wire  ready;
 
     int unsigned seed = 1;
     int unsigned en_start = 0;
     int unsigned edges = 0;
-    logic [6:0] held_count;
+    logic [7:0] held_count;
     int unsigned checks = 0;
     int unsigned failures = 0;
     int unsigned unknowns = 0;
@@ -38,6 +43,7 @@ module citrel_seq_tb;
     int unsigned readies = 0;
     int unsigned drops_in_reset = 0;
     int unsigned drops_in_settle = 0;
+    int unsigned drops_in_wait = 0;
     int unsigned drops_when_ready = 0;
     int unsigned drops_clock_stopped = 0;
     int unsigned glitches = 0;
@@ -47,6 +53,7 @@ module citrel_seq_tb;
         .en    (en),
         .biasok(biasok),
         .frst  (frst),
+        .settle(settle),
         .ready (ready)
     );
 
@@ -59,11 +66,15 @@ module citrel_seq_tb;
     endfunction
 
     function automatic logic want_frst();
-        return edges < SYNC_EDGES + RESET_CYCLES;
+        return edges < SETTLE_EDGE;
+    endfunction
+
+    function automatic logic want_settle();
+        return edges >= SETTLE_EDGE && edges < WAIT_EDGE;
     endfunction
 
     function automatic logic want_ready();
-        return edges >= SYNC_EDGES + RESET_CYCLES + READY_CYCLES;
+        return edges >= READY_EDGE;
     endfunction
 
     always @(en, biasok) begin
@@ -74,19 +85,19 @@ module citrel_seq_tb;
     task automatic check(input string where);
         checks++;
         // Icarus 13 gives $isunknown of a concatenation as 1, so test with a reduction instead.
-        if ((^{frst, ready}) === 1'bx) unknowns++;
-        if (frst !== want_frst() || ready !== want_ready()) begin
+        if ((^{frst, settle, ready}) === 1'bx) unknowns++;
+        if (frst !== want_frst() || settle !== want_settle() || ready !== want_ready()) begin
             failures++;
             if (failures <= REPORT_LIMIT)
-                $display("FAIL at %0d ns (%s): frst=%b ready=%b, expected frst=%b ready=%b after %0d edges, en=%b biasok=%b",
-                         $time, where, frst, ready, want_frst(), want_ready(), edges, en, biasok);
+                $display("FAIL at %0d ns (%s): frst=%b settle=%b ready=%b, expected %b %b %b after %0d edges, en=%b biasok=%b",
+                         $time, where, frst, settle, ready, want_frst(), want_settle(), want_ready(), edges, en, biasok);
         end
     endtask
 
     // The counter must hold once ready rises, to save power. The netlist keeps
     // the name count, so this reaches into the gates as well as the RTL.
     task automatic check_held();
-        if (edges > SYNC_EDGES + RESET_CYCLES + READY_CYCLES && dut.count !== held_count) begin
+        if (edges > READY_EDGE && dut.count !== held_count) begin
             failures++;
             if (failures <= REPORT_LIMIT)
                 $display("FAIL at %0d ns: count moved from %0d to %0d after ready", $time, held_count, dut.count);
@@ -99,7 +110,7 @@ module citrel_seq_tb;
         check("rising edge");
         check_held();
         if (armed() && edges < 1_000_000) edges++;
-        if (edges == SYNC_EDGES + RESET_CYCLES + READY_CYCLES) readies++;
+        if (edges == READY_EDGE) readies++;
     end
 
     always @(negedge clk) if ($time > 0) check("falling edge");
@@ -144,7 +155,8 @@ module citrel_seq_tb;
         if (!clk_on) drops_clock_stopped++;
         if (want_ready()) drops_when_ready++;
         else if (want_frst()) drops_in_reset++;
-        else drops_in_settle++;
+        else if (want_settle()) drops_in_settle++;
+        else drops_in_wait++;
     endtask
 
     task automatic drive(input logic en_value, input logic biasok_value);
@@ -153,7 +165,7 @@ module citrel_seq_tb;
         else if (!armed()) releases++;
         en = en_value;
         biasok = biasok_value;
-        #SETTLE check("input change");
+        #PROPAGATION check("input change");
     endtask
 
     // pulse one input low for less than a cycle
@@ -171,25 +183,25 @@ module citrel_seq_tb;
         wait_clear();
         en = en_value;
         biasok = biasok_value;
-        #SETTLE check("after glitch");
+        #PROPAGATION check("after glitch");
     endtask
 
     task automatic stop_clock();
         wait_low();
         clk_on = 1'b0;
-        #SETTLE check("clock stopped");
+        #PROPAGATION check("clock stopped");
     endtask
 
     task automatic start_clock();
         wait_low();
         clk_on = 1'b1;
-        #SETTLE check("clock started");
+        #PROPAGATION check("clock started");
     endtask
 
     // run until ready, then a few cycles more
     task automatic wake();
         drive(1'b1, 1'b1);
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + READY_CYCLES + 3);
+        wait_cycles(READY_EDGE + 3);
     endtask
 
     task automatic directed();
@@ -205,16 +217,24 @@ module citrel_seq_tb;
             drive(1'b0, 1'b1);
             wait_cycles(pick(0, 3));
             drive(1'b1, 1'b1);
-            wait_cycles(pick(0, SYNC_EDGES + RESET_CYCLES - 2));
+            wait_cycles(pick(0, SETTLE_EDGE - 2));
             drive(1'b1, 1'b0);
             wait_cycles(pick(0, 2));
         end
 
-        // drop en between frst and ready
+        // drop biasok during settle, as a railed amplifier does, and wake again
         wake();
         drive(1'b0, 1'b1);
         drive(1'b1, 1'b1);
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + pick(1, READY_CYCLES - 2));
+        wait_cycles(SETTLE_EDGE + pick(0, SETTLE_CYCLES - 2));
+        drive(1'b1, 1'b0);
+        wait_cycles(pick(0, 2));
+        wake();
+
+        // drop en between settle and ready
+        drive(1'b0, 1'b1);
+        drive(1'b1, 1'b1);
+        wait_cycles(WAIT_EDGE + pick(0, READY_EDGE - WAIT_EDGE - 2));
         drive(1'b0, 1'b1);
 
         // drop each input once ready
@@ -231,13 +251,13 @@ module citrel_seq_tb;
         // pulse inputs low for less than a cycle
         wake();
         glitch(1'b1, 3);
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + READY_CYCLES + 3);
+        wait_cycles(READY_EDGE + 3);
         glitch(1'b0, 700);
         wait_cycles(30);
         glitch(1'b1, 40);
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + 10);
+        wait_cycles(SETTLE_EDGE + 10);
         glitch(1'b0, 5);
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + READY_CYCLES + 3);
+        wait_cycles(READY_EDGE + 3);
 
         // reset with the clock stopped
         stop_clock();
@@ -245,7 +265,7 @@ module citrel_seq_tb;
         drive(1'b1, 1'b1);
         wait_cycles(10);
         start_clock();
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + READY_CYCLES + 3);
+        wait_cycles(READY_EDGE + 3);
 
         // stop the clock mid-count
         drive(1'b1, 1'b0);
@@ -259,7 +279,7 @@ module citrel_seq_tb;
         glitch(1'b0, 30);
         wait_cycles(3);
         start_clock();
-        wait_cycles(SYNC_EDGES + RESET_CYCLES + READY_CYCLES + 3);
+        wait_cycles(READY_EDGE + 3);
     endtask
 
     task automatic random_steps();
@@ -288,7 +308,7 @@ module citrel_seq_tb;
                     start_clock();
                 end
                 7: wait_cycles(pick(0, 5));
-                default: wait_cycles(pick(0, SYNC_EDGES + RESET_CYCLES + READY_CYCLES + 10));
+                default: wait_cycles(pick(0, READY_EDGE + 10));
             endcase
         end
     endtask
@@ -316,7 +336,7 @@ module citrel_seq_tb;
         endcase
         $display("citrel_seq_tb: seed %0d, en starts at %b, biasok low", seed, en);
 
-        #SETTLE check("power-up");
+        #PROPAGATION check("power-up");
         wait_low();
         clk_on = 1'b1;
         wait_cycles(3);
@@ -326,8 +346,8 @@ module citrel_seq_tb;
         directed();
         random_steps();
 
-        $display("citrel_seq_tb: coverage releases=%0d readies=%0d drops_in_reset=%0d drops_in_settle=%0d drops_when_ready=%0d drops_clock_stopped=%0d glitches=%0d",
-                 releases, readies, drops_in_reset, drops_in_settle, drops_when_ready, drops_clock_stopped, glitches);
+        $display("citrel_seq_tb: coverage releases=%0d readies=%0d drops_in_reset=%0d drops_in_settle=%0d drops_in_wait=%0d drops_when_ready=%0d drops_clock_stopped=%0d glitches=%0d",
+                 releases, readies, drops_in_reset, drops_in_settle, drops_in_wait, drops_when_ready, drops_clock_stopped, glitches);
         $display("citrel_seq_tb: done at %0d ns, checks %0d, failures %0d, unknown_outputs %0d",
                  $time, checks, failures, unknowns);
         $finish;
