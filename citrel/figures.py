@@ -103,33 +103,45 @@ def value_at(times, values, when):
     raise FigureError(f"time {when} was not found")
 
 
-def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, window=4e-6):
-    """Time from enable until every later baseline and pulse matches the last pulse.
+def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, window=4e-6, tail=20e-6):
+    """Time from enable after which the baseline and every pulse match the settled channel.
 
-    `pulses` are the injection times, the last one being the settled reference. Each
-    pulse gives a baseline just before it and one halfway to the next pulse.
+    `pulses` are the injection times, the last one being the settled reference, whose
+    baseline just before it is the final one. The baseline is every sample from enable to
+    the reference, less `tail` after each pulse. It holds from its last sample outside the
+    band, and the pulses hold from the first pulse after which all lie within `peak_pct`.
     """
     if len(pulses) < 2:
         raise FigureError("wake-up needs at least one pulse before the reference")
     if sorted(pulses) != list(pulses) or pulses[0] <= enable:
         raise FigureError("pulses must follow enable in order")
-    records = []
-    for k, start in enumerate(pulses):
-        base = value_at(times, values, start - 0.1e-6)
+    if len(times) != len(values) or sorted(times) != list(times):
+        raise FigureError("the waveform's times must rise, one value each")
+    if pulses[-1] + window > times[-1] or enable < times[0]:
+        raise FigureError("the waveform does not cover enable and the reference pulse")
+    reference = pulses[-1]
+    final_base = value_at(times, values, reference - 0.1e-6)
+
+    # amplitudes against the reference
+    amplitudes = []
+    for start in pulses:
         _, top = parabolic_peak(times, values, start, start + window)
-        later = [base]
-        if k + 1 < len(pulses):
-            later.append(value_at(times, values, 0.5 * (start + pulses[k + 1])))
-        records.append((start, later, top - base))
-    final_base = records[-1][1][0]
-    reference = records[-1][2]
-    if reference <= 0:
+        amplitudes.append(top - value_at(times, values, start - 0.1e-6))
+    if amplitudes[-1] <= 0:
         raise FigureError("the reference pulse has no positive amplitude")
-    settled_from = None
-    for start, bases, amplitude in reversed(records):
-        good = all(abs(b - final_base) <= baseline_mv * 1e-3 for b in bases)
-        good = good and abs(amplitude / reference - 1.0) <= peak_pct / 100.0
-        if not good:
+    pulses_from = reference
+    for start, amplitude in reversed(list(zip(pulses, amplitudes))):
+        if abs(amplitude / amplitudes[-1] - 1.0) > peak_pct / 100.0:
             break
-        settled_from = start
-    return settled_from - enable
+        pulses_from = start
+
+    # last baseline sample outside the band
+    base_from = enable
+    for t, v in zip(times, values):
+        if t < enable or t > reference - 0.1e-6:
+            continue
+        if any(start - 0.1e-6 < t < start + tail for start in pulses[:-1]):
+            continue
+        if abs(v - final_base) > baseline_mv * 1e-3:
+            base_from = t
+    return max(pulses_from, base_from) - enable

@@ -105,24 +105,69 @@ def _train(enable, pulses, amplitude_of, baseline_of, step=50e-9):
     return times, values
 
 
-def test_wake_time_is_the_first_pulse_after_which_all_agree():
-    enable = 10e-6
-    pulses = [100e-6 + 20e-6 * k for k in range(8)] + [600e-6]
-    # the amplitude recovers to within 1 % from the pulse at 160 us on
-    amplitude = lambda start: 0.6 * (0.97 if start < 160e-6 else 1.0)
-    times, values = _train(enable, pulses, amplitude, lambda t: 0.3)
-    assert figures.wake_time(times, values, enable, pulses) == pytest.approx(150e-6)
+ENABLE = 10e-6
+PULSES = [100e-6, 300e-6, 500e-6, 700e-6]
 
 
-def test_wake_time_follows_a_late_baseline():
-    enable = 10e-6
-    pulses = [100e-6 + 20e-6 * k for k in range(8)] + [600e-6]
-    # the baseline is 8 mV off until 200 us, so the first good pulse is the one at 220 us
-    baseline = lambda t: 0.3 + (0.008 if t < 200e-6 else 0.0)
-    times, values = _train(enable, pulses, lambda start: 0.6, baseline)
-    assert figures.wake_time(times, values, enable, pulses) == pytest.approx(220e-6 - enable)
+def _settling(start, step, tau):
+    """Baseline of 0.3 V with an offset `step` decaying from `start`."""
+    return lambda t: 0.3 + (step if t < start else step * math.exp(-(t - start) / tau))
+
+
+def test_wake_time_of_a_settling_baseline():
+    # 50 mV decaying with 20 us from 100 us enters the 5 mV band at 100 + 20 ln 10 us,
+    # and the pulse tail after 100 us is left out of the baseline
+    times, values = _train(ENABLE, PULSES, lambda start: 0.6, _settling(100e-6, 0.05, 20e-6))
+    expected = 100e-6 + 20e-6 * math.log(10) - ENABLE
+    assert figures.wake_time(times, values, ENABLE, PULSES) == pytest.approx(expected, abs=60e-9)
+
+
+def test_wake_time_of_a_small_first_pulse():
+    amplitude = lambda start: 0.6 * (0.985 if start < 300e-6 else 1.0)
+    times, values = _train(ENABLE, PULSES, amplitude, lambda t: 0.3)
+    assert figures.wake_time(times, values, ENABLE, PULSES) == pytest.approx(300e-6 - ENABLE)
+
+
+@pytest.mark.parametrize("late_pulse, late_base, expected", [
+    (500e-6, 150e-6, 500e-6),
+    (300e-6, 420e-6, 420e-6),
+])
+def test_wake_time_takes_the_later_criterion(late_pulse, late_base, expected):
+    amplitude = lambda start: 0.6 * (1.02 if start < late_pulse else 1.0)
+    baseline = lambda t: 0.3 + (0.008 if t < late_base else 0.0)
+    times, values = _train(ENABLE, PULSES, amplitude, baseline)
+    assert figures.wake_time(times, values, ENABLE, PULSES) == pytest.approx(expected - ENABLE, abs=60e-9)
+
+
+@pytest.mark.parametrize("error, settled", [(0.004, True), (-0.004, True), (0.006, False), (-0.006, False)])
+def test_wake_time_baseline_band_in_both_directions(error, settled):
+    baseline = lambda t: 0.3 + (error if t < 250e-6 else 0.0)
+    times, values = _train(ENABLE, PULSES, lambda start: 0.6, baseline)
+    wake = figures.wake_time(times, values, ENABLE, PULSES)
+    assert wake == pytest.approx(100e-6 - ENABLE if settled else 250e-6 - ENABLE, abs=60e-9)
+
+
+@pytest.mark.parametrize("share, settled", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
+def test_wake_time_pulse_band_in_both_directions(share, settled):
+    amplitude = lambda start: 0.6 * (share if start < 300e-6 else 1.0)
+    times, values = _train(ENABLE, PULSES, amplitude, lambda t: 0.3)
+    wake = figures.wake_time(times, values, ENABLE, PULSES)
+    assert wake == pytest.approx(100e-6 - ENABLE if settled else 300e-6 - ENABLE)
 
 
 def test_wake_time_rejects_pulses_before_enable():
     with pytest.raises(figures.FigureError):
         figures.wake_time([0, 1e-3], [0, 0], 5e-6, [1e-6, 2e-6])
+
+
+def test_wake_time_rejects_a_waveform_that_stops_before_the_reference():
+    times, values = _train(ENABLE, PULSES, lambda start: 0.6, lambda t: 0.3)
+    cut = [k for k, t in enumerate(times) if t < 600e-6]
+    with pytest.raises(figures.FigureError):
+        figures.wake_time([times[k] for k in cut], [values[k] for k in cut], ENABLE, PULSES)
+
+
+def test_wake_time_rejects_a_flat_reference():
+    times, values = _train(ENABLE, PULSES, lambda start: 0.6 if start < 700e-6 else 0.0, lambda t: 0.3)
+    with pytest.raises(figures.FigureError):
+        figures.wake_time(times, values, ENABLE, PULSES)

@@ -1,5 +1,7 @@
 """Bench output readers and post scripts."""
 
+import math
+
 import pytest
 
 from citrel import post
@@ -64,3 +66,40 @@ def test_trimsweep_needs_every_code(tmp_path, capsys):
 def test_post_fails_without_a_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["inl"]) == 1
+
+
+def _write_wakeup(folder, log_lines, step=50e-9):
+    """A flat 0.3 V baseline with 0.6 V pulses at 100, 300 and 500 us."""
+    pulses = [100e-6, 300e-6, 500e-6]
+    rows = []
+    for k in range(int(510e-6 / step)):
+        t = k * step
+        v = 0.3 + sum(0.6 * (t - p) / 1e-6 * math.exp(1 - (t - p) / 1e-6) for p in pulses if t > p)
+        rows.append(f"{t:.6e} {v:.6e}\n")
+    (folder / "wake_out.txt").write_text("".join(rows))
+    (folder / "run.log").write_text("".join(line + "\n" for line in log_lines))
+
+
+def test_wakeup_of_a_settled_channel(tmp_path, capsys):
+    lines = ["wake_enable 1e-05"] + [f"wake_pulse {p}" for p in ("1e-4", "3e-4", "5e-4")]
+    _write_wakeup(tmp_path, lines)
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "wake_us = 90"
+
+
+@pytest.mark.parametrize("lines", [
+    ["wake_pulse 1e-4", "wake_pulse 3e-4"],
+    ["wake_enable 1e-05", "wake_enable 2e-05", "wake_pulse 1e-4", "wake_pulse 3e-4"],
+    ["wake_enable 1e-05", "wake_pulse 1e-4 x"],
+    ["wake_enable 1e-05"],
+])
+def test_wakeup_fails_on_a_garbled_log(tmp_path, capsys, lines):
+    _write_wakeup(tmp_path, lines)
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_wakeup_fails_without_its_waveform(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("wake_enable 1e-05\nwake_pulse 1e-4\nwake_pulse 3e-4\n")
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
