@@ -8,6 +8,11 @@ import re
 import sys
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
+
+# estimated wire load of a routed net, femtofarads
+WIRE_BASE_FF = 2.0
+WIRE_PER_SINK_FF = 1.5
 
 
 def cell_ports(spice_path):
@@ -38,12 +43,33 @@ def net_names(module):
     return names
 
 
+def wire_loads(module, names):
+    """Estimated capacitance of every net, from the number of pins it drives."""
+    sinks = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            for bit in bits:
+                if isinstance(bit, int):
+                    sinks.setdefault(names[bit], 0)
+                    if pin not in OUTPUT_PINS:
+                        sinks[names[bit]] += 1
+    return {net: WIRE_BASE_FF + WIRE_PER_SINK_FF * count for net, count in sorted(sinks.items())}
+
+
+def write_wire_loads(module, names, out):
+    out.write(f"* estimated wire loads, {WIRE_BASE_FF:g} fF and {WIRE_PER_SINK_FF:g} fF a sink\n")
+    for index, (net, load) in enumerate(wire_loads(module, names).items()):
+        out.write(f"Cwire{index} {net} VSS {load:g}f\n")
+
+
 def write_spice(design, top, ports, out):
     module = design["modules"][top]
     names = net_names(module)
     top_ports = [p for p in module["ports"]]
     out.write(f"* {top} netlist\n")
     out.write("* Written by scripts/seq_spice.py from the Yosys netlist; do not edit.\n")
+    out.write("* Each net carries a wire load estimated from its sinks, because the kit's cells have no\n")
+    out.write("* parasitics and ngspice would otherwise step across a flop's clock-to-Q window.\n")
     out.write(f".subckt {top} {' '.join(top_ports)} VDD VSS\n")
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -64,6 +90,7 @@ def write_spice(design, top, ports, out):
                 raise SystemExit(f"seq_spice: pin {pin} of {name} is tied to a constant")
             nodes.append(names[bits[0]])
         out.write(f"X{index} {' '.join(nodes)} {kind}\n")
+    write_wire_loads(module, names, out)
     out.write(f".ends {top}\n")
 
 
