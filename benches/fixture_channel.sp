@@ -3,14 +3,15 @@
 .param code=7
 .param cinj=10f
 .param charge=10
-.param ton=10u
+.param ton=2u
 .param clock=1
 
 Vdd VDD 0 {vdd}
 
 * logic inputs through kit buffers
-* CLK edges of 1 ns keep ngspice from stepping across the flops' clock-to-Q window.
-Vclk CLKS 0 pulse(0 {vdd*clock} 0.5u 1n 1n 499n 1u)
+* The clock rises on every whole microsecond, so BIASOK (1.1 to 1.6 us after EN)
+* is taken by the edge at EN + 2 us at every corner.
+.include benches/clock.sp
 Ven ENS 0 pwl(0 0 {ton} 0 {ton+10n} {vdd})
 Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
 Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -27,9 +28,6 @@ xbt3 TS3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
 Cload OUT 0 2p
 
 xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
-
-* tighter step control so that every counter flop resolves its clock edge
-.option trtol=1
 
 * 1 Tohm from every node to ground
 * The kit's cells carry no junction areas, and at ff and 70 C a stacked node left floating stalls the
