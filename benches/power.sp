@@ -12,14 +12,21 @@ Rq QS QR 50
 Cq QR IN {cinj}
 
 .control
-save i(vdd) v(vdd) v(ready)
-tran 1u 200u
-meas tran ready find v(ready) at=150u
-meas tran isupply avg i(vdd) from=150u to=200u
-meas tran supply avg v(vdd) from=150u to=200u
+set num_threads=1
+save i(vdd) v(vdd) v(ready) v(en)
+tran 1u 210u
+meas tran ten when v(en)=0.8 rise=1
+meas tran tready when v(ready)=0.8 rise=1
+let ready_cycles = (tready - ten) / 1e-6
+
+* ten whole clock cycles after READY
+meas tran isupply avg i(vdd) from=200u to=210u
+meas tran supply avg v(vdd) from=200u to=210u
 let power = -isupply * supply * 1e6
-if ready > 0.9
+if tready < 200e-6
   echo "active_uw = $&power"
 end
+echo "diag ready_cycles $&ready_cycles"
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

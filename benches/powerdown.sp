@@ -14,10 +14,17 @@ Rq QS QR 50
 Cq QR IN {cinj}
 
 .control
+set num_threads=1
 save i(vdd)
-tran 1u 60u
-meas tran isupply avg i(vdd) from=40u to=60u
+tran 1u 30u
+
+* two windows, so that a current still settling shows
+meas tran early avg i(vdd) from=10u to=20u
+meas tran isupply avg i(vdd) from=20u to=30u
 let idd = -isupply * 1e9
+let idd_early = -early * 1e9
 echo "idd_na = $&idd"
+echo "diag idd_10_20us_na $&idd_early"
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -8,51 +8,53 @@ citrel pulse bench
 Cdet IN 0 1p
 Ileak 0 IN {ileak}
 
-* charge steps at 300 us and, on a settled channel, at 1 ms
-Vq QS 0 pwl(0 0 300u 0 300.01u {charge*1e-15/cinj} 1000u {charge*1e-15/cinj} 1000.01u {2*charge*1e-15/cinj})
+* charge step 10 us after READY
+Vq QS 0 pwl(0 0 205u 0 205.01u {charge*1e-15/cinj})
 Rq QS QR 50
 Cq QR IN {cinj}
 
-* time points every 5 ns around the settled pulse
-Vtick TICK 0 pwl(0 0 2.5n 1 5n 0 r=0 td=999.5u)
+* time points every 10 ns around the pulse
+Vtick TICK 0 pwl(0 0 10n 1 20n 0 r=0 td=204.5u)
 Rtick TICK 0 1k
 
 .control
-save v(out) v(ready) v(xdut.xanalog.csaout) v(xdut.xanalog.s1out)
-tran 1u 1006u
+set num_threads=1
+save v(out) v(ready) v(en) v(xdut.xanalog.csaout) v(xdut.xanalog.s1out)
+tran 1u 211u
 
-* settled pulse
-meas tran ready find v(ready) at=999u
-meas tran base find v(out) at=999.9u
-meas tran peak max v(out) from=1000u to=1005u
-meas tran tpeak max_at v(out) from=1000u to=1005u
+* READY delay from EN in clock cycles
+meas tran ten when v(en)=0.8 rise=1
+meas tran tready when v(ready)=0.8 rise=1
+let ready_cycles = (tready - ten) / 1e-6
+
+* pulse
+meas tran base find v(out) at=204.9u
+meas tran peak max v(out) from=205u to=210u
+meas tran tpeak max_at v(out) from=205u to=210u
 let gain = (peak - base) / 10e-3
-let ptime = (tpeak - 1000.005e-6) * 1e6
+let ptime = (tpeak - 205.005e-6) * 1e6
 
 * stage delays to half amplitude
-meas tran csabase find v(xdut.xanalog.csaout) at=999.9u
-meas tran csamin min v(xdut.xanalog.csaout) from=1000u to=1002u
+meas tran csabase find v(xdut.xanalog.csaout) at=204.9u
+meas tran csamin min v(xdut.xanalog.csaout) from=205u to=207u
 let csamid = (csabase + csamin) / 2
-meas tran csahalf when v(xdut.xanalog.csaout)=$&csamid fall=1 td=1000u
-meas tran s1base find v(xdut.xanalog.s1out) at=999.9u
-meas tran s1max max v(xdut.xanalog.s1out) from=1000u to=1003u
+meas tran csahalf when v(xdut.xanalog.csaout)=$&csamid fall=1 td=205u
+meas tran s1base find v(xdut.xanalog.s1out) at=204.9u
+meas tran s1max max v(xdut.xanalog.s1out) from=205u to=208u
 let s1mid = (s1base + s1max) / 2
-meas tran s1half when v(xdut.xanalog.s1out)=$&s1mid rise=1 td=1000u
+meas tran s1half when v(xdut.xanalog.s1out)=$&s1mid rise=1 td=205u
 let outmid = (base + peak) / 2
-meas tran outhalf when v(out)=$&outmid rise=1 td=1000u
+meas tran outhalf when v(out)=$&outmid rise=1 td=205u
 
-* early pulse, before CSAOUT has reached its working point
-meas tran ebase find v(out) at=299.9u
-meas tran epeak max v(out) from=300u to=305u
-let egain = (epeak - ebase) / 10e-3
-
-if ready > 0.9
+if tready < 205e-6
   echo "gain_mv_fc = $&gain"
   echo "peak_time_us = $&ptime"
 end
-let dcsa = (csahalf - 1000.005e-6) * 1e9
-let ds1 = (s1half - 1000.005e-6) * 1e9
-let dout = (outhalf - 1000.005e-6) * 1e9
-echo "diag csa_half_ns $&dcsa s1_half_ns $&ds1 out_half_ns $&dout early_gain_mv_fc $&egain"
+let dcsa = (csahalf - 205.005e-6) * 1e9
+let ds1 = (s1half - 205.005e-6) * 1e9
+let dout = (outhalf - 205.005e-6) * 1e9
+echo "diag ready_cycles $&ready_cycles"
+echo "diag csa_half_ns $&dcsa s1_half_ns $&ds1 out_half_ns $&dout"
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end
