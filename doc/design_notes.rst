@@ -90,15 +90,12 @@ Silent poly resistors in .noise
 
 The kit's res_xhigh_po body is a behavioural resistor, and ngspice gives it no thermal noise. ``scripts/make_companions.py`` writes ``benches/enc_companions.sp``, a noise-only companion across the body of each of the 36 poly resistors, whose value is the kit's own body formula at the run's corner. ``tests/test_enc.py`` runs ngspice on one kit resistor of 1 Mohm and reads 128.7 nV/sqrt(Hz), which is 4kTR, against 1.9 nV/sqrt(Hz) without the companion. R1, Rp and Ra with Rb now add 37, 21 and 30 e at tt.
 
-False operating points after an altered run
--------------------------------------------
+False solutions inside the R1 trim chain
+---------------------------------------
 
-With every bench waking the channel from power-down, 3 of 16 trim-sweep codes and 1 of 9 INL charges still ended with the baseline at 1.78 V or near 0 V. The transient started from a false power-down solution, with SUM at -0.77 V and CSAOUT at 1.67 V, because each operating point after the first started Newton from the last run's working state. ``.options noopiter`` makes every operating point go through source stepping from zero, and the same sample then wakes correctly.
+With every bench waking the channel from power-down, 3 of 16 trim-sweep codes, 1 of 9 INL charges and every one of 8 trim mismatch samples still ended a run with the baseline near 0 or 1.78 V. The listing of the failing power-down operating point showed the inner nodes of the R1 trim groups, between two unit segments of 19.4 kohm, at up to 1.45e9 V with their neighbours at -1.4e9 V, and SUM at 2.6 V. The kit's res_xhigh_po body turns negative at a few tens of volts across a short segment, so two segments in series with nothing else on their common node admit a false solution. Each trim bit is now one resistor of the same value (l = 21.08, 10.55, 5.29 and 2.66 um), so every node of R1 carries a switch junction. S2's inputs NEG2 and CP, which see only poly, capacitors and gates, carry the drain junctions of two off transistors each, since NEG2 had also been found at 204 V. After the change all 16 codes of the tt trim sweep and all 8 trim samples give a figure (``signoff sim signoff/citrel.toml trim --corner tt --samples 8 --at temp=27 --at vdd=1.8``).
 
-Transient steps outside the rails
----------------------------------
-
-At ss and 0.1 nA a wake-up accepted one 0.3 us step in which S2's first-stage output A2 fell from 1.69 to -1.02 V and OUT rose to 2.16 V, and the run stayed there. A run of the same circuit with 5 ns steps and reltol=1e-4 did not. The channel benches now integrate with Gear's method at reltol=1e-4 and a 0.2 us step limit, and either measure alone cleared the case. A run costs about 10 s of CPU at tt.
+The benches also guard against the remaining cases. Every wake-up starts its operating point by source stepping from zero (``option noopiter``), because a run after an altered one otherwise started Newton from the last working state. The .noise and .ac operating points of the working channel keep plain Newton from node sets, because source stepping from zero found a working point with OUT at 2.7 V at ss. The channel benches integrate with Gear's method at reltol=1e-4 and a 0.2 us step limit. Before these changes a wake-up at ss accepted a 0.3 us step in which S2's A2 fell from 1.69 to -1.02 V, and a run of the same circuit with 5 ns steps did not.
 
 Cost of the pulse window
 ------------------------
