@@ -42,7 +42,8 @@ XCFC VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58
 XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 as=64.96 ad=64.96 ps=450.32 pd=450.32
 
 * output cascode
-XNCASC CSAOUT VBC FOLD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* l=1 for its drain conductance, which set most of the DC gain that holds IN still
+XNCASC CSAOUT VBC FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * power-down
 * CSAOUT goes to VDD, so M1 sees Vsg = 0 once the reset switch ties IN to it.

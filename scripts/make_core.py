@@ -18,17 +18,22 @@ HEADER = """\
 * l=0.18 because the pfet threshold is near 1 V at l=0.5, which would leave IN at 0.63 V at ss
 XM1 FOLD IN VDD VDD sky130_fd_pr__pfet_01v8 w={m1_w} l={m1_l} as={m1_as} ad={m1_ad} ps={m1_ps} pd={m1_pd}
 
+* output follower
+* The 21 units and their capacitors hang on FB, which the follower drives from the amplifier's
+* output. Their pulse current would otherwise come from M1 and move IN by I/gm, and the charge
+* that IN then holds on its 1.5 pF is missing from SUM twenty times over.
+{follower}{compensation}
 * feedback unit
 * Mf is one split-length device. The lower half (two l=8 segments in series) sets the current,
 * and the wide upper half keeps it about 130 mV of Vds at ss, so that both halves stay saturated.
-{mf}* 100 fF, bottom plate on the driven CSAOUT
-XCF IN CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+{mf}* 100 fF, bottom plate on the driven FB
+XCF IN FB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * compensating branch
 """
 
 UNIT = """\
-{copy}XCB{k} SUM CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+{copy}XCB{k} SUM FB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 """
 
 # feedback unit halves, width and length in um; the lower half is a series stack
@@ -38,14 +43,20 @@ LOWER = {"w": 1.0, "l": 8.0, "segments": 2}
 # input transistor width and length in um
 M1 = {"w": 400.0, "l": 0.18}
 
+# output follower: lvt device, poly sink resistor and the sink switch, um
+FOLLOWER = {"w": 60.0, "l": 0.15, "sink_l": 4.4, "switch_w": 4.0}
+
+# compensation capacitor side, um
+CX_SIDE = 8.5
+
 # diffusion extension beyond the gate, um
 DIFFUSION = 0.29
 
 
-def mos(name, drain, gate, source, width, length):
+def mos(name, drain, gate, source, width, length, model="sky130_fd_pr__nfet_01v8"):
     area = round(width * DIFFUSION, 3)
     perimeter = round(2 * (width + DIFFUSION), 3)
-    return (f"{name} {drain} {gate} {source} VSS sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} "
+    return (f"{name} {drain} {gate} {source} VSS {model} w={width:g} l={length:g} "
             f"as={area} ad={area} ps={perimeter} pd={perimeter}\n")
 
 
@@ -58,6 +69,15 @@ def unit(prefix, drain, middle, source):
     return text
 
 
+def follower():
+    """Source follower from CSAOUT to FB with a switched resistor sink."""
+    text = mos("XFB", "VDD", "CSAOUT", "FB", FOLLOWER["w"], FOLLOWER["l"], "sky130_fd_pr__nfet_01v8_lvt")
+    text += f"XFBR FB FBSINK VSS sky130_fd_pr__res_xhigh_po w=0.35 l={FOLLOWER['sink_l']:g}\n"
+    text += ("* VGF is at VSS in power-down, so it opens the sink there\n"
+             + mos("XFBS", "FBSINK", "VGF", "VSS", FOLLOWER["switch_w"], 0.15))
+    return text
+
+
 def netlist():
     width = M1["w"]
     values = {
@@ -65,9 +85,15 @@ def netlist():
         "m1_as": round(width * DIFFUSION, 3), "m1_ad": round(width * DIFFUSION, 3),
         "m1_ps": round(2 * (width + DIFFUSION), 3), "m1_pd": round(2 * (width + DIFFUSION), 3),
     }
-    values["mf"] = unit("XMF", "IN", "NF", "CSAOUT")
+    values["mf"] = unit("XMF", "IN", "NF", "FB")
+    values["follower"] = follower().rstrip("\n")
+    values["compensation"] = ""
+    if CX_SIDE:
+        values["compensation"] = ("\n* dominant pole of the charge amplifier\n"
+                                  "* Kept small, since M1 must charge it and IN moves with that current.\n"
+                                  f"XCX CSAOUT VSS sky130_fd_pr__cap_mim_m3_1 w={CX_SIDE:g} l={CX_SIDE:g}\n")
     text = HEADER.format(**values)
-    text += "".join(UNIT.format(k=k, copy=unit(f"XMB{k}", "SUM", f"NB{k}", "CSAOUT")) for k in range(1, UNITS + 1))
+    text += "".join(UNIT.format(k=k, copy=unit(f"XMB{k}", "SUM", f"NB{k}", "FB")) for k in range(1, UNITS + 1))
     text += ".ends citrel_core\n"
     return text
 
