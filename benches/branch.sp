@@ -42,7 +42,7 @@ Cload OUT 0 2p
 * channel wired as citrel_analog, with the branch current sensed between core and shaper
 xcore IN CSAOUT SUMCORE VGF FOLD VDD 0 citrel_core
 Vbranch SUMCORE SUM 0
-xcsa FOLD CSAOUT IBCSA EN VDD 0 citrel_csa
+xcsa FOLD CSAOUT IBCSA EN FRST VDD 0 citrel_csa
 xshaper SUM S1OUT S1OUT OUT OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
 cwire_in IN 0 50f
@@ -52,10 +52,13 @@ cwire_vgf VGF 0 50f
 
 * operating point in power-down, 1 Tohm from every node
 .options gminsteps=0 rshunt=1e12
+
+* Gear integration, as in the fixture, against the poly resistors' false transient states
+.options method=gear
 .nodeset v(OUT)=0 v(xshaper.neg2)=0 v(xshaper.cp)=0 v(S1OUT)=0 v(SUM)=0
 
 .control
-save i(vbranch) v(out)
+save i(vbranch) v(out) v(in) v(sum)
 
 * one wake-up from power-down for each leakage
 let worst = 0
@@ -65,13 +68,19 @@ foreach leak 1e-10 1e-9
   tran 1u 311u
   meas tran base find v(out) at=299.9u
   meas tran idc avg i(vbranch) from=299u to=299.9u
+  meas tran in0 find v(in) at=299.9u
+  meas tran sum0 find v(sum) at=299.9u
 
   * charge into SUM after the step, against 20 times the input charge
   foreach delay 0.5u 1u 2u 10u
     meas tran flow integ i(vbranch) from=300u to=300.005e-6+$delay
     let qt = -1e15 * (flow - idc * (0.005e-6 + $delay))
     let error = 100 * (qt / (20 * 10) - 1)
-    echo "diag branch leak $leak delay $delay charge_fc $&qt error_pct $&error"
+    meas tran inat find v(in) at=300.005e-6+$delay
+    meas tran sumat find v(sum) at=300.005e-6+$delay
+    let inmove = 1e3 * (inat - in0)
+    let summove = 1e3 * (sumat - sum0)
+    echo "diag branch leak $leak delay $delay charge_fc $&qt error_pct $&error in_mv $&inmove sum_mv $&summove"
     if abs(error) > worst
       let worst = abs(error)
     end

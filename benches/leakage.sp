@@ -8,7 +8,7 @@ Cdet IN 0 1p
 Ileak 0 IN {ileak}
 
 .control
-save v(out) v(in) v(xdut.csaout) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
+save v(out) v(in) v(xdut.csaout) v(xdut.xcore.fb) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
 
 * one wake-up from power-down for each leakage
 * A run whose baseline is out of range prints no point, so the post script fails on it.
@@ -28,17 +28,19 @@ foreach leak 1e-10 1e-9
   * working point of the feedback units just before the charge
   meas tran vin find v(in) at=299.9u
   meas tran vcsa find v(xdut.csaout) at=299.9u
+  meas tran vfb find v(xdut.xcore.fb) at=299.9u
   meas tran vsum find v(xdut.sum) at=299.9u
   meas tran vnf find v(xdut.xcore.nf) at=299.9u
   meas tran vnb find v(xdut.xcore.nb1) at=299.9u
   meas tran vgf find v(xdut.vgf) at=299.9u
   meas tran csamin min v(xdut.csaout) from=300u to=306u
+  meas tran fbmin min v(xdut.xcore.fb) from=300u to=306u
   meas tran s1max max v(xdut.s1out) from=300u to=306u
-  let mflow = vnf - vcsa
+  let mflow = vnf - vfb
   let mfup = vin - vnf
-  let copylow = vnb - vcsa
+  let copylow = vnb - vfb
   let copyup = vsum - vnb
-  echo "diag leak $leak in $&vin csaout $&vcsa sum $&vsum vgf $&vgf csaout_min $&csamin s1out_max $&s1max"
+  echo "diag leak $leak in $&vin csaout $&vcsa fb $&vfb sum $&vsum vgf $&vgf csaout_min $&csamin fb_min $&fbmin s1out_max $&s1max"
   echo "diag leak $leak mf_lower_vds $&mflow mf_upper_vds $&mfup copy_lower_vds $&copylow copy_upper_vds $&copyup"
   destroy all
 end

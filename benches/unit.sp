@@ -1,10 +1,12 @@
 citrel feedback unit bench
 .param vin=1.1
 
-* feedback unit at IN against its 20 copies at SUM, both from CSAOUT
+* feedback unit at IN against its 20 copies at SUM, both from the follower output FB
+* CSAOUT is tied to FB, so that the follower is off and the source holds the units' sources.
 Vin IN 0 {vin}
 Vsum SUM 0 {0.575*vdd}
 Vcsa CSAOUT 0 {0.362*vdd}
+Vfb xcore.fb CSAOUT 0
 Vgf VGF 0 1.1
 Vfold FOLD 0 0.2
 Vdd VDD 0 {vdd}
