@@ -6,6 +6,11 @@
 
 .func xhigh_body(w, l) {sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(w-0.056+2*sw_polycd-0.0672*max(0.69-w,0))}
 
+* citrel_core
+Rc_xcore_xfbr cn_xcore_xfbr 0 {xhigh_body(0.35, 4.4)}
+Vc_xcore_xfbr cn_xcore_xfbr 0 0
+Fc_xcore_xfbr xdut.xcore.xfbr.t1 xdut.xcore.xfbr.t2 Vc_xcore_xfbr 1
+
 * citrel_csa
 Rc_xcsa_xrfs cn_xcsa_xrfs 0 {xhigh_body(0.35, 3390)}
 Vc_xcsa_xrfs cn_xcsa_xrfs 0 0
@@ -95,16 +100,16 @@ Fc_xbias_xdt2 xdut.xbias.xdt2.t1 xdut.xbias.xdt2.t2 Vc_xbias_xdt2 1
 Rc_xbias_xdv5 cn_xbias_xdv5 0 {xhigh_body(0.35, 17.06)}
 Vc_xbias_xdv5 cn_xbias_xdv5 0 0
 Fc_xbias_xdv5 xdut.xbias.xdv5.t1 xdut.xbias.xdv5.t2 Vc_xbias_xdv5 1
-Rc_xbias_xdv4 cn_xbias_xdv4 0 {xhigh_body(0.35, 45.3)}
+Rc_xbias_xdv4 cn_xbias_xdv4 0 {xhigh_body(0.35, 27.04)}
 Vc_xbias_xdv4 cn_xbias_xdv4 0 0
 Fc_xbias_xdv4 xdut.xbias.xdv4.t1 xdut.xbias.xdv4.t2 Vc_xbias_xdv4 1
-Rc_xbias_xdv3 cn_xbias_xdv3 0 {xhigh_body(0.35, 5.3)}
+Rc_xbias_xdv3 cn_xbias_xdv3 0 {xhigh_body(0.35, 7.7)}
 Vc_xbias_xdv3 cn_xbias_xdv3 0 0
 Fc_xbias_xdv3 xdut.xbias.xdv3.t1 xdut.xbias.xdv3.t2 Vc_xbias_xdv3 1
-Rc_xbias_xdv2 cn_xbias_xdv2 0 {xhigh_body(0.35, 12.23)}
+Rc_xbias_xdv2 cn_xbias_xdv2 0 {xhigh_body(0.35, 25.96)}
 Vc_xbias_xdv2 cn_xbias_xdv2 0 0
 Fc_xbias_xdv2 xdut.xbias.xdv2.t1 xdut.xbias.xdv2.t2 Vc_xbias_xdv2 1
-Rc_xbias_xdv1 cn_xbias_xdv1 0 {xhigh_body(0.35, 42)}
+Rc_xbias_xdv1 cn_xbias_xdv1 0 {xhigh_body(0.35, 44.12)}
 Vc_xbias_xdv1 cn_xbias_xdv1 0 0
 Fc_xbias_xdv1 xdut.xbias.xdv1.t1 xdut.xbias.xdv1.t2 Vc_xbias_xdv1 1
 Rc_xbias_xfc1 cn_xbias_xfc1 0 {xhigh_body(0.35, 27.14)}
