@@ -18,9 +18,6 @@ Fc_xcsa_xrfs xdut.xcsa.xrfs.t1 xdut.xcsa.xrfs.t2 Vc_xcsa_xrfs 1
 Rc_xcsa_xrfl cn_xcsa_xrfl 0 {xhigh_body(0.35, 3390)}
 Vc_xcsa_xrfl cn_xcsa_xrfl 0 0
 Fc_xcsa_xrfl xdut.xcsa.xrfl.t1 xdut.xcsa.xrfl.t2 Vc_xcsa_xrfl 1
-Rc_xcsa_xrfc cn_xcsa_xrfc 0 {xhigh_body(0.35, 3390)}
-Vc_xcsa_xrfc cn_xcsa_xrfc 0 0
-Fc_xcsa_xrfc xdut.xcsa.xrfc.t1 xdut.xcsa.xrfc.t2 Vc_xcsa_xrfc 1
 
 * citrel_shaper
 Rc_xshaper_xs1rz cn_xshaper_xs1rz 0 {xhigh_body(0.35, 2.74)}

@@ -11,16 +11,13 @@ XPREF IBCSA IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.5
 
 * pmos mirror
 * every output is built from 4 um fingers so that it matches the diode without a width offset
-XPLOAD CSAOUT LOADG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* The load is a series pair of 10 fingers each, for the drain conductance of an l=8 device.
+XPLOAD CSAOUT LOADG LOADS VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=10 as=11.6 ad=11.6 ps=81.16 pd=81.16
+XPLOADB LOADS LOADG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=10 as=11.6 ad=11.6 ps=81.16 pd=81.16
 XPSINK SINKD IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XPCASC CASCD IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * sink bias
 XNREF SINKD SINKD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-
-* cascode bias
-* long diode puts VBC one cascode Vgs above a FOLD of 0.19 to 0.23 V over the corners
-XNCB CASCD CASCD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * gate filters, bypassed during reset
 * The mirrors would copy the bias generator's noise 28 and 5 times into the amplifier,
@@ -32,18 +29,18 @@ XCFS2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.5
 XRFL IBCSA LOADG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
 XSFL IBCSA FRST LOADG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCFL VDD LOADG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
-XRFC CASCD VBC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
-XSFC CASCD FRST VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XCFC VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
 * folding sink
 * 28 fingers rather than 25 because the sink sits at Vds = 0.2 V and the diode at 0.66 V.
 * l=4 gives the sink the gate area for its 1/f noise budget at the same Vdsat.
 XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 as=64.96 ad=64.96 ps=450.32 pd=450.32
 
-* output cascode
-* l=1 for its drain conductance, which set most of the DC gain that holds IN still
-XNCASC CSAOUT VBC FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* output cascode, regulated
+* The booster holds FOLD at its own Vgs, so that CSAOUT's swing barely reaches M1's drain.
+* Without it the cascode set most of CSAOUT's conductance, and the DC gain that holds IN still.
+XNCASC CSAOUT CASG FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XNBOOST CASG FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPBOOST CASG IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * power-down
 * CSAOUT goes to VDD, so M1 sees Vsg = 0 once the reset switch ties IN to it.
@@ -52,9 +49,8 @@ XNCASC CSAOUT VBC FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.
 XPOFFREF IBCSA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPOFFOUT CSAOUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNOFFSINK SINKD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFFCASC CASCD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XLOFFS SINKD ENB VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XLOFFC CASCD ENB VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XLOFFL IBCSA EN LOADG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFFBOOST CASG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends citrel_csa
