@@ -40,7 +40,7 @@ XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 as=64.96 ad=64.9
 * Without it the cascode set most of CSAOUT's conductance, and the DC gain that holds IN still.
 XNCASC CSAOUT CASG FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XNBOOST CASG FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XPBOOST CASG IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPBOOST CASG IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * power-down
 * CSAOUT goes to VDD, so M1 sees Vsg = 0 once the reset switch ties IN to it.
