@@ -6,6 +6,11 @@
 
 .func xhigh_body(w, l) {sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(w-0.056+2*sw_polycd-0.0672*max(0.69-w,0))}
 
+* citrel_core
+Rc_xcore_xfbr cn_xcore_xfbr 0 {xhigh_body(0.35, 4.4)}
+Vc_xcore_xfbr cn_xcore_xfbr 0 0
+Fc_xcore_xfbr xdut.xcore.xfbr.t1 xdut.xcore.xfbr.t2 Vc_xcore_xfbr 1
+
 * citrel_csa
 Rc_xcsa_xrfs cn_xcsa_xrfs 0 {xhigh_body(0.35, 3390)}
 Vc_xcsa_xrfs cn_xcsa_xrfs 0 0
@@ -13,9 +18,6 @@ Fc_xcsa_xrfs xdut.xcsa.xrfs.t1 xdut.xcsa.xrfs.t2 Vc_xcsa_xrfs 1
 Rc_xcsa_xrfl cn_xcsa_xrfl 0 {xhigh_body(0.35, 3390)}
 Vc_xcsa_xrfl cn_xcsa_xrfl 0 0
 Fc_xcsa_xrfl xdut.xcsa.xrfl.t1 xdut.xcsa.xrfl.t2 Vc_xcsa_xrfl 1
-Rc_xcsa_xrfc cn_xcsa_xrfc 0 {xhigh_body(0.35, 3390)}
-Vc_xcsa_xrfc cn_xcsa_xrfc 0 0
-Fc_xcsa_xrfc xdut.xcsa.xrfc.t1 xdut.xcsa.xrfc.t2 Vc_xcsa_xrfc 1
 
 * citrel_shaper
 Rc_xshaper_xs1rz cn_xshaper_xs1rz 0 {xhigh_body(0.35, 2.74)}
