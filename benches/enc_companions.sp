@@ -47,7 +47,7 @@ Fc_xshaper_xrab xdut.xshaper.xrab.t1 xdut.xshaper.xrab.t2 Vc_xshaper_xrab 1
 Rc_xshaper_xs2rz cn_xshaper_xs2rz 0 {xhigh_body(0.35, 1.385)}
 Vc_xshaper_xs2rz cn_xshaper_xs2rz 0 0
 Fc_xshaper_xs2rz xdut.xshaper.xs2rz.t1 xdut.xshaper.xs2rz.t2 Vc_xshaper_xs2rz 1
-Rc_xshaper_xra cn_xshaper_xra 0 {xhigh_body(0.35, 4.11)}
+Rc_xshaper_xra cn_xshaper_xra 0 {xhigh_body(0.35, 4.268)}
 Vc_xshaper_xra cn_xshaper_xra 0 0
 Fc_xshaper_xra xdut.xshaper.xra.t1 xdut.xshaper.xra.t2 Vc_xshaper_xra 1
 Rc_xshaper_xrb cn_xshaper_xrb 0 {xhigh_body(0.35, 27.14)}

@@ -169,11 +169,11 @@ XGB2 VGFDRIVE VGFDRIVE vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0
 XGB3 vgf_mirror vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XGB4 VGFDRIVE vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XGB5 VGF enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* The cascode node inside each replica unit is a pole near 200 kHz at 0.3 nA, so the
-* loop through the buffer is slowed to about 80 kHz by a capacitor on the replica drain.
+* The inner nodes of each replica unit are poles of 50 to 200 kHz at 0.3 nA, so the loop
+* through the buffer is slowed to about 15 kHz by 650 fF on the replica drain.
 * The drain is held at VDD in power-down, so that the loop does not start by charging
 * it from the replica current alone.
-XGB6 replica VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XGB6 replica VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XGB7 replica EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VRA buffer input stage, 2 uA

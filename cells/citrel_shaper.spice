@@ -168,8 +168,8 @@ XS2CC A2 Z2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS2RZ Z2 S2DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
 
 * S2 feedback
-* Ra at l=4.11 makes g = 7.64, which restores the 3.7 % that the charge amplifier and branch lose
-XRA NEG2 VRA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.11
+* Ra at l=4.268 makes g = 7.39, which centres the channel at 60 mV/fC with the output follower
+XRA NEG2 VRA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.268
 XRB NEG2 OUT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
 XCB NEG2 OUT sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
