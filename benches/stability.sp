@@ -58,17 +58,7 @@ Ipvra 0 VRADRIVE dc 0 ac 0
 + v(S1OUT)={0.575*vdd} v(SUM)={0.575*vdd}
 
 .control
-* operating points of the working channel, from the node sets
-alter ileak dc = 1e-10
-op
-let s1 = v(in)
-let s2 = v(csaout)
-let s3 = v(sum)
-let s4 = v(s1out)
-let s5 = v(out)
-let s6 = v(vgf)
-set solved_low = ( $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 )
-echo "diag op 1e-10 in csaout sum s1out out vgf $&s1 $&s2 $&s3 $&s4 $&s5 $&s6"
+* operating point of the working channel at 1 nA, from the node sets
 alter ileak dc = 1e-9
 op
 let s1 = v(in)
@@ -91,6 +81,14 @@ foreach index 1 2 3 4 5 6
     set leak = 1e-10
     alter ileak dc = $leak
     op
+    let s1 = v(in)
+    let s2 = v(csaout)
+    let s3 = v(sum)
+    let s4 = v(s1out)
+    let s5 = v(out)
+    let s6 = v(vgf)
+    set solved_low = ( $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 )
+    echo "diag op 1e-10 in csaout sum s1out out vgf $&s1 $&s2 $&s3 $&s4 $&s5 $&s6"
   end
   alter vp{$loop} acmag = 1
   ac dec 40 100 1g
@@ -120,7 +118,7 @@ option noopiter
 set worst = 0
 foreach leak 1e-10 1e-9
   alter ileak dc = $leak
-  tran 0.2u 300u
+  tran 0.2u 500u
   if $leak = 1e-10
     set solved = ( $solved_low )
   else

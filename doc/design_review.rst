@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, and a review of the first circuit and the revised plan added F1 to F11. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - The bias block holds BIASOK low while CSAOUT is above 0.86 VDD, so the sequencer restarts and FRST ties IN to CSAOUT again.
      - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply ramp and step are not yet built.
+   * - F1
+     - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
+     - blocking
+     - Sink, load and cascode gates behind 25 Mohm and 10 to 20 pF, bypassed while FRST is high. Sink w=224 l=4 and load l=4 for their 1/f noise.
+     - enc bench with the breakdown by block, run at tt, ss and ff: 224, 236 and 217 e before the output follower, 229 e at tt after it. The CSA amplifier (85 e), the VRA buffer (54 e) and S1 with S2 (112 e) stay over their budget lines, so the 200 e stretch is missed.
+   * - F2
+     - .noise leaves every res_xhigh_po silent, so the ENC misses about 54 e.
+     - major
+     - A 4kT/R companion across the body of each poly resistor, written by scripts/make_companions.py and rebuilt with the netlists.
+     - tests/test_enc.py, run: one 1 Mohm kit resistor gives 128.7 nV/sqrt(Hz) with its companion. The enc bench lists R1, Rp, Ra with Rb, the zero resistors, the divider and the filters (36, 21, 29, 13, 19 and 21 e at tt).
+   * - F3
+     - The gain moved 2.50 % between 0.1 and 1 nA at tt, 2 of 8 samples exceeded 3 %, and the charge into SUM lagged at 0.1 nA and overshot at 1 nA.
+     - blocking
+     - Both halves of every unit saturated (upper half w=20, two lower halves in series, VR1 at 0.575 VDD). The cause left after that was IN moving by I/Gm while M1 supplied the units' current, so a source follower now drives the units and Cf from CSAOUT, and the output cascode is regulated.
+     - leakage bench, run at tt, ss and ff with 8 samples each: 0.75, 1.04 and 0.49 % at the corners, worst sample 2.13 % at ss. branch bench, run at tt: 2.23 % against the 0.5 % row, from SUM moving 1.7 mV. unit bench with 8 samples: sigma of 4.4 % against 1.8 %. Both are open.
+   * - F4
+     - After FRST, CSAOUT fell from the IN level at IL/Cf, so READY rose with Mf off.
+     - major
+     - SETTLE from the sequencer for 20 cycles after FRST, with about 4.5 nA switched into IN. READY at 190 cycles.
+     - wakeup bench, run at tt and ss: 200 us, with CSAOUT at 0.53 and 0.50 V during SETTLE.
+   * - F5
+     - The wake-up bench injected a mean of 1 nA, ten times the leakage, with its reference pulse far behind.
+     - major
+     - 10 fC pulses 200 us apart from READY on, the reference last, in one run of about 0.6 ms.
+     - wakeup bench, run at tt and ss.
+   * - F6
+     - 3 of 8 trim samples, 2 of 8 leakage samples and one trim-sweep code gave no figure.
+     - major
+     - Every transient bench wakes the channel from power-down. The cause of the false solutions was the R1 trim chain, whose inner nodes lay between two poly segments, and NEG2. Each trim bit is now one resistor and NEG2 and CP carry junctions. A sample with no figure fails its row.
+     - trim bench with 8 samples at tt, 27 C and 1.8 V, run: every sample trims, 59.54 to 60.55 mV/fC. trimsweep at tt, run: every code. leakage with 8 samples at each corner, run: every sample.
+   * - F7
+     - CI took 56 minutes on 8 cores, the whole-circuit benches costing about 0.4 s a clock cycle with trtol=1.
+     - major
+     - ngspice drops the breakpoints of a repeating pulse source after some periods and steps across a clock edge, which trtol=1 did not cure. The bench clock is a pwl with every edge written out, the sequencer nets carry estimated wire loads, and the whole-circuit benches stop soon after READY. Every bench prints its CPU seconds.
+     - A timed clean-clone ``.ci/run``, recorded in the design notes.
+   * - F8
+     - .noise and .ac could run on a false operating point and pass.
+     - major
+     - The enc and stability benches wake the channel from power-down and compare IN, CSAOUT, SUM, S1OUT, OUT and VGF with the operating point.
+     - enc bench (0.64 mV at tt) and the stability_operating_point row, run at tt, ss and ff.
+   * - F9
+     - SETTLE started before VGF had settled, or with too large a current, would rail the CSA.
+     - major
+     - FRST is held for 96 cycles, after which VGF is within 0.1 mV at every corner, and SETTLE is about 4.5 nA.
+     - wakeup bench, run at tt and ss, printing VGF's error at FRST release and CSAOUT's minimum during SETTLE (0.50 V at ss, 0.15 V above the floor).
+   * - F10
+     - The ENC budget summed to 201 e and at ss the parallel terms grow by the square root of 1.28.
+     - minor
+     - The budget is stated at tt and ss with each resistor on its own line.
+     - enc bench at ss, run: 236 e before the output follower.
+   * - F11
+     - The VGF replica loop and the VRA buffer had no stability row, and the CSA loop was opened at 0.1 nA only.
+     - major
+     - The stability bench opens both loops and the CSA loop at 1 nA. The VRA buffer's compensation went from 200 fF to 1.35 pF (38 to 66 degrees at tt), and the replica drain capacitor from 128 to 650 fF (33 to 75 degrees at ff).
+     - stability bench, run at tt, ss and ff.
