@@ -12,7 +12,7 @@ BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability
 
 all: build
 
-build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp
+build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp
 
 # sequencer netlist
 build/seq/citrel_seq.json: rtl/citrel_seq.sv
@@ -38,6 +38,11 @@ build/cells/citrel_core.spice: scripts/make_core.py
 build/benches/enc_companions.sp: scripts/make_companions.py $(wildcard cells/*.spice)
 	mkdir -p build/benches
 	$(PYTHON) scripts/make_companions.py $@
+
+# bench clock with every edge written out, compared with the committed one by signoff
+build/benches/clock.sp: scripts/clock_pwl.py
+	mkdir -p build/benches
+	$(PYTHON) scripts/clock_pwl.py $@
 
 sim: build
 	@for bench in $(BENCHES); do \

@@ -14,16 +14,16 @@ Cq QR IN {cinj}
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(ready) v(en)
-tran 1u 210u
+tran 1u 216u
 meas tran ten when v(en)=0.8 rise=1
 meas tran tready when v(ready)=0.8 rise=1
 let ready_cycles = (tready - ten) / 1e-6
 
 * ten whole clock cycles after READY
-meas tran isupply avg i(vdd) from=200u to=210u
-meas tran supply avg v(vdd) from=200u to=210u
+meas tran isupply avg i(vdd) from=206u to=216u
+meas tran supply avg v(vdd) from=206u to=216u
 let power = -isupply * supply * 1e6
-if tready < 200e-6
+if tready < 206e-6
   echo "active_uw = $&power"
 end
 echo "diag ready_cycles $&ready_cycles"

@@ -10,17 +10,17 @@ Ileak 0 IN {ileak}
 
 * 10 fC steps 200 us apart from EN + 200 us, the last one the settled reference
 * At 0.1 nA Mf returns CSAOUT with 36 us, so each pulse has settled before the next.
-Vq QS 0 pwl(0 0 202u 0 202.01u 1 402u 1 402.01u 2 602u 2 602.01u 3)
+Vq QS 0 pwl(0 0 210u 0 210.01u 1 410u 1 410.01u 2 610u 2 610.01u 3)
 Rq QS QR 50
 Cq QR IN {cinj}
 
 .control
 set num_threads=1
 save v(out) v(ready) v(en) v(xdut.frst) v(xdut.settle) v(xdut.xanalog.csaout) v(xdut.xanalog.vgf)
-tran 1u 608u
+tran 1u 616u
 wrdata wake_out.txt v(out)
 echo "wake_enable 2.005e-6"
-foreach start 202.005e-6 402.005e-6 602.005e-6
+foreach start 210.005e-6 410.005e-6 610.005e-6
   echo "wake_pulse $start"
 end
 
@@ -35,10 +35,10 @@ let settle_us = (tsettle - ten) * 1e6
 
 * VGF at FRST's fall against its final value, CSAOUT's floor during SETTLE
 meas tran vgfrst find v(xdut.xanalog.vgf) at=$&tfrst
-meas tran vgfinal find v(xdut.xanalog.vgf) at=601u
+meas tran vgfinal find v(xdut.xanalog.vgf) at=609u
 let vgf_error_mv = (vgfrst - vgfinal) * 1e3
 meas tran csamin min v(xdut.xanalog.csaout) from=$&tfrst to=$&tsettle
-meas tran csafinal find v(xdut.xanalog.csaout) at=601u
+meas tran csafinal find v(xdut.xanalog.csaout) at=609u
 echo "diag ready_cycles $&ready_cycles frst_us $&frst_us settle_end_us $&settle_us"
 echo "diag vgf_error_at_frst_mv $&vgf_error_mv csaout_settle_min_v $&csamin csaout_final_v $&csafinal"
 shell sh $ROOT/scripts/cpu_seconds.sh

@@ -2,7 +2,9 @@
 
 citrel is a hard analog macro on SKY130 for a personal radiation dosimeter. It is a charge-sensitive channel for a 1 pF silicon PIN diode that turns 0.5 to 15 fC into a unipolar shaped pulse at 60 mV/fC, peaking about 1 us after the charge, for the chip's SAR ADC. It has a power-down state, a sequenced wake-up and a 4-bit production gain trim.
 
-The channel resets itself continuously and adapts to the detector leakage. A saturated NMOS across the 100 fF feedback capacitor carries the leakage (0.1 to 1 nA), and a branch of 20 copies of that transistor and capacitor, driven from the charge amplifier's output, cancels the transistor's nonlinear pole and hands the shaper 20 times the charge and the leakage.
+The channel resets itself continuously and adapts to the detector leakage. A saturated NMOS across the 100 fF feedback capacitor carries the leakage (0.1 to 1 nA), and a branch of 20 copies of that transistor and capacitor, driven with it from a source follower on the charge amplifier's output, cancels the transistor's nonlinear pole and hands the shaper 20 times the charge and the leakage.
+
+After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the bias and VGF settle, then raises SETTLE for 20 cycles, during which about 4.5 nA is switched into IN so that the feedback transistor reaches its working point, and raises READY at cycle 190.
 
 ```
             Mf (split-length NMOS)            R1 || C1 (trim segments)
@@ -12,7 +14,7 @@ The channel resets itself continuously and adapts to the detector leakage. A sat
  IN  ------+-[CSA]-+-- CSAOUT --[20 x (Mf, Cf)]-- SUM --[S1]-- S1OUT --Rp--+--[S2, g = 7.64]-- OUT (2 pF)
  1 pF, IL    M1 PMOS                                  + VR1               Cp         + VRA (buffered)
                                FRST shorts IN-CSAOUT and SUM-S1OUT
- EN, CLK --[sequencer]-- FRST, READY         [bias: currents, VCSA, VR1, VRA, VGF, BIASOK, power-down]
+ EN, CLK --[sequencer]-- FRST, SETTLE, READY  [bias: currents, VCSA, VR1, VRA, VGF, BIASOK, power-down]
 ```
 
 ## Results
@@ -50,7 +52,7 @@ The channel draws 121 uA at tt. The trim search picks code 7 at tt, 2 at ss and 
 | EN | digital in | high for active, low for power-down, asynchronous |
 | CLK | digital in | 1 MHz; may stop in power-down |
 | TRIM[3:0] | digital in | gain code, 0 highest gain, 15 lowest, 7 nominal |
-| READY | digital out | high once the channel has been reset and has settled, 128 CLK cycles after EN and BIASOK |
+| READY | digital out | high once the channel has been reset and has settled, 192 CLK cycles after EN and BIASOK |
 
 ## Setting up and running
 
@@ -74,6 +76,7 @@ make check
 |---|---|
 | `make sim CORNER=ss` | runs every bench at one corner through `signoff sim` |
 | `make trim CORNER=ff` | production trim at 27 C and 1.8 V, then the gain at each supply and temperature: prints the code and the gain before and after |
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
 
 A single bench at one corner, while you work on a block, is `signoff sim signoff/citrel.toml BENCH --corner tt`.
@@ -84,9 +87,10 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 |---|---|
 | cells/ | one SPICE subcircuit a block: `citrel_core` (written by `scripts/make_core.py`), `citrel_csa`, `citrel_shaper`, `citrel_bias`, and the wiring cells `citrel_analog` and `citrel` |
 | rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` |
-| benches/ | plain ngspice decks, one a bench, and the two fixtures they include |
+| benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
 | citrel/ | the noise integration, the figures computed after each deck, and the trim search |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration that adds the crossing corners |
 | flow/ | the sequencer's place-and-route configuration |
 | tests/ | pytest tests, the sequencer's self-checking bench, planted faults and test inputs |
 | doc/ | design notes and the design review table |
