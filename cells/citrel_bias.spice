@@ -105,6 +105,8 @@ XDCN1 trip_ref VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps
 XFC1 tap_csa csa_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
 XFC2 tap_csa FRST csa_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XFC3 VSS csa_ref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* off PMOS drains on the filtered taps, against the poly resistors' false solutions above VDD
+XFC4 csa_ref VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VR1 filter, gate-oxide capacitor for density
 XFR1 tap_r1 VR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.18
@@ -117,6 +119,7 @@ XFA1 tap_ra ra_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.18
 XFA2 tap_ra FRST ra_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XFA3 VSS ra_ref VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
 XFA4 VSS ra_ref VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XFA5 ra_ref VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * replica current, about 0.3 nA per unit
 * NMOS here and below stay at l=15 or shorter, since l near 20 gives the ss model a NaN operating point.
@@ -169,11 +172,11 @@ XGB2 VGFDRIVE VGFDRIVE vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0
 XGB3 vgf_mirror vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XGB4 VGFDRIVE vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XGB5 VGF enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* The inner nodes of each replica unit are poles of 50 to 200 kHz at 0.3 nA, so the loop
-* through the buffer is slowed to about 15 kHz by 650 fF on the replica drain.
+* The inner nodes of each replica unit are poles of 50 to 200 kHz at 0.3 nA. 128 fF on the
+* replica drain keeps the loop settling within the reset, since the replica current slews it.
 * The drain is held at VDD in power-down, so that the loop does not start by charging
 * it from the replica current alone.
-XGB6 replica VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XGB6 replica VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XGB7 replica EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VRA buffer input stage, 2 uA

@@ -17,6 +17,9 @@ XFB VDD CSAOUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 as=17.4 ad=17.4 ps
 XFBR FB FBSINK VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.4
 * VGF is at VSS in power-down, so it opens the sink there
 XFBS FBSINK VGF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* FBSINK carries the drain junction of an off PMOS, since with the switch open the poly
+* resistor alone admits false solutions of tens of volts there
+XFBK FBSINK VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * dominant pole of the charge amplifier
 * Kept small, since M1 must charge it and IN moves with that current.
 XCX CSAOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

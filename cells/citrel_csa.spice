@@ -26,6 +26,8 @@ XRFS SINKD VBN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
 XSFS SINKD FRST VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCFS1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
 XCFS2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58
+* An off PMOS drain on VBN rules out the poly resistor's false solutions far above VDD.
+XKFS VBN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRFL IBCSA LOADG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3390
 XSFL IBCSA FRST LOADG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCFL VDD LOADG VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=15 as=23.2 ad=23.2 ps=160.58 pd=160.58

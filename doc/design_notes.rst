@@ -106,3 +106,35 @@ VRA buffer phase margin
 -----------------------
 
 The stability bench now opens the VRA buffer's loop at its output. With a 200 fF compensation capacitor the loop crossed unity at 22 MHz with 38 degrees of margin at tt. The capacitor is now 1.35 pF (26 x 26 um), which gives 68, 68 and 63 degrees at tt, ss and ff.
+
+Gain against leakage: IN moved
+------------------------------
+
+With both halves of every unit saturated (upper half w=20, two lower halves w=1 l=8 in series, SUM raised to 0.575 VDD) the gain change between 0.1 and 1 nA fell to 0.04 % at tt but rose to 3.21 % at ff, and the charge into SUM was 7.4 % short 0.5 us after a 10 fC charge at 1 nA. The copies' internal nodes and Mf followed each other within 3 mV. IN did not: it rose 0.6 to 1 mV in the first 0.5 us at 1 nA, and 20 times the charge held on IN (1.6 pF fitted at every time point) accounted for the whole deficit. M1 had to supply the current of 21 units, and its transconductance was 0.63 mS. An NMOS source follower (lvt, w=60, l=0.15, about 24 uA) now drives the units and Cf from CSAOUT on a node of their own (FB), the output cascode is regulated by a booster of 2 uA, and the load is a stack of two PMOS. The leakage bench gives 0.75, 1.04 and 0.49 % at tt, ss and ff, and the worst of 24 mismatch samples is 2.13 % at ss (``signoff sim signoff/citrel.toml leakage --corner tt,ss,ff``, schematic). The branch bench still gives 2.23 % at tt against its 0.5 % row, from S1's virtual ground moving 1.7 mV at 0.5 us. The follower raised the tt gain from 59.8 to 62.0 mV/fC, so Ra went from l=4.11 to 4.268 to centre it again.
+
+With 1 uA in the booster the DC operating point at tt landed on a false solution with OUT at 2.02 V. It did not with 2 uA.
+
+Feedback unit mismatch
+----------------------
+
+The unit bench's 8 samples give a sigma of 4.4 % for the copy error at tt against the 1.8 % budget. A lower half of 150 um2 (four w=2.5 l=15 segments) gave 1.2 %, but its 8 to 11 pF of gate on VGF made the replica loop oscillate with a period of 60 to 200 us, and SETTLE drove the larger units into strong inversion. The replica loop has since been slowed (below), so the larger unit can be tried again.
+
+VGF replica loop phase margin
+-----------------------------
+
+Opened at the buffer's output, the VGF loop crosses unity at 58 to 77 kHz with 38, 39 and 33 degrees of margin at tt, ss and ff, against the project's 60 degree row. The inner nodes of each split-length replica unit are poles of 50 to 200 kHz at 0.3 nA. Three capacitors were tried on the replica drain. With 128 fF the loop settles within 0.1 mV by FRST's release at every corner. With 650 fF (18 x 18 um) the margin was 75 to 77 degrees, but in the wakeup bench at tt VGF was still 555 mV short when FRST fell, because the 2.4 nA replica current slews the larger capacitor, and CSAOUT fell to 0.46 V during SETTLE. With 288 fF the margin was 62 degrees at tt and 59 at ff. The design keeps 128 fF, since releasing SETTLE on an unsettled VGF rails the charge amplifier (design review F9). A faster replica (more current, with the CSAOUT level moved back by the divider) or a lead zero in the loop is the next step.
+
+Sequencer counting in ngspice
+-----------------------------
+
+``trtol=1`` was not what made the transistor-level counter count right. Run alone, the sequencer missed the carry from 31 to 32 because ngspice drops the breakpoints of a repeating pulse source (and of a pwl with ``r=``) after some periods, and then takes one step of about 1.4 ns across a whole clock edge. The bench clock is now a pwl with every edge written out (``benches/clock.sp``, written by ``scripts/clock_pwl.py``), and every sequencer net carries an estimated wire load of 2 fF plus 1.5 fF a sink. The whole-circuit benches print READY's delay in clock cycles (199 at tt and 201 at ss in the pulse bench), which includes the time that BIASOK takes after EN.
+
+Cost of the whole-circuit benches
+---------------------------------
+
+The whole circuit costs about 1.3 s of CPU a microsecond at tt and 2 s at ff, where Gear's method halved it against the trapezoidal rule (87 against 40 s for 20 us of clock). A pulse bench of 211 us took 438 s at tt and 411 s at ss before that change. The whole-circuit benches now stop soon after their figures: the pulse comes 8 us after READY and the wake-up run ends at 616 us.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the unit, startup, stability and leakage benches at four corners from ``crossings/citrel.toml``: ss at 1.7 V and 0 C with nominal passives, ff at 1.7 V and 70 C with low passives, ss at 1.7 V and 0 C with low passives, and ff at 1.9 V and 70 C with high passives. Every block works at each of them. Start-up takes 1.2 to 1.8 us, every phase margin is at least 64 degrees, and the gain change with leakage is 0.39 to 2.08 %. Two rows are missed. The unit's mismatch sigma is 3.9 to 4.8 %, as at the three corners. The leakage row's mismatch samples at ss with low passives reach 3.40 % in 2 of 8 samples, against 3 %. Both stand in ``signoff/pending``.

@@ -115,5 +115,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - F11
      - The VGF replica loop and the VRA buffer had no stability row, and the CSA loop was opened at 0.1 nA only.
      - major
-     - The stability bench opens both loops and the CSA loop at 1 nA. The VRA buffer's compensation went from 200 fF to 1.35 pF (38 to 66 degrees at tt), and the replica drain capacitor from 128 to 650 fF (33 to 75 degrees at ff).
+     - The stability bench opens both loops and the CSA loop at 1 nA. The VRA buffer's compensation went from 200 fF to 1.35 pF (38 to 66 degrees at tt). The VGF loop keeps 128 fF on the replica drain and 33 to 39 degrees, since a larger capacitor left VGF unsettled at FRST's release.
      - stability bench, run at tt, ss and ff.

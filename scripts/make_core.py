@@ -75,6 +75,9 @@ def follower():
     text += f"XFBR FB FBSINK VSS sky130_fd_pr__res_xhigh_po w=0.35 l={FOLLOWER['sink_l']:g}\n"
     text += ("* VGF is at VSS in power-down, so it opens the sink there\n"
              + mos("XFBS", "FBSINK", "VGF", "VSS", FOLLOWER["switch_w"], 0.15))
+    text += ("* FBSINK carries the drain junction of an off PMOS, since with the switch open the poly\n"
+             "* resistor alone admits false solutions of tens of volts there\n"
+             "XFBK FBSINK VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42\n")
     return text
 
 
