@@ -54,5 +54,9 @@ xdut VDD 0 IN OUT EN FRST SETTLE BIASOK T0 T1 T2 T3 citrel_analog
 * operating point in power-down
 * With EN low the clamps define every node, and these node sets keep the source stepping away
 * from the poly resistors' false solutions.
+* The divider's taps hang on poly alone once its top switch opens; in one trim sample at tt,
+* 0 C and 1.7 V the source stepping put tap_ra at 70 V and tap_r1 at -22 V without these.
 .nodeset v(OUT)=0 v(xdut.xshaper.neg2)=0 v(xdut.xshaper.cp)=0
 + v(xdut.S1OUT)=0 v(xdut.SUM)=0
++ v(xdut.xbias.divider_top)=0 v(xdut.xbias.trip_ref)=0 v(xdut.xbias.tap_ra)=0
++ v(xdut.xbias.tap_r1)=0 v(xdut.xbias.tap_csa)=0

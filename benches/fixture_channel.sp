@@ -42,7 +42,13 @@ xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 
 * Gear integration
 * It halves the whole circuit's CPU time at ff and 70 C, where the trapezoidal rule rings on
-* the sequencer's clock edges, and matches the analog fixture.
+* the sequencer's clock edges, and matches the analog fixture. The KLU solver took 11 % less
+* time but moved the power-down current at tt from 5.3 to 9.2 nA, so the fixture keeps
+* ngspice's own sparse solver.
 .options method=gear
+
+* power-down node sets, as in the analog fixture (the divider's taps hang on poly alone)
 .nodeset v(OUT)=0 v(xdut.xanalog.xshaper.neg2)=0 v(xdut.xanalog.xshaper.cp)=0
 + v(xdut.xanalog.S1OUT)=0 v(xdut.xanalog.SUM)=0
++ v(xdut.xanalog.xbias.divider_top)=0 v(xdut.xanalog.xbias.trip_ref)=0 v(xdut.xanalog.xbias.tap_ra)=0
++ v(xdut.xanalog.xbias.tap_r1)=0 v(xdut.xanalog.xbias.tap_csa)=0

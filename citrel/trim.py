@@ -154,7 +154,8 @@ def main():
         session.command("option noopiter")
         code, _ = bisect(lambda c: gain_at(session, c, TRIM_VDD, TRIM_TEMP))
         trimmed = gain_at(session, code, vdd, temp)
-        untrimmed = gain_at(session, NOMINAL_CODE, vdd, temp)
+        # the same run when the search lands on the nominal code
+        untrimmed = trimmed if code == NOMINAL_CODE else gain_at(session, NOMINAL_CODE, vdd, temp)
     except SimulationError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -138,3 +138,13 @@ Crossings of the ranges
 -----------------------
 
 ``make crossings`` runs the unit, startup, stability and leakage benches at four corners from ``crossings/citrel.toml``: ss at 1.7 V and 0 C with nominal passives, ff at 1.7 V and 70 C with low passives, ss at 1.7 V and 0 C with low passives, and ff at 1.9 V and 70 C with high passives. Every block works at each of them. Start-up takes 1.2 to 1.8 us, every phase margin is at least 64 degrees, and the gain change with leakage is 0.39 to 2.08 %. Two rows are missed. The unit's mismatch sigma is 3.9 to 4.8 %, as at the three corners. The leakage row's mismatch samples at ss with low passives reach 3.40 % in 2 of 8 samples, against 3 %. Both stand in ``signoff/pending``.
+
+False solution in the bias divider at power-down
+------------------------------------------------
+
+In a clean-clone ``.ci/run`` on the commit that clamped the follower sink, one trim sample (tt, 0 C, 1.7 V, sample 5) ended its last run with OUT flat at 13 mV. The listing of that run's power-down operating point put the divider's tap_ra at 70 V, tap_r1 at -22 V and, through VR1, SUM and S1OUT at -0.55 V. Once the divider's top switch opens, its taps hang on poly resistors alone, and source stepping can end on the false solution of res_xhigh_po described above; the taps' junction clamps did not keep it away. The run reproduces only with the ngspice settings that the sign-off runs use (``ngbehavior=hsa`` among them, from the ``.spiceinit`` that signoff writes beside its runs); without them the same netlist draws a different mismatch sample, which trims normally. Both fixtures now set the five divider nodes to 0 V for the power-down operating point, as they already did for OUT, NEG2, CP, S1OUT and SUM, and the sample then starts from taps at 17 uV. ``signoff sim signoff/citrel.toml trim --corner tt --samples 8 --at temp=0 --at vdd=1.7`` covers it.
+
+The sequencer's clock after READY
+---------------------------------
+
+The counter holds once READY is high, but its 13 flops went on switching their clock buffers at every edge. In a 60 us whole-circuit run at tt the transient took 47.2 s with the sequencer clocked, 20.8 s with only the clock buffer switching and 15.1 s with no clock edges at all (ngspice ``rusage``, schematic), so the flops cost about two thirds of the run. They also put 1 MHz edges on the supply and the substrate beside a charge amplifier of 60 mV/fC while the channel measures. The sequencer now gates its own clock with a latch that is open while CLK is low and an AND gate, enabled while READY is low, so after READY only the latch and the gate see the clock. A restart clears READY without a clock and opens the gate again. The self-checking bench (Icarus RTL and gates, Verilator) and the flow pass; the flow's setup slack is now 497 ns, since the latch takes READY half a cycle after the flop launches it.

@@ -21,32 +21,32 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A current difference between Mf at IN and its copies at SUM moves the gain between the leakage ends. The drains differ by 0.25 to 0.56 V.
      - major
      - Split-length feedback unit (w=1, l=8 below w=4, l=0.5). The systematic error is budgeted at 1.5 %.
-     - unit bench (feedback_unit row), run at tt, ss and ff: 0.86, 0.52 and 1.22 %. leakage bench, run at tt, ss and ff: 2.50, 2.23 and 2.63 %. Of its 8 mismatch samples at tt, 2 exceed 3 % and 2 give no figure, which is open.
+     - unit bench (feedback_unit row), run at tt, ss and ff: 0.14, 0.08 and 0.42 % with the unit of F3. leakage bench, run at tt, ss and ff: 0.75, 1.05 and 0.49 %, and every one of its 8 mismatch samples at tt gives a figure, at most 1.68 %. The copy error under mismatch (feedback_unit_mismatch, sigma 3.3 % against 1.8 %) is open.
    * - R3
      - VRA as a filtered tap feeds Ra's DC and pulse current through the filter resistor, which lifts and bends the baseline and steps OUT when the bypass opens.
      - blocking
      - VRA reaches Ra through a unity-gain buffer after the filter, and is pulled to VSS in power-down.
-     - wakeup bench. The buffer misses its 1 mV error at ss (2.1 mV at the -6 uA peak in the bias block's own runs), which is open.
+     - wakeup bench, run at tt, ss and ff. The buffer's loop has 63 to 68 degrees of margin (vra_stability row, run). Its error under the pulse current (2.1 mV at ss in the bias block's own runs before its compensation was widened, against 1 mV) has not been run again, which is open.
    * - R4
      - Noise added at S2 and Rp's kT/C reach OUT over S2's whole band.
      - major
      - Rb = 200 kohm, Cp = 5 pF and a 0.15 pF band-limit capacitor across Rb.
-     - enc bench, run at tt: 1725 e against 350 e. The contribution of each element is not yet listed. Open.
+     - enc bench, run at tt, ss and ff with the ENC of each block printed: 229, 233 and 239 e. Rp and Ra with Rb add 21 and 29 e at tt, within their lines.
    * - R5
      - VGF charged by the 0.3 nA replica alone takes milliseconds, so CSAOUT reaches its floor after READY.
      - blocking
      - The VGF buffer is placed inside the replica loop and drives the 21 gates.
-     - startup bench, run at tt, ss and ff (bias start-up under 1.4 us). wakeup bench, run at tt, ss and ff at 0.1 nA, with CSAOUT no lower than 0.51 V. The 1 nA wake-up run is not yet made.
+     - startup bench, run at tt, ss and ff (bias start-up 1.3 to 2.0 us). wakeup bench, run at tt, ss and ff at 0.1 nA, which prints VGF's error at FRST's release and CSAOUT's minimum during SETTLE. The wake-up at 1 nA is not run.
    * - R6
      - After FRST, CSAOUT takes up to 0.6 ms to reach its working point, so pulses taken soon after READY hide the copy error.
      - major
-     - The wakeup and pulse benches take their final baseline and reference pulse at 1 ms.
-     - pulse bench (pulses at 300 us and 1 ms) and wakeup bench. Run at tt.
+     - The SETTLE phase of F4 brings CSAOUT to its working point before READY, and the wakeup bench takes its settled reference pulse last, 400 us after the first.
+     - wakeup bench, run at tt, ss and ff: 208 us at each, the first pulse after READY already within 1 % of the reference.
    * - R7
      - CSAOUT falls to 0.40 V at the fast, hot, low-supply crossing and drives the sink and cascode into triode.
      - major
      - Sink and cascode biased for a saturation voltage under 0.12 V at every corner.
-     - The charge amplifier's block runs at ff with 1.7 V and 15 fC kept 90 mV of margin. inl bench run at ff (0.62 % at 1 nA). The project's bench for the crossing is not yet run.
+     - The charge amplifier's block runs at ff with 1.7 V and 15 fC kept 90 mV of margin. inl bench, run at ff (0.24 % at 1 nA). ``make crossings`` ran the unit, startup, stability and leakage benches at ff, 1.7 V and 70 C: every block works there, and the inl bench was not run at that crossing.
    * - R8
      - A supply ramp with EN high powers the flops up in any state.
      - major
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A full 16-code trim scan on every trim run costs 12 to 24 minutes of CI.
      - major
      - Bisection with the nearer bracketing code, in one ngspice session for each run.
-     - tests/test_trim.py (bisection against a full scan, ties in both orders), run. A whole signoff run takes about an hour on 8 cores; the time of each bench is not yet recorded.
+     - tests/test_trim.py (bisection against a full scan, ties in both orders), run. A trim run takes 50 to 95 s of CPU; the time of each bench is recorded in the design notes.
    * - C1
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
      - Sink, load and cascode gates behind 25 Mohm and 10 to 20 pF, bypassed while FRST is high. Sink w=224 l=4 and load l=4 for their 1/f noise.
-     - enc bench with the breakdown by block, run at tt, ss and ff: 224, 236 and 217 e before the output follower, 229 e at tt after it. The CSA amplifier (85 e), the VRA buffer (54 e) and S1 with S2 (112 e) stay over their budget lines, so the 200 e stretch is missed.
+     - enc bench with the breakdown by block, run at tt, ss and ff: 229, 233 and 239 e. The CSA amplifier (85 e at tt), the VRA buffer (54 e) and S1 with S2 (112 e) stay over their budget lines, so the 200 e stretch is missed.
    * - F2
      - .noise leaves every res_xhigh_po silent, so the ENC misses about 54 e.
      - major
@@ -76,17 +76,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The gain moved 2.50 % between 0.1 and 1 nA at tt, 2 of 8 samples exceeded 3 %, and the charge into SUM lagged at 0.1 nA and overshot at 1 nA.
      - blocking
      - Both halves of every unit saturated (upper half w=20, two lower halves in series, VR1 at 0.575 VDD). The cause left after that was IN moving by I/Gm while M1 supplied the units' current, so a source follower now drives the units and Cf from CSAOUT, and the output cascode is regulated.
-     - leakage bench, run at tt, ss and ff with 8 samples each: 0.75, 1.04 and 0.49 % at the corners, worst sample 2.13 % at ss. branch bench, run at tt: 2.23 % against the 0.5 % row, from SUM moving 1.7 mV. unit bench with 8 samples: sigma of 4.4 % against 1.8 %. Both are open.
+     - leakage bench, run at tt, ss and ff and in 8 samples at tt: 0.75, 1.05 and 0.49 % at the corners, worst sample 1.68 %. branch bench, run at tt, ss and ff: 2.18, 2.38 and 1.85 % against the 0.5 % row, from SUM moving 1.7 mV. unit bench with 8 samples at tt: sigma of 3.3 % against 1.8 %. Both are open.
    * - F4
      - After FRST, CSAOUT fell from the IN level at IL/Cf, so READY rose with Mf off.
      - major
      - SETTLE from the sequencer for 20 cycles after FRST, with about 4.5 nA switched into IN. READY at 190 cycles.
-     - wakeup bench, run at tt and ss: 200 us, with CSAOUT at 0.53 and 0.50 V during SETTLE.
+     - wakeup bench, run at tt, ss and ff: 208 us at each, READY 199, 201 and 197 cycles after EN, CSAOUT no lower than 1.00, 0.89 and 0.90 V during SETTLE.
    * - F5
      - The wake-up bench injected a mean of 1 nA, ten times the leakage, with its reference pulse far behind.
      - major
      - 10 fC pulses 200 us apart from READY on, the reference last, in one run of about 0.6 ms.
-     - wakeup bench, run at tt and ss.
+     - wakeup bench, run at tt, ss and ff, with pulses at 210, 410 and 610 us in a run of 616 us.
    * - F6
      - 3 of 8 trim samples, 2 of 8 leakage samples and one trim-sweep code gave no figure.
      - major
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - F9
      - SETTLE started before VGF had settled, or with too large a current, would rail the CSA.
      - major
-     - FRST is held for 96 cycles, after which VGF is within 0.1 mV at every corner, and SETTLE is about 4.5 nA.
-     - wakeup bench, run at tt and ss, printing VGF's error at FRST release and CSAOUT's minimum during SETTLE (0.50 V at ss, 0.15 V above the floor).
+     - FRST is held for 96 cycles and SETTLE is about 4.5 nA.
+     - wakeup bench, run at tt, ss and ff, printing VGF's error at FRST's release (2.2, 3.5 and 0.7 mV below its final value) and CSAOUT's minimum during SETTLE (0.89 V at ss, far above the cascode's floor).
    * - F10
      - The ENC budget summed to 201 e and at ss the parallel terms grow by the square root of 1.28.
      - minor
