@@ -132,7 +132,57 @@ Sequencer counting in ngspice
 Cost of the whole-circuit benches
 ---------------------------------
 
-The whole circuit costs about 1.3 s of CPU a microsecond at tt and 2 s at ff, where Gear's method halved it against the trapezoidal rule (87 against 40 s for 20 us of clock). A pulse bench of 211 us took 438 s at tt and 411 s at ss before that change. The whole-circuit benches now stop soon after their figures: the pulse comes 8 us after READY and the wake-up run ends at 616 us.
+The whole circuit costs about 1.3 s of CPU a microsecond at tt and 2 s at ff, where Gear's method halved it against the trapezoidal rule (87 against 40 s for 20 us of clock). Most of it comes from the clock. Every pwl corner of the clock is a breakpoint, after which ngspice restarts from a step a tenth of the last one, so even a circuit whose clock edges drive nothing takes about 34 time points a cycle. With the sequencer running, a cycle took 71 accepted points at ff before READY and 54 after it, once the clock is gated off. The whole-circuit benches stop soon after their figures: the pulse comes 8 us after READY and the wake-up run ends at 616 us.
+
+The CPU seconds that each bench printed in the clean-clone ``.ci/run`` of the notes above (schematic, 8 runs in parallel on 8 cores) were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU seconds a run
+   * - pulse
+     - 3 corners
+     - 414 to 446
+   * - wakeup
+     - 3 corners
+     - 549 to 712
+   * - power
+     - tt
+     - 341
+   * - powerdown
+     - 3 corners
+     - 10 to 11
+   * - inl
+     - 3 corners, 2 leakages
+     - 98 to 99
+   * - trim
+     - 12 conditions and 32 samples
+     - 45 to 74
+   * - trimsweep
+     - 3 corners
+     - 159 to 168
+   * - leakage
+     - 3 corners and 8 samples
+     - 17 to 23
+   * - enc
+     - 3 corners
+     - 14 to 15
+   * - stability
+     - 3 corners
+     - 29 to 36
+   * - branch
+     - 3 corners
+     - 18 to 20
+   * - startup
+     - 3 corners
+     - 7
+   * - unit
+     - 3 corners and 8 samples
+     - 2.5 to 2.8
+
+In that run the wakeup runs started 600 s in, once the trim runs had freed their cores, and the ff wake-up ended the simulations. The whole ``.ci/run`` took 26 minutes (1567 s), of which the two faults took 251 s after the rows.
 
 Crossings of the ranges
 -----------------------

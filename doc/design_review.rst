@@ -91,12 +91,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - 3 of 8 trim samples, 2 of 8 leakage samples and one trim-sweep code gave no figure.
      - major
      - Every transient bench wakes the channel from power-down. The cause of the false solutions was the R1 trim chain, whose inner nodes lay between two poly segments, and NEG2. Each trim bit is now one resistor and NEG2 and CP carry junctions. A sample with no figure fails its row.
-     - trim bench with 8 samples at tt, 27 C and 1.8 V, run: every sample trims, 59.54 to 60.55 mV/fC. trimsweep at tt, run: every code. leakage with 8 samples at each corner, run: every sample.
+     - trim bench at tt, ss and ff and with 8 samples at each of the four supply and temperature ends at tt, run: every one of the 44 runs trims, the samples to 59.32 to 60.71 mV/fC. One sample had still ended on a false solution of the bias divider, which the power-down node sets now avoid (design notes). trimsweep at tt, ss and ff, run: every code. leakage with 8 samples at tt, run: every sample.
    * - F7
      - CI took 56 minutes on 8 cores, the whole-circuit benches costing about 0.4 s a clock cycle with trtol=1.
      - major
-     - ngspice drops the breakpoints of a repeating pulse source after some periods and steps across a clock edge, which trtol=1 did not cure. The bench clock is a pwl with every edge written out, the sequencer nets carry estimated wire loads, and the whole-circuit benches stop soon after READY. Every bench prints its CPU seconds.
-     - A timed clean-clone ``.ci/run``, recorded in the design notes.
+     - ngspice drops the breakpoints of a repeating pulse source after some periods and steps across a clock edge, which trtol=1 did not cure. The bench clock is a pwl with every edge written out, the sequencer nets carry estimated wire loads, the sequencer gates its clock off after READY, and the whole-circuit benches stop soon after their figures. Every bench prints its CPU seconds.
+     - A timed clean-clone ``.ci/run``, run: 26 minutes on 8 cores, with each bench's CPU time in the design notes.
    * - F8
      - .noise and .ac could run on a false operating point and pass.
      - major

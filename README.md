@@ -4,14 +4,14 @@ citrel is a hard analog macro on SKY130 for a personal radiation dosimeter. It i
 
 The channel resets itself continuously and adapts to the detector leakage. A saturated NMOS across the 100 fF feedback capacitor carries the leakage (0.1 to 1 nA), and a branch of 20 copies of that transistor and capacitor, driven with it from a source follower on the charge amplifier's output, cancels the transistor's nonlinear pole and hands the shaper 20 times the charge and the leakage.
 
-After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the bias and VGF settle, then raises SETTLE for 20 cycles, during which about 4.5 nA is switched into IN so that the feedback transistor reaches its working point, and raises READY at cycle 190.
+After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the bias and VGF settle, then raises SETTLE for 20 cycles, during which about 4.5 nA is switched into IN so that the feedback transistor reaches its working point, and raises READY at cycle 190. From then on the counter holds and its clock is gated off.
 
 ```
             Mf (split-length NMOS)            R1 || C1 (trim segments)
            +--|>|--+                         +---/\/\---+
            +--||---+  Cf 100 fF              +----||----+
            |       |                         |          |
- IN  ------+-[CSA]-+-- CSAOUT --[20 x (Mf, Cf)]-- SUM --[S1]-- S1OUT --Rp--+--[S2, g = 7.64]-- OUT (2 pF)
+ IN  ------+-[CSA]-+-- CSAOUT --[20 x (Mf, Cf)]-- SUM --[S1]-- S1OUT --Rp--+--[S2, g = 7.4]-- OUT (2 pF)
  1 pF, IL    M1 PMOS                                  + VR1               Cp         + VRA (buffered)
                                FRST shorts IN-CSAOUT and SUM-S1OUT
  EN, CLK --[sequencer]-- FRST, SETTLE, READY  [bias: currents, VCSA, VR1, VRA, VGF, BIASOK, power-down]
@@ -19,28 +19,32 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the schematic, in the whole `signoff run signoff/citrel.toml` that `.ci/run` makes on a clean clone; ngspice's .noise estimates the noise. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the schematic, in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that gates the sequencer's clock after READY. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.91 | 53.72 | 67.10 | met |
-| Peaking time | 0.9 to 1.1 us at tt | 1.045 | 1.351 | 0.780 | met at tt |
-| ENC at 1 nA | at most 350 e | 1705 | 1607 | 1865 | missed |
-| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.33 / 0.33 | 0.31 / 0.48 | 0.24 / 0.62 | met |
-| Gain change from 0.1 to 1 nA | at most 3 % | 2.50 | 2.23 | 2.63 | met; 2 of 8 mismatch samples over 3 % |
-| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.8 to 60.3 | 60.3 to 60.4 | 60.0 to 60.4 | met; 3 of 8 mismatch samples give no figure |
-| Gain before trim, code 7 | reported | 59.8 to 60.3 | 53.7 to 53.8 | 66.9 to 67.2 | reported |
-| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | no figure | 40.8, 2.55, 1.99 | met, step min 1.86 | open at tt |
-| Wake-up from EN at 0.1 nA | at most 250 us | 990 | 990 | 390 | missed |
-| Active power | at most 360 uW at tt | 218.2 | | | met |
-| Power-down current, clock stopped | at most 500 nA | 4.3 | 3.5 | 42.1 | met |
-| Phase margin, CSA / S1 / S2 | at least 60 deg | 106 / 91 / 107 | 109 / 95 / 116 | 103 / 86 / 97 | met |
-| Bias start-up | at most 25 us | 0.93 | 1.31 | 0.66 | met |
-| Feedback unit against a branch copy | at most 1.5 % | 0.86 | 0.52 | 1.22 | met |
+| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.98 | 53.79 | 67.94 | met |
+| Peaking time | 0.9 to 1.1 us at tt | 0.970 | 1.275 | 0.722 | met at tt |
+| ENC at 1 nA | at most 350 e, 200 e stretch | 229 | 233 | 239 | met, stretch missed |
+| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.03 / 0.15 | 0.08 / 0.31 | 0.04 / 0.24 | met |
+| Gain change from 0.1 to 1 nA | at most 3 % | 0.75 | 1.05 | 0.49 | met, and 0.06 to 1.68 in 8 mismatch samples at tt |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.87 to 60.46 | 59.73 to 60.08 | 59.73 to 60.33 | met, and 59.32 to 60.71 in 32 mismatch runs at tt |
+| Gain before trim, code 7 | reported | 59.87 to 60.46 | 53.16 to 53.82 | 67.94 to 68.76 | reported |
+| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.03, 2.35, 2.08 | 39.14, 2.84, 1.93 | 39.24, 2.35, 1.87 | met |
+| Wake-up from EN at 0.1 nA | at most 250 us | 208 | 208 | 208 | met |
+| Active power | at most 360 uW at tt | 266.8 | | | met |
+| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 5.3 | 4.4 | 43.9 | met |
+| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 | at least 60 deg | 70, 71 / 74 / 125 | 70, 71 / 76 / 128 | 71, 72 / 73 / 121 | met |
+| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 38 / 66 | 39 / 68 | 33 / 63 | VGF loop missed |
+| .ac operating point against the channel woken from power-down | at most 5 mV | 0.65 | 0.62 | 0.69 | met |
+| Bias start-up | at most 25 us | 1.60 | 1.97 | 1.34 | met |
+| Feedback unit against a branch copy | at most 1.5 % | 0.14 | 0.08 | 0.42 | met |
+| Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 3.31 | | | missed |
+| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.18 | 2.38 | 1.85 | missed |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
-| Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 797.4 / 799.0, hold 0.95 / 0.19; 0 | | | met |
+| Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The channel draws 121 uA at tt. The trim search picks code 7 at tt, 2 at ss and 12 at ff. The misses and the parts not yet built (the drawn core, the model, the spectrum and the datasheet) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the parts not yet built (the drawn core, the model, the spectrum, the datasheet and the supply-ramp bench) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Ports
 
