@@ -296,6 +296,53 @@ def substrate_tap(layout, name, length, across=TAP_WIDTH / 1000):
     return Device(cell, {"B": [to_um(metal)]})
 
 
+def substrate_ring(layout, name, inner_width, inner_height, across=TAP_WIDTH / 1000, metal_sides="b"):
+    """A p+ substrate ring around an inner region whose lower left corner is the origin.
+
+    The whole ring is contacted up to li, and only the sides named in metal_sides (from "lrbt")
+    carry mcons and metal 1, so that wires can leave the region on metal 1 over the others.
+    """
+    cell = layout.create_cell(name)
+    width, height, side = nm(inner_width), nm(inner_height), nm(across)
+    outer = db.Box(-side, -side, width + side, height + side)
+    inner = db.Box(0, 0, width, height)
+
+    # draw the tap and its implant
+    ring = db.Region(outer) - db.Region(inner)
+    cell.shapes(layer(layout, "tap")).insert(ring)
+    cell.shapes(layer(layout, "psdm")).insert(db.Region(outer.enlarged(IMPLANT, IMPLANT)) - db.Region(inner.enlarged(-IMPLANT, -IMPLANT)))
+
+    # contact the bottom and top across the corners, and the sides between them
+    offset = snap((side - CUT) // 2)
+    rows = {"b": -side + offset, "t": height + offset}
+    columns = {"l": -side + offset, "r": width + offset}
+    for y in rows.values():
+        for x in cuts(-side, width + side, CUT, LICON_SPACE, TAP_CUT_MARGIN):
+            rect(cell, "licon", x, y, x + CUT, y + CUT)
+        rect(cell, "li", -side, y, width + side, y + CUT)
+    for x in columns.values():
+        for y in cuts(0, height, CUT, LICON_SPACE, TAP_CUT_MARGIN):
+            rect(cell, "licon", x, y, x + CUT, y + CUT)
+        rect(cell, "li", x, rows["b"], x + CUT, rows["t"] + CUT)
+
+    # strap the chosen sides on metal 1
+    metals = []
+    for key in metal_sides:
+        if key in rows:
+            y = rows[key]
+            via_xs = cuts(-side, width + side, CUT, MCON_SPACE, MET1_END)
+            for x in via_xs:
+                rect(cell, "mcon", x, y, x + CUT, y + CUT)
+            metals.append(rect(cell, "met1", -side, y - MET1_SIDE, width + side, y + CUT + MET1_SIDE))
+        else:
+            x = columns[key]
+            via_ys = cuts(rows["b"] + CUT + MCON_SPACE, rows["t"] - MCON_SPACE, CUT, MCON_SPACE, 0)
+            for y in via_ys:
+                rect(cell, "mcon", x, y, x + CUT, y + CUT)
+            metals.append(rect(cell, "met1", x - MET1_SIDE, rows["b"] - MET1_SIDE, x + CUT + MET1_SIDE, rows["t"] + CUT + MET1_SIDE))
+    return Device(cell, {"B": [to_um(box) for box in metals]})
+
+
 # resistor
 
 def res_xhigh_po(layout, name, w, l):
@@ -376,6 +423,8 @@ SAMPLES = {
              lambda layout: res_xhigh_po(layout, "core_sink", 0.35, 4.4)),
     "strip": ("", "a substrate strip", "VSS",
               lambda layout: substrate_tap(layout, "core_strip", 4.0)),
+    "ringed": ("G", "the upper half inside a substrate ring", "VSS",
+               lambda layout: ringed(layout, "core_ringed")),
 }
 
 # every test cell and its samples; a lone device's ports go by its own terminal names
@@ -388,7 +437,19 @@ TEST_CELLS = {
     "core_test_input": ["input"],
     "core_test_clamp": ["clamp"],
     "core_test_sink": ["sink", "strip"],
+    "core_test_ring": ["ringed"],
 }
+
+
+def ringed(layout, name):
+    """The upper half with no strip of its own, in a ring strapped on metal 1 below and on the left."""
+    device = nfet(layout, f"{name}_device", 20, 0.5, fingers=4, tap="")
+    bounds = device.cell.dbbox().enlarged(0.3, 0.3)
+    ring = substrate_ring(layout, f"{name}_ring", bounds.width(), bounds.height(), metal_sides="bl")
+    cell = layout.create_cell(name)
+    pins = place(cell, device, 0, 0)
+    pins["B"] = place(cell, ring, bounds.left, bounds.bottom)["B"]
+    return Device(cell, pins)
 
 
 def test_cell(path, name, samples):

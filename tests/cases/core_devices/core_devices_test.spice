@@ -1,6 +1,6 @@
 * core device test cell, drawn by scripts/core_devices.py
 
-.subckt core_devices_test ND NG NS SD SG SS LD LG LS FD FG FS TD TG TS PD PG PS KD KG KS RA RB VDD VSS
+.subckt core_devices_test ND NG NS SD SG SS LD LG LS FD FG FS TD TG TS PD PG PS KD KG KS RA RB GD GG GS VDD VSS
 
 * upper half of a feedback unit, drawn in 4 fingers
 XN ND NG NS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
@@ -26,5 +26,8 @@ XK KD KG KS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 p
 
 * sink resistor
 XR RA RB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.4
+
+* upper half again, inside a substrate ring
+XG GD GG GS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 .ends core_devices_test
