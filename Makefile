@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit seq_tb seq_flow
 
-.PHONY: all build sim trim crossings test signoff check clean
+.PHONY: all build layout sim trim crossings test signoff check clean
 
 all: build
 
@@ -43,6 +43,12 @@ build/benches/enc_companions.sp: scripts/make_companions.py $(wildcard cells/*.s
 build/benches/clock.sp: scripts/clock_pwl.py
 	mkdir -p build/benches
 	$(PYTHON) scripts/clock_pwl.py $@
+
+# core MIM capacitors, drawn with KLayout's Python module
+layout: build/gds/citrel_core_caps.gds
+
+build/gds/citrel_core_caps.gds: scripts/core_caps.py
+	$(PYTHON) scripts/core_caps.py --gds $@
 
 sim: build
 	@for bench in $(BENCHES); do \

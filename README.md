@@ -82,6 +82,7 @@ make check
 | `make trim CORNER=ff` | production trim at 27 C and 1.8 V, then the gain at each supply and temperature: prints the code and the gain before and after |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
+| `make layout` | draws the core's MIM capacitors into build/gds/citrel_core_caps.gds |
 
 A single bench at one corner, while you work on a block, is `signoff sim signoff/citrel.toml BENCH --corner tt`.
 
@@ -92,6 +93,7 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 | cells/ | one SPICE subcircuit a block: `citrel_core` (written by `scripts/make_core.py`), `citrel_csa`, `citrel_shaper`, `citrel_bias`, and the wiring cells `citrel_analog` and `citrel` |
 | rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` |
 | benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
+| scripts/ | the writers named above, and `core_caps.py`, which draws the core's MIM capacitors (the feedback array and XCX) into build/gds/ |
 | citrel/ | the noise integration, the figures computed after each deck, and the trim search |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners |
