@@ -34,9 +34,11 @@ VIA4_CLEARANCE = 0.7
 # feedback array
 UNIT_SIDE = 6.92
 ARRAY_RADIUS = 3
-# The gap holds an FB shield line on metal 4 with 0.5 um to each top plate, so
-# every unit, the IN unit included, sees the same FB metal on all four sides.
-UNIT_GAP = 1.6
+# The gap holds an FB shield line on metal 4 between the top plates, so every
+# unit, the IN unit included, sees the same FB metal on all four sides. The
+# 10 um pitch is set by the transistors drawn under each unit: a lower half
+# segment of l=8 with its contacts is 8.58 um long.
+UNIT_GAP = 3.08
 SHIELD_WIDTH = 0.6
 SLOT_CLEARANCE = 0.3
 # Magic counts met4 over met3 as wiring even where capm lies between them, so
