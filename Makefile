@@ -8,11 +8,12 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit seq_tb seq_flow
 
-.PHONY: all build layout sim trim crossings test signoff check clean
+.PHONY: all build layout core sim trim crossings test signoff check clean
 
 all: build
 
-build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp
+build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp \
+  build/gds/citrel_core.gds
 
 # sequencer netlist
 build/seq/citrel_seq.json: rtl/citrel_seq.sv
@@ -44,11 +45,17 @@ build/benches/clock.sp: scripts/clock_pwl.py
 	mkdir -p build/benches
 	$(PYTHON) scripts/clock_pwl.py $@
 
-# core MIM capacitors, drawn with KLayout's Python module
-layout: build/gds/citrel_core_caps.gds
+# core layout, drawn with KLayout's Python module, and its MIM capacitors alone
+layout: build/gds/citrel_core.gds build/gds/citrel_core_caps.gds
+
+build/gds/citrel_core.gds: scripts/draw_core.py scripts/core_caps.py scripts/core_devices.py
+	$(PYTHON) scripts/draw_core.py $@
 
 build/gds/citrel_core_caps.gds: scripts/core_caps.py
 	$(PYTHON) scripts/core_caps.py --gds $@
+
+core: build/gds/citrel_core.gds
+	signoff run signoff/citrel_core.toml
 
 sim: build
 	@for bench in $(BENCHES); do \

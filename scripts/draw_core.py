@@ -38,12 +38,13 @@ PITCH = caps.UNIT_SIDE + caps.UNIT_GAP
 RADIUS = caps.ARRAY_RADIUS
 
 # unit transistors, device origins from the grid point
-DEVICE_X = -3.905
-LOWER_Y = -3.51
+LOWER_X = -5.2
+LOWER_Y = -4.9
+UPPER_SHIFT = 9.3
 TAP_BELOW = 1.315
 LINE_WIDTH = 0.32
-DRAIN_LINE_X = 7.2
 FB_VIA_X = (0.625, 1.1)
+NF_RISER = (8.75, 9.05)
 
 # array edges and the rails around it
 PLANE = caps.snap((RADIUS + 0.5) * PITCH + caps.SHIELD_WIDTH / 2 + caps.MET3_MARGIN)
@@ -111,73 +112,91 @@ def centre_y(box):
 # feedback unit transistors
 
 def unit_devices(core):
-    """The three transistors of a unit, each drawn once and shared by every unit."""
+    """The three transistors of a unit, each drawn once and shared by every unit.
+
+    The upper half is two fingers of w=10: in eight fingers of w=2.5 the narrow
+    device leaves the lower half short of saturation, and the copy error at ff
+    grows from 0.4 to 2.8 %.
+    """
     layout = core.layout
     return {
-        "upper": devices.nfet(layout, "citrel_core_unit_upper", 20, 0.5, fingers=8, tap=""),
+        "upper": devices.nfet(layout, "citrel_core_unit_upper", 20, 0.5, fingers=2, tap=""),
         "lower": devices.nfet(layout, "citrel_core_unit_lower", 1, 8, tap=""),
     }
 
 
 def unit_cell(core, parts, active):
-    """A unit's transistors stacked so that each half's strap meets the next half's.
+    """A unit's lower segments stacked strap on strap, with the upper half standing beside them.
 
-    The lower segments lie along x, since l=8 with its contacts fills most of the
-    pitch; the upper half sits above them. Returns the cell and its pins in um from
-    the grid point.
+    The lower segments lie along x, since l=8 with its contacts is 8.58 um long.
+    Returns the cell and its pins in um from the grid point.
     """
     name = "citrel_core_unit" if active else "citrel_core_unit_dummy"
     cell = core.layout.create_cell(name)
     lower, upper = parts["lower"], parts["upper"]
 
-    # stack the halves, strap on strap
+    # place the segments strap on strap, and the upper half level with them
     source_y = LOWER_Y
     middle_y = snap(source_y + lower.pins["D"][0].top - lower.pins["S"][0].top)
-    upper_y = snap(middle_y + lower.pins["D"][0].top - upper.pins["S"][0].top)
-    pins = {}
-    for key, device, y in (("source", lower, source_y), ("middle", lower, middle_y), ("upper", upper, upper_y)):
-        pins[key] = devices.place(cell, device, DEVICE_X, y)
+    upper_x = snap(LOWER_X + UPPER_SHIFT)
+    upper_y = snap(source_y + lower.pins["S"][0].bottom - upper.pins["S"][0].bottom)
+    pins = {
+        "source": devices.place(cell, lower, LOWER_X, source_y),
+        "middle": devices.place(cell, lower, LOWER_X, middle_y),
+        "upper": devices.place(cell, upper, upper_x, upper_y),
+    }
 
-    # join the halves at the inner nodes
-    for low, high in (("source", "middle"), ("middle", "upper")):
-        drain, source = pins[low]["D"][0], pins[high]["S"][0]
-        core.rect(cell, "met1", source.left, drain.bottom, drain.right, drain.top)
+    # join the segments at NFS1
+    drain, source = pins["source"]["D"][0], pins["middle"]["S"][0]
+    core.rect(cell, "met1", source.left, drain.bottom, drain.right, drain.top)
 
-    # lengthen the drain strap and the FB strap to their vias
-    drain = pins["upper"]["D"][0]
-    drain_line = (snap(DEVICE_X + DRAIN_LINE_X), snap(DEVICE_X + DRAIN_LINE_X + LINE_WIDTH))
-    core.rect(cell, "met1", drain.left, drain.bottom, drain_line[1], drain.top)
+    # take NF down the riser beside the segments to the upper half's source strap
+    drain, source = pins["middle"]["D"][0], pins["upper"]["S"][0]
+    riser = (snap(LOWER_X + NF_RISER[0]), snap(LOWER_X + NF_RISER[1]))
+    core.rect(cell, "met1", drain.left, drain.bottom, riser[1], drain.top)
+    core.rect(cell, "met1", riser[0], source.bottom, riser[1], drain.top)
+    core.rect(cell, "met1", riser[0], source.bottom, source.right, source.top)
+
+    # join the three gates on a bar left of the segments
+    pads = [pins[key]["G"][0] for key in ("source", "middle", "upper")]
+    top_pad = pads[-1]
+    bar = db.DBox(pads[0].left, pads[0].bottom, pads[0].right, top_pad.top)
+    core.rect(cell, "met1", bar.left, top_pad.bottom, top_pad.right, top_pad.top)
+
+    # lengthen the FB strap to its vias
     feedback = pins["source"]["S"][0]
-    fb_end = snap(DEVICE_X + FB_VIA_X[1] + 0.3)
+    fb_end = snap(LOWER_X + FB_VIA_X[1] + 0.3)
     core.rect(cell, "met1", feedback.left, feedback.bottom, fb_end, feedback.top)
 
-    pads = [pins[key]["G"][0] for key in ("source", "middle", "upper")]
-    pad_x = snap((pads[0].left + pads[0].right) / 2)
+    drain = pins["upper"]["D"][0]
+    line_x = snap((drain.left + drain.right) / 2)
+    tap_y = snap(source_y - TAP_BELOW)
     result = {
         "pads": pads,
-        "drain": (snap((drain_line[0] + drain_line[1]) / 2), centre_y(drain)),
-        "fb": [(snap(DEVICE_X + x), centre_y(feedback)) for x in FB_VIA_X],
-        "line_x": pad_x,
-        "drain_x": drain_line,
-        "tap": (snap(source_y - TAP_BELOW), snap(source_y - TAP_BELOW + devices.TAP_WIDTH / 1000)),
+        "drain": (line_x, centre_y(drain)),
+        "drain_x": (snap(line_x - LINE_WIDTH / 2), snap(line_x + LINE_WIDTH / 2)),
+        "line_x": snap((bar.left + bar.right) / 2),
+        "tap": (tap_y, snap(tap_y + devices.TAP_WIDTH / 1000)),
     }
 
     if active:
-        # take the gates up to the VGF line, the drain to its column line, the source to FB
-        for pad in pads:
-            core.via(cell, "via1", pad_x, centre_y(pad))
+        # take the gate bar up to the VGF line, the drain to its column line, the source to FB
+        core.rect(cell, "met1", bar.left, bar.bottom, bar.right, bar.top)
+        for pad in (pads[0], top_pad):
+            core.via(cell, "via1", result["line_x"], centre_y(pad))
         core.via(cell, "via1", *result["drain"])
-        core.rect(cell, "met2", snap(DEVICE_X + FB_VIA_X[0] - 0.2), feedback.bottom,
-                  snap(DEVICE_X + FB_VIA_X[1] + 0.2), feedback.top)
-        core.via(cell, "via1", *result["fb"][0])
-        core.via(cell, "via2", *result["fb"][1])
+        core.rect(cell, "met2", snap(LOWER_X + FB_VIA_X[0] - 0.2), feedback.bottom,
+                  snap(LOWER_X + FB_VIA_X[1] + 0.2), feedback.top)
+        core.via(cell, "via1", snap(LOWER_X + FB_VIA_X[0]), centre_y(feedback))
+        core.via(cell, "via2", snap(LOWER_X + FB_VIA_X[1]), centre_y(feedback))
     else:
         # tie every terminal to the substrate row below, so that the dummy drops out of LVS
-        left, right = pads[0].left, pads[0].right
-        core.rect(cell, "met1", left, result["tap"][0] + 0.1, right, drain.top)
-        straps = [feedback, pins["middle"]["S"][0], pins["upper"]["S"][0], drain]
-        for strap in straps:
-            core.rect(cell, "met1", right, strap.bottom, strap.left + 0.1, strap.top)
+        core.rect(cell, "met1", bar.left, tap_y + 0.1, bar.right, bar.top)
+        for strap in (feedback, pins["middle"]["S"][0]):
+            core.rect(cell, "met1", bar.right, strap.bottom, strap.left + 0.1, strap.top)
+        core.rect(cell, "met1", riser[0], tap_y + 0.1, riser[1], source.top)
+        core.rect(cell, "met1", top_pad.left, top_pad.bottom, top_pad.right, drain.top)
+        core.rect(cell, "met1", top_pad.left, drain.bottom, drain.right, drain.top)
     return cell, result
 
 
