@@ -38,6 +38,8 @@ PITCH = caps.UNIT_SIDE + caps.UNIT_GAP
 RADIUS = caps.ARRAY_RADIUS
 
 # unit transistors, device origins from the grid point
+# The transistors are centred on the capacitor above them, so both grids share
+# the IN unit as their centroid.
 LOWER_X = -5.2
 LOWER_Y = -4.9
 UPPER_SHIFT = 9.3
@@ -54,6 +56,10 @@ SUM_RAIL_Y = -(PLANE + caps.BUS_CLEARANCE + caps.BUS_WIDTH / 2)
 IN_STACK_Y = PLANE + caps.STRAP_OVERHANG / 2
 
 # east side: pole capacitor, follower, sink
+# The follower stands just above XCX, so CSAOUT runs a few um from the
+# capacitor's strap to the follower's gates and never nears the IN strap. The
+# resistor lies below XCX, where a short met3 bridge from the plane reaches its
+# FB head, with the switch and clamp on its FBSINK end.
 POLE_X = PLANE + 5.0
 FOLLOWER = (POLE_X + 0.9, 10.0)
 SINK_RES = (POLE_X - 0.1, -14.0)
@@ -99,10 +105,6 @@ class Core:
 
 def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
-
-
-def moved(boxes, dx, dy):
-    return [box.moved(db.DVector(dx, dy)) for box in boxes]
 
 
 def centre_y(box):
@@ -378,7 +380,7 @@ def draw_east(core, spines, vgf):
     core.rect(top, "met1", gate.left, vgf.bottom, gate.left + 0.27, gate.top)
 
     # strap the switch's and the follower's substrate strips to the east VSS spine
-    strips = [(snap(body.right - 0.2), centre_y(source)), (snap(fpins["B"][0].left + 0.115), 12.5)]
+    strips = [(snap(body.right - 0.2), centre_y(source)), (snap(fpins["B"][0].left + 0.115), centre_y(fpins["B"][0]))]
     for x, y in strips:
         core.via(top, "via1", x, y)
         core.via(top, "via1", SPINE_X, y)
