@@ -380,7 +380,9 @@ def draw_east(core, spines, vgf):
     core.rect(top, "met1", gate.left, vgf.bottom, gate.left + 0.27, gate.top)
 
     # strap the switch's and the follower's substrate strips to the east VSS spine
-    strips = [(snap(body.right - 0.2), centre_y(source)), (snap(fpins["B"][0].left + 0.115), centre_y(fpins["B"][0]))]
+    follower_strip = fpins["B"][0]
+    strips = [(snap(body.right - 0.2), centre_y(source)),
+              (snap(follower_strip.left + 0.115), centre_y(follower_strip))]
     for x, y in strips:
         core.via(top, "via1", x, y)
         core.via(top, "via1", SPINE_X, y)
