@@ -45,17 +45,16 @@ build/benches/clock.sp: scripts/clock_pwl.py
 	mkdir -p build/benches
 	$(PYTHON) scripts/clock_pwl.py $@
 
-# core layout, drawn with KLayout's Python module, and its MIM capacitors alone
-layout: build/gds/citrel_core.gds build/gds/citrel_core_caps.gds
+# core layout, drawn with KLayout's Python module
+layout: build/gds/citrel_core.gds
 
 build/gds/citrel_core.gds: scripts/draw_core.py scripts/core_caps.py scripts/core_devices.py
 	$(PYTHON) scripts/draw_core.py $@
 
-build/gds/citrel_core_caps.gds: scripts/core_caps.py
-	$(PYTHON) scripts/core_caps.py --gds $@
-
+# the core's checks, its extracted unit bench, and its picture for the documents
 core: build/gds/citrel_core.gds
 	signoff run signoff/citrel_core.toml
+	$(PYTHON) scripts/plot_core.py build/gds/citrel_core.gds doc/citrel_core.png --pixels 700
 
 sim: build
 	@for bench in $(BENCHES); do \

@@ -54,8 +54,14 @@ Ipvra 0 VRADRIVE dc 0 ac 0
 
 * Gear integration and a tighter tolerance, as in the channel fixture
 .options method=gear reltol=1e-4
+
+* working-point node sets
+* Ra is short enough for a false solution at tens of volts, and with the extracted core
+* Newton reached one (NEG2 at 230 V, OUT at -2.9 V) from Ra's and Rb's inner nodes at zero.
 .nodeset v(OUT)={0.17*vdd} v(xshaper.neg2)={0.575*vdd} v(xshaper.cp)={0.575*vdd}
 + v(S1OUT)={0.575*vdd} v(SUM)={0.575*vdd}
++ v(xshaper.xra.t1)={0.575*vdd} v(xshaper.xra.t2)={0.638*vdd}
++ v(xshaper.xrb.t1)={0.575*vdd} v(xshaper.xrb.t2)={0.17*vdd}
 
 .control
 * operating point of the working channel at 1 nA, from the node sets

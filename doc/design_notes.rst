@@ -198,3 +198,25 @@ The sequencer's clock after READY
 ---------------------------------
 
 The counter holds once READY is high, but its 13 flops went on switching their clock buffers at every edge. In a 60 us whole-circuit run at tt the transient took 47.2 s with the sequencer clocked, 20.8 s with only the clock buffer switching and 15.1 s with no clock edges at all (ngspice ``rusage``, schematic), so the flops cost about two thirds of the run. They also put 1 MHz edges on the supply and the substrate beside a charge amplifier of 60 mV/fC while the channel measures. The sequencer now gates its own clock with a latch that is open while CLK is low and an AND gate, enabled while READY is low, so after READY only the latch and the gate see the clock. A restart clears READY without a clock and opens the gate again. The self-checking bench (Icarus RTL and gates, Verilator) and the flow pass; the flow's setup slack is now 497 ns, since the latch takes READY half a cycle after the flop launches it.
+
+Drawing the core
+----------------
+
+The core is drawn by ``scripts/draw_core.py`` with KLayout's Python module, from the kit's layers and rules, using ``scripts/core_devices.py`` for the transistors, substrate taps and the poly resistor and ``scripts/core_caps.py`` for the MIM capacitors. The 21 units sit on a 7 x 7 grid at a 12.6 um pitch, each unit's transistors under its own capacitor, with the IN unit at the centre, the 20 copies in the four columns beside it (their centroid is exactly the IN unit) and dummies in the other 28 places. The MIM bottom plates form one met3 plane on FB, which shields the transistors from the top plates, and an FB mesh on met4 runs between the top plates. IN leaves the array on met5 up the empty centre column, over a slot cut in the FB plane, to M1's gate just above the array, and CSAOUT stays on the east side with the follower, so IN and CSAOUT never cross. M1 (40 fingers) sits above the array rather than under it. The cell is 110 x 106 um.
+
+``make core`` (``signoff run signoff/citrel_core.toml``) finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches 90 devices and 7 ports in LVS, and extracts 1045 fF of wiring capacitance (capacitance only). On the extracted core IN carries 39.5 fF, SUM 250 fF, CSAOUT 12.6 fF and FB 531 fF. The wiring from IN to FB is 6.9 % of Cf and from SUM to FB 7.0 % of 20 Cf, so it adds to both sides of the branch in the same ratio. The unit bench on the extracted core gives 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 % (0.14, 0.08 and 0.42 % on the schematic), and 3.05 % of copy error sigma in 8 samples at tt (``signoff sim signoff/citrel.toml unit --corner tt`` with the core's layout key set).
+
+Fingers of the unit's upper half
+--------------------------------
+
+The first drawing split each unit's upper half (w=20) into eight fingers of w=2.5. It passed DRC and LVS but missed the unit row at ff with 2.90 %. On the schematic the copy error at ff grows with the number of fingers (0.41, 0.75, 1.43 and 2.79 % for 1, 2, 4 and 8), because the kit's model gives a narrow finger a larger threshold shift, which leaves the lower half of the unit closer to the edge of saturation. The upper half is now two fingers of w=10. Writing the drawn fingers back as one device with ``nf`` does not reproduce this, since the kit's width terms take the whole width: the extracted unit bench gave 0.78 % at ff with the fingers apart and 0.43 % with them merged, so the extracted netlist is simulated as it is.
+
+False operating point of the stability bench on the extracted core
+--------------------------------------------------------------------
+
+With the extracted core in the channel, the stability bench's operating point at 1 nA put NEG2 at 230 V and OUT at -2.9 V, and its own operating-point row caught it (3316 mV). Ra (l=4.27) is short enough for the false solution of res_xhigh_po at tens of volts, and Newton reached it from Ra's and Rb's inner nodes at zero, since only NEG2 carried a node set. The bench now sets those inner nodes near the working point, and the row gives 0.61 to 0.73 mV at the three corners on the extracted core.
+
+Cost of the extracted core
+--------------------------
+
+Magic's netlist of the core holds 298 devices (the 28 dummy units, the 25 dummy capacitors, M1 in 40 fingers and the follower in 12) and 229 capacitors, against 70 devices in the schematic. Run in the channel, it took the analog benches 2.5 to 4 times their CPU time: the stability bench 105 to 117 s against 29 to 36 s, the leakage bench at tt 79 s against 17 to 23 s with 8 runs in parallel, and 41 s alone, of which dropping the tied-off dummies saves a quarter. The pulse bench at tt took more than twice its schematic time. A whole signoff run would take about twice the 26 minutes of the last clean-clone run, over the 30 minutes that CI allows, so the channel benches still simulate the core's schematic and this stands in ``signoff/pending``. Figures taken by hand on the extracted core at tt (``signoff sim signoff/citrel.toml BENCH --corner tt`` with the core's layout key set): ENC 230.3 e (229.1 on the schematic), the branch's charge error 2.33 % (2.18 %), the gain change with leakage 0.41 % (0.75 %), and phase margins of 65 to 67 degrees for the CSA loop (70 to 72), 73 to 76 for S1 and 32 to 38 for the VGF loop at the three corners.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, and a review of the first circuit and the revised plan added F1 to F11. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L3. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - The stability bench opens both loops and the CSA loop at 1 nA. The VRA buffer's compensation went from 200 fF to 1.35 pF (38 to 66 degrees at tt). The VGF loop keeps 128 fF on the replica drain and 33 to 39 degrees, since a larger capacitor left VGF unsettled at FRST's release.
      - stability bench, run at tt, ss and ff.
+   * - L1
+     - The drawn core with each unit's upper half in eight fingers of w=2.5 gave a copy error of 2.90 % at ff against the 1.5 % row.
+     - major
+     - Two fingers of w=10 on a 12.6 um unit pitch. The kit's model gives narrow fingers a larger threshold shift, which moves the copies' lower halves toward the edge of saturation.
+     - ``signoff/citrel_core.toml`` unit row on the extracted core, run at tt, ss and ff: 0.26, 0.14 and 0.79 %.
+   * - L2
+     - With the extracted core, the stability bench's operating point at 1 nA fell on a false solution (NEG2 at 230 V).
+     - major
+     - Node sets on Ra's and Rb's inner nodes near the working point.
+     - stability_operating_point row, run by hand on the extracted core at tt, ss and ff (0.61 to 0.73 mV), and in CI on the schematic.
+   * - L3
+     - The extracted core (298 devices with dummies and fingers, 229 capacitors) takes the analog benches 2.5 to 4 times their CPU time, so a whole run would exceed CI's 30 minutes.
+     - major
+     - Not yet fixed. The channel benches still simulate the core's schematic, and the binding rows on the extracted core have been run only by hand at tt.
+     - Not yet run in CI; it stands in ``signoff/pending``.

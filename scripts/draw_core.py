@@ -157,6 +157,7 @@ def unit_cell(core, parts, active):
     riser = (snap(LOWER_X + NF_RISER[0]), snap(LOWER_X + NF_RISER[1]))
     core.rect(cell, "met1", drain.left, drain.bottom, riser[1], drain.top)
     core.rect(cell, "met1", riser[0], source.bottom, riser[1], drain.top)
+    riser_box = db.DBox(riser[0], source.bottom, riser[1], drain.top)
     core.rect(cell, "met1", riser[0], source.bottom, source.right, source.top)
 
     # join the three gates on a bar left of the segments
@@ -179,6 +180,7 @@ def unit_cell(core, parts, active):
         "drain_x": (snap(line_x - LINE_WIDTH / 2), snap(line_x + LINE_WIDTH / 2)),
         "line_x": snap((bar.left + bar.right) / 2),
         "tap": (tap_y, snap(tap_y + devices.TAP_WIDTH / 1000)),
+        "riser": riser_box,
     }
 
     if active:
@@ -451,6 +453,12 @@ def draw_core(core):
     core.label("met1", "VDD", source)
     core.label("met1", "VSS", spines[0])
     core.label("met3", "FB", east["FB"])
+
+    # label one copy's middle node for the benches' probes
+    # The copies are alike, so extraction names their inner nodes at random. The copy
+    # beside the IN unit takes the schematic's name of the first one.
+    column, row = min(places["SUM"], key=lambda place: (abs(place[0]) + abs(place[1]), place))
+    core.label("met1", "NB1", pins["riser"].moved(column * PITCH, row * PITCH))
 
     size = top.dbbox()
     print(f"  {top.name}: {size.width():.2f} x {size.height():.2f} um")

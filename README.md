@@ -46,6 +46,14 @@ All figures are from the schematic, in the whole `signoff run signoff/citrel.tom
 
 The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the parts not yet built (the drawn core, the model, the spectrum, the datasheet and the supply-ramp bench) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
+## Core layout
+
+![citrel_core layout](doc/citrel_core.png)
+
+The core (M1, the output follower and its sink, the pole capacitor, and the 21 feedback units with their capacitors) is drawn by `scripts/draw_core.py` in a 110 x 106 um cell. The units sit on a 7 x 7 grid, each unit's transistors under its own capacitor, with the unit at IN in the centre, its 20 copies around it so that their centroid is the IN unit, and dummies in the other places. The capacitors' bottom plates form one met3 plane on FB, IN leaves on met5 up the centre column to M1 above the array, and CSAOUT stays on the east side with the follower, so that IN and CSAOUT never cross. The picture is drawn from the GDS by `scripts/plot_core.py`.
+
+`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1045 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. The channel benches above still simulate the core's schematic, because the extracted netlist takes them 2.5 to 4 times as much CPU time; `signoff/pending` gives the figures taken on the extracted core so far.
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -82,7 +90,8 @@ make check
 | `make trim CORNER=ff` | production trim at 27 C and 1.8 V, then the gain at each supply and temperature: prints the code and the gain before and after |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
-| `make layout` | draws the core's MIM capacitors into build/gds/citrel_core_caps.gds |
+| `make layout` | draws the core into build/gds/citrel_core.gds |
+| `make core` | draws the core, runs its DRC, LVS, extraction and unit bench through `signoff/citrel_core.toml`, and redraws `doc/citrel_core.png` |
 
 A single bench at one corner, while you work on a block, is `signoff sim signoff/citrel.toml BENCH --corner tt`.
 
@@ -93,9 +102,9 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 | cells/ | one SPICE subcircuit a block: `citrel_core` (written by `scripts/make_core.py`), `citrel_csa`, `citrel_shaper`, `citrel_bias`, and the wiring cells `citrel_analog` and `citrel` |
 | rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` |
 | benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
-| scripts/ | the writers named above, and `core_caps.py`, which draws the core's MIM capacitors (the feedback array and XCX) into build/gds/ |
+| scripts/ | the writers named above; `draw_core.py` draws the core's layout with `core_devices.py` (transistors, taps, the poly resistor) and `core_caps.py` (the MIM array and XCX), and `plot_core.py` draws its picture |
 | citrel/ | the noise integration, the figures computed after each deck, and the trim search |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel (`citrel.toml`) and of the drawn core (`citrel_core.toml`), the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners |
 | flow/ | the sequencer's place-and-route configuration |
 | tests/ | pytest tests, the sequencer's self-checking bench, planted faults and test inputs |
