@@ -13,7 +13,7 @@ BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability
 all: build
 
 build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp \
-  build/gds/citrel_core.gds
+  build/gds/citrel_core.gds build/cells/citrel_core_extracted.spice
 
 # sequencer netlist
 build/seq/citrel_seq.json: rtl/citrel_seq.sv
@@ -50,6 +50,12 @@ layout: build/gds/citrel_core.gds
 
 build/gds/citrel_core.gds: scripts/draw_core.py scripts/core_caps.py scripts/core_devices.py
 	$(PYTHON) scripts/draw_core.py $@
+
+# extracted core for the channel benches, without the tied-off dummies
+build/cells/citrel_core_extracted.spice: build/gds/citrel_core.gds scripts/drop_dummies.py
+	mkdir -p build/cells
+	signoff extract signoff/citrel_core.toml citrel_core
+	$(PYTHON) scripts/drop_dummies.py build/extracted/citrel_core.spice $@
 
 # the core's checks, its extracted unit bench, and its picture for the documents
 core: build/gds/citrel_core.gds

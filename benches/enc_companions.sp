@@ -2,14 +2,15 @@
 * Written by scripts/make_companions.py, so edit the script and not this file.
 * The kit's res_xhigh_po body is a behavioural resistor that .noise leaves silent.
 * Each companion is a plain resistor of the body's value at the run's corner, shorted
-* by a 0 V source whose noise current an F source copies across the body (t1, t2).
+* by a 0 V source whose noise current an F source copies across the body (t1, t2), or
+* across the resistor's nets in the drawn core, where the two heads add under 1 %.
 
 .func xhigh_body(w, l) {sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(w-0.056+2*sw_polycd-0.0672*max(0.69-w,0))}
 
 * citrel_core
 Rc_xcore_xfbr cn_xcore_xfbr 0 {xhigh_body(0.35, 4.4)}
 Vc_xcore_xfbr cn_xcore_xfbr 0 0
-Fc_xcore_xfbr xdut.xcore.xfbr.t1 xdut.xcore.xfbr.t2 Vc_xcore_xfbr 1
+Fc_xcore_xfbr xdut.xcore.fb xdut.xcore.fbsink Vc_xcore_xfbr 1
 
 * citrel_csa
 Rc_xcsa_xrfs cn_xcsa_xrfs 0 {xhigh_body(0.35, 3390)}

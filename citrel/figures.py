@@ -2,6 +2,7 @@
 
 import fnmatch
 import math
+import re
 
 ELECTRON = 1.602176634e-19
 
@@ -162,7 +163,7 @@ NOISE_GROUPS = (
     ("res_filter", ("xdut.xbias.xfc1", "xdut.xbias.xfr1", "xdut.xbias.xfa1", "xdut.xcsa.xrf*")),
     ("mf", ("xdut.xcore.xmf*",)),
     ("branch", ("xdut.xcore.xmb*",)),
-    ("m1", ("xdut.xcore.xm1",)),
+    ("m1", ("xdut.xcore.xm1", "xdut.xcore.xm1_*")),
     ("csa_amplifier", ("xdut.xcsa.xnsink", "xdut.xcsa.xpload", "xdut.xcsa.xncasc")),
     ("csa_reference", ("xdut.xcsa.*", "xdut.xbias.xbc*")),
     ("vra_buffer", ("xdut.xbias.xab*", "xdut.xbias.xao*", "xdut.xbias.xas*", "xdut.xbias.xacc",
@@ -189,6 +190,45 @@ def device_path(name):
     return name
 
 
+def core_aliases(netlist):
+    """Schematic-like names for the devices of an extracted citrel_core, found from their nets.
+
+    Extraction numbers the core's devices (x0, x1, ...), so M1 is the pfet driven by IN, Mf
+    the VGF-gated nfets on IN, NF or NFS1, the branch the other VGF-gated nfets but the sink
+    switch, and the rest keep their numbers. A schematic netlist gives no aliases.
+    """
+    aliases, inside = {}, False
+    with open(netlist) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "citrel_core"]:
+            inside = True
+            continue
+        if inside and words[:1] == [".ends"]:
+            break
+        if not inside or not words or not re.fullmatch(r"x\d+", words[0]):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        nets, model = plain[:-1], plain[-1]
+        if "fet" not in model or len(nets) != 4:
+            continue
+        drain, gate, source, _ = nets
+        ends = {drain, source}
+        if "pfet" in model and gate == "in":
+            kind = "xm1"
+        elif gate == "vgf" and "fbsink" in ends:
+            kind = "xfbs"
+        elif gate == "vgf" and ends & {"in", "nf", "nfs1"}:
+            kind = "xmf"
+        elif gate == "vgf":
+            kind = "xmb"
+        else:
+            continue
+        aliases[f"xdut.xcore.{words[0]}"] = f"xdut.xcore.{kind}_{words[0]}"
+    return aliases
+
+
 def noise_group(path):
     """Name of the block a device path belongs to."""
     for group, patterns in NOISE_GROUPS:
@@ -197,13 +237,15 @@ def noise_group(path):
     raise FigureError(f"no noise group for '{path}'")
 
 
-def group_noise(contributions):
+def group_noise(contributions, aliases=None):
     """Root-sum-square of the devices' integrated output noise in each group."""
+    aliases = aliases or {}
     squares = {group: 0.0 for group, _ in NOISE_GROUPS}
     for name, value in contributions.items():
         if value < 0:
             raise FigureError(f"'{name}' has a negative noise contribution")
-        squares[noise_group(device_path(name))] += value * value
+        path = device_path(name)
+        squares[noise_group(aliases.get(path, path))] += value * value
     return {group: math.sqrt(total) for group, total in squares.items()}
 
 

@@ -71,7 +71,9 @@ def enc(folder):
                                   f"more than {ENC_NODE_LIMIT_MV} mV")
 
     # check that the breakdown accounts for the whole noise
-    groups = figures.group_noise(devices)
+    netlist = os.path.join(folder, "cells.spice")
+    aliases = figures.core_aliases(netlist) if os.path.isfile(netlist) else {}
+    groups = figures.group_noise(devices, aliases)
     summed = math.sqrt(sum(noise * noise for noise in groups.values()))
     if abs(summed / total - 1.0) > ENC_TOTAL_TOLERANCE:
         raise figures.FigureError(f"the devices add up to {summed:.4g} V against a total of {total:.4g} V")

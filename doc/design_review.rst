@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI took 56 minutes on 8 cores, the whole-circuit benches costing about 0.4 s a clock cycle with trtol=1.
      - major
      - ngspice drops the breakpoints of a repeating pulse source after some periods and steps across a clock edge, which trtol=1 did not cure. The bench clock is a pwl with every edge written out, the sequencer nets carry estimated wire loads, the sequencer gates its clock off after READY, and the whole-circuit benches stop soon after their figures. Every bench prints its CPU seconds.
-     - A timed clean-clone ``.ci/run``, run: 26 minutes on 8 cores, with each bench's CPU time in the design notes.
+     - A timed clean-clone ``.ci/run``, run: 26 minutes on 8 cores, and 28 minutes once the drawn core's own configuration was added, with each bench's CPU time in the design notes.
    * - F8
      - .noise and .ac could run on a false operating point and pass.
      - major
@@ -128,7 +128,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Node sets on Ra's and Rb's inner nodes near the working point.
      - stability_operating_point row, run by hand on the extracted core at tt, ss and ff (0.61 to 0.73 mV), and in CI on the schematic.
    * - L3
-     - The extracted core (298 devices with dummies and fingers, 229 capacitors) takes the analog benches 2.5 to 4 times their CPU time, so a whole run would exceed CI's 30 minutes.
+     - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major
-     - Not yet fixed. The channel benches still simulate the core's schematic, and the binding rows on the extracted core have been run only by hand at tt.
-     - Not yet run in CI; it stands in ``signoff/pending``.
+     - Not yet fixed. The tied-off dummies are left out of the extracted netlist (a quarter of its cost in the analog benches), and the channel benches still simulate the core's schematic.
+     - A clean-clone ``.ci/run`` with the extracted core, run once and not kept (design notes). It stands in ``signoff/pending``.

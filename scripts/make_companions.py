@@ -8,6 +8,9 @@ import sys
 CELLS = {"xcore": "citrel_core", "xcsa": "citrel_csa", "xshaper": "citrel_shaper", "xbias": "citrel_bias"}
 KIT_RESISTOR = "sky130_fd_pr__res_xhigh_po"
 
+# cells simulated from their extracted netlists, where only the nets keep their names
+DRAWN = {"citrel_core"}
+
 # The kit's body resistance with its corner parameters, as in models_resistors.spice.
 # The voltage and substrate terms are left out: they move R by under 0.1 % in this circuit.
 BODY_FUNCTION = (
@@ -27,18 +30,26 @@ def resistors(path):
             sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
             if "w" not in sizes or "l" not in sizes:
                 raise ValueError(f"{path}: {fields[0]} has no w or l")
-            found.append((fields[0].lower(), float(sizes["w"]), float(sizes["l"])))
+            found.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), float(sizes["w"]), float(sizes["l"])))
     return found
 
 
-def companion(instance, name, width, length, top="xdut"):
-    """A 4kT/R noise current across the body of one kit resistor, with no DC effect."""
+def companion(instance, name, width, length, top="xdut", ends=None):
+    """A 4kT/R noise current across the body of one kit resistor, with no DC effect.
+
+    With ends given, the current goes across the resistor's own nets instead, for a
+    drawn cell whose extracted resistor has other inner node names.
+    """
     label = f"{instance}_{name}"
-    body = f"{top}.{instance}.{name}" if top else f"{instance}.{name}"
+    prefix = f"{top}.{instance}" if top else instance
+    if ends:
+        first, second = (f"{prefix}.{net}" for net in ends)
+    else:
+        first, second = f"{prefix}.{name}.t1", f"{prefix}.{name}.t2"
     return [
         f"Rc_{label} cn_{label} 0 {{xhigh_body({width:g}, {length:g})}}",
         f"Vc_{label} cn_{label} 0 0",
-        f"Fc_{label} {body}.t1 {body}.t2 Vc_{label} 1",
+        f"Fc_{label} {first} {second} Vc_{label} 1",
     ]
 
 
@@ -53,7 +64,8 @@ def main(argv=None):
         "* Written by scripts/make_companions.py, so edit the script and not this file.",
         "* The kit's res_xhigh_po body is a behavioural resistor that .noise leaves silent.",
         "* Each companion is a plain resistor of the body's value at the run's corner, shorted",
-        "* by a 0 V source whose noise current an F source copies across the body (t1, t2).",
+        "* by a 0 V source whose noise current an F source copies across the body (t1, t2), or",
+        "* across the resistor's nets in the drawn core, where the two heads add under 1 %.",
         "",
         BODY_FUNCTION,
     ]
@@ -63,8 +75,9 @@ def main(argv=None):
         if not found:
             continue
         lines += ["", f"* {cell}"]
-        for name, width, length in found:
-            lines += companion(instance, name, width, length)
+        for name, first, second, width, length in found:
+            ends = (first, second) if cell in DRAWN else None
+            lines += companion(instance, name, width, length, ends=ends)
             count += 1
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines) + "\n")

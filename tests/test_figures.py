@@ -171,3 +171,19 @@ def test_wake_time_rejects_a_flat_reference():
     times, values = _train(ENABLE, PULSES, lambda start: 0.6 if start < 700e-6 else 0.0, lambda t: 0.3)
     with pytest.raises(figures.FigureError):
         figures.wake_time(times, values, ENABLE, PULSES)
+
+
+def test_core_aliases_name_extracted_devices_by_their_nets():
+    aliases = figures.core_aliases("tests/cases/extracted_core/core.spice")
+    assert aliases["xdut.xcore.x0"] == "xdut.xcore.xm1_x0"
+    assert aliases["xdut.xcore.x3"] == "xdut.xcore.xmf_x3"
+    assert "xdut.xcore.x2" not in aliases
+    assert figures.noise_group(aliases["xdut.xcore.x0"]) == "m1"
+    assert figures.noise_group(aliases["xdut.xcore.x3"]) == "mf"
+
+
+def test_core_aliases_of_a_schematic_are_empty(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt citrel_core IN VGF FB VSS\n"
+                       "XMB1A SUM VGF NB1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5\n.ends citrel_core\n")
+    assert figures.core_aliases(str(netlist)) == {}

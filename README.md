@@ -52,7 +52,7 @@ The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at s
 
 The core (M1, the output follower and its sink, the pole capacitor, and the 21 feedback units with their capacitors) is drawn by `scripts/draw_core.py` in a 110 x 106 um cell. The units sit on a 7 x 7 grid, each unit's transistors under its own capacitor, with the unit at IN in the centre, its 20 copies around it so that their centroid is the IN unit, and dummies in the other places. The capacitors' bottom plates form one met3 plane on FB, IN leaves on met5 up the centre column to M1 above the array, and CSAOUT stays on the east side with the follower, so that IN and CSAOUT never cross. The picture is drawn from the GDS by `scripts/plot_core.py`.
 
-`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1045 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. The channel benches above still simulate the core's schematic, because the extracted netlist takes them 2.5 to 4 times as much CPU time; `signoff/pending` gives the figures taken on the extracted core so far.
+`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1045 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. The channel benches above still simulate the core's schematic, because a whole run on the extracted core took 42 minutes, over CI's 30, and its stability bench failed at ss; `signoff/pending` gives the figures taken on the extracted core so far.
 
 ## Ports
 
