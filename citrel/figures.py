@@ -4,6 +4,8 @@ import fnmatch
 import math
 import re
 
+from citrel import netlist as netlist_lines
+
 ELECTRON = 1.602176634e-19
 
 
@@ -197,21 +199,17 @@ def core_aliases(netlist):
     the VGF-gated nfets on IN, NF or NFS1, the branch the other VGF-gated nfets but the sink
     switch, and the rest keep their numbers. A schematic netlist gives no aliases.
     """
-    aliases, inside = {}, False
-    with open(netlist) as handle:
-        text = handle.read().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.lower().split()
-        if words[:2] == [".subckt", "citrel_core"]:
-            inside = True
+    aliases = {}
+    try:
+        lines = netlist_lines.read_subcircuit(netlist, "citrel_core")
+    except ValueError:
+        return aliases
+    for line in lines:
+        device = netlist_lines.instance(line)
+        if device is None:
             continue
-        if inside and words[:1] == [".ends"]:
-            break
-        if not inside or not words or not re.fullmatch(r"x\d+", words[0]):
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        nets, model = plain[:-1], plain[-1]
-        if "fet" not in model or len(nets) != 4:
+        name, nets, model = device
+        if not re.fullmatch(r"x\d+", name) or "fet" not in model or len(nets) != 4:
             continue
         drain, gate, source, _ = nets
         ends = {drain, source}
@@ -225,7 +223,7 @@ def core_aliases(netlist):
             kind = "xmb"
         else:
             continue
-        aliases[f"xdut.xcore.{words[0]}"] = f"xdut.xcore.{kind}_{words[0]}"
+        aliases[f"xdut.xcore.{name}"] = f"xdut.xcore.{kind}_{name}"
     return aliases
 
 

@@ -2,34 +2,20 @@
 """Extracted core without its tied-off dummies."""
 
 import argparse
+import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-def read_subcircuit(path, name):
-    """The lines of one .subckt in an extracted netlist, continuations joined."""
-    with open(path) as handle:
-        text = handle.read().replace("\n+", " ")
-    lines, inside, found = [], False, False
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            inside, found = True, True
-        if inside:
-            lines.append(line)
-        if inside and words and words[0].lower() == ".ends":
-            inside = False
-    if not found or inside:
-        raise ValueError(f"{path}: no complete .subckt {name}")
-    return lines
+from citrel.netlist import instance, read_subcircuit  # noqa: E402
 
 
 def is_dummy(line):
     """A MOS with every terminal on one net, or a MIM with both plates on one net."""
-    words = line.split()
-    if not words or not words[0].upper().startswith("X"):
+    device = instance(line)
+    if device is None:
         return False
-    nets = [word.lower() for word in words[1:] if "=" not in word][:-1]
-    model = [word for word in words[1:] if "=" not in word][-1]
+    _, nets, model = device
     if "fet" in model and len(nets) == 4:
         return len(set(nets)) == 1
     if "cap_mim" in model and len(nets) == 2:
