@@ -7,15 +7,11 @@ import sys
 
 import klayout.db as db
 
-# GDS layers, drawing and pin
-LAYERS = {
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "via4": (71, 44),
-    "met5": (72, 20),
-    "capm": (89, 44),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from core_devices import LAYERS  # noqa: E402
+
+# pin layers; the drawing layers are the kit table in core_devices
 PINS = {"met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # sizes in um, from the KLayout deck and the Magic tech

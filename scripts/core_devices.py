@@ -26,6 +26,15 @@ LAYERS = {
     "met1": (68, 20),
     "met1_label": (68, 5),
     "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
 }
 
 # rules in nm, named after the kit's rule where there is one

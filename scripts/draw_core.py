@@ -12,19 +12,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import core_caps as caps  # noqa: E402
 import core_devices as devices  # noqa: E402
 
-# wiring layers beside those of the two libraries
-WIRES = {
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "via4": (71, 44),
-    "met5": (72, 20),
-}
-
 # via cut and the square landing drawn on the metal below and above, in um
 VIAS = {
     "via1": ("met1", "met2", 0.15, 0.32, 0.32),
@@ -77,7 +64,7 @@ class Core:
     def __init__(self):
         self.drawing = caps.Drawing()
         self.layout = self.drawing.layout
-        self.index = {name: self.layout.layer(*pair) for name, pair in WIRES.items()}
+        self.index = {name: self.layout.layer(*pair) for name, pair in devices.LAYERS.items()}
         self.top = self.layout.create_cell("citrel_core")
 
     def rect(self, cell, layer, left, bottom, right, top):
