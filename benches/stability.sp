@@ -32,10 +32,10 @@ xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
 xcsa FOLD CSADRIVE IBCSA EN FRST VDD 0 citrel_csa
 xshaper SUM S1DRIVE S1OUT S2DRIVE OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
-cwire_in IN 0 50f
-cwire_csaout CSAOUT 0 100f
-cwire_sum SUM 0 100f
-cwire_vgf VGF 0 50f
+* routes between the core and the other blocks, as in citrel_analog
+cwire_csaout CSAOUT 0 30f
+cwire_sum SUM 0 30f
+cwire_vgf VGF 0 30f
 
 * double-injection probes, closed at DC
 Vpcsa CSADRIVE CSAOUT dc 0 ac 0
@@ -58,8 +58,10 @@ Ipvra 0 VRADRIVE dc 0 ac 0
 * working-point node sets
 * Ra is short enough for a false solution at tens of volts, and with the extracted core
 * Newton reached one (NEG2 at 230 V, OUT at -2.9 V) from Ra's and Rb's inner nodes at zero.
+* At 0.1 nA and ss it reached another with IN at 1.91 V and CSAOUT at 10 mV, where
+* the wake-up ends at 0.92 V and 1.28 V; IN and CSAOUT start near the latter.
 .nodeset v(OUT)={0.17*vdd} v(xshaper.neg2)={0.575*vdd} v(xshaper.cp)={0.575*vdd}
-+ v(S1OUT)={0.575*vdd} v(SUM)={0.575*vdd}
++ v(S1OUT)={0.575*vdd} v(SUM)={0.575*vdd} v(IN)={0.52*vdd} v(CSAOUT)={0.72*vdd}
 + v(xshaper.xra.t1)={0.575*vdd} v(xshaper.xra.t2)={0.638*vdd}
 + v(xshaper.xrb.t1)={0.575*vdd} v(xshaper.xrb.t2)={0.17*vdd}
 

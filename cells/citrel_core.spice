@@ -21,8 +21,9 @@ XFBS FBSINK VGF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.
 * resistor alone admits false solutions of tens of volts there
 XFBK FBSINK VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * dominant pole of the charge amplifier
-* Kept small, since M1 must charge it and IN moves with that current.
-XCX CSAOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* Sized for 60 deg with the drawn core's wiring, and no larger, since M1 must
+* charge it and IN moves with that current.
+XCX CSAOUT VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * feedback unit
 * Mf is one split-length device. The lower half (two l=8 segments in series) sets the current,

@@ -224,3 +224,17 @@ Magic's netlist of the core holds 298 devices (the 28 dummy units, the 25 dummy 
 A clean-clone ``.ci/run`` with the channel benches on that netlist (the core's ``extracted`` key set in ``signoff/citrel.toml`` and the wire estimates removed) took 42 minutes, the rows alone 2094 s, against 28 minutes on the schematic. It also failed: the stability bench at ss gave no figure, since a measure of the loop's unity-gain crossing found nothing. Its other figures were ENC 230 to 240 e, the branch's charge error 1.89 to 2.60 % and the copies' mismatch sigma 4.0 %. The channel configuration therefore still simulates the core's schematic with its estimated wire loads, and the extracted channel stands in ``signoff/pending``. Merging the drawn fingers into one device with ``nf`` is not done, since it is not equivalent in this kit (fingers of the unit's upper half, above).
 
 The enc bench names the extracted core's devices from their nets (M1 is the pfet on IN, Mf the VGF-gated nfets on IN, NF and NFS1, the branch the other VGF-gated nfets but the sink switch), so that its breakdown by block still holds. With the core's extracted key set by hand, ``signoff sim signoff/citrel.toml enc --corner tt`` gives 230.3 e (229.1 on the schematic), with Mf 116, M1 38 and the branch 26 e.
+
+Charge amplifier's phase margin on the drawn core
+-------------------------------------------------
+
+With the channel benches on the extracted core, the charge amplifier's phase margin at ss fell from 70 to 58 deg against 60. Opening the loop alone in copies of the stability bench's ss run (``csa`` loop at 1 nA, ngspice by hand with the sign-off ``.spiceinit``) gave the cause: 64.8 deg with every extracted capacitor of the core taken out, 58.1 with all of them, 63.8 with only FB's taken out and 60.8 with only FB's 255 fF to VSS taken out, so FB's wiring (the met3 plane under the capacitors) costs about 6 deg at the follower's pole. The schematic with the wire estimates cut to the routes between blocks (30 fF on CSAOUT) gave 62.6 deg, and with the old 100 fF on CSAOUT 69.6 deg: the 8.5 um pole capacitor XCX had leaned on the estimated wire. XCX is now 11 um (about 240 fF), and the drawn core's CSAOUT carries 13 fF of its own; the follower moved up and the sink, its switch and clamp down by the capacitor's growth. On the extracted core the margin is 67 to 69 deg at tt, 68 to 69 at ss and 66 to 67 at ff (``signoff sim signoff/citrel.toml stability`` at each corner).
+
+The same bench at ss and 0.1 nA then reached a false operating point with IN at 1.91 V and CSAOUT at 10 mV, where the channel woken from power-down ends at 0.92 and 1.28 V, so the measure of the loop's unity crossing found nothing. IN and CSAOUT now carry node sets near the working point, and the operating-point row gives 0.61 mV at ss.
+
+Cost of the clocked benches
+---------------------------
+
+A copy of the wake-up bench at ff, stopped at 30 us, took 72 s on the extracted core and 68 s on the schematic core, and 7.6 s with the clock held low: the clock edges cost 90 % of the whole-circuit runs, with about 72 accepted and 21 rejected time points a cycle and five Newton iterations a point, three quarters of the time in the device models (ngspice ``rusage``). With KLU in place of Sparse the same run took 52 s with the same time points. The pulse, wake-up and power benches, which are clocked, now use KLU; the power-down bench keeps Sparse, since KLU moved its current from 5.3 to 9.2 nA.
+
+The wake-up bench ran to a third pulse at 610 us. In the run at ff on the drawn core the third pulse agreed with the second within 0.001 % and its baseline within 0.02 mV, so the second pulse, 200 us after the first, is the settled reference and the run ends at 416 us. The wake-up at ff took 1098 s of CPU on the extracted core and 897 s on the schematic core (both to 616 us, on this machine, which ran the same bench about a quarter slower than the one of the table above).

@@ -10,6 +10,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from core_devices import LAYERS  # noqa: E402
+from make_core import CX_SIDE  # noqa: E402
 
 # pin layers; the drawing layers are the kit table in core_devices
 PINS = {"met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
@@ -49,7 +50,7 @@ BUS_WIDTH = 2.0
 STRAP_OVERHANG = 2.4
 
 # pole capacitor
-POLE_SIDE = 8.5
+POLE_SIDE = CX_SIDE
 POLE_TAB = 2.0
 POLE_TAB_SPACE = 0.8
 POLE_TAB_MARGIN = 0.2

@@ -48,10 +48,11 @@ IN_STACK_Y = PLANE + caps.STRAP_OVERHANG / 2
 # resistor lies below XCX, where a short met3 bridge from the plane reaches its
 # FB head, with the switch and clamp on its FBSINK end.
 POLE_X = PLANE + 5.0
-FOLLOWER = (POLE_X + 0.9, 10.0)
-SINK_RES = (POLE_X - 0.1, -14.0)
-SINK_SWITCH = (POLE_X + 6.9, -24.0)
-CLAMP = (POLE_X + 10.9, -13.0)
+POLE_HALF = caps.POLE_SIDE / 2
+FOLLOWER = (POLE_X + 0.9, POLE_HALF + 5.75)
+SINK_RES = (POLE_X - 0.1, -(POLE_HALF + 9.75))
+SINK_SWITCH = (POLE_X + 6.9, -(POLE_HALF + 19.75))
+CLAMP = (POLE_X + 10.9, -(POLE_HALF + 8.75))
 VDD_SPINE_X = POLE_X + 13.4
 
 # input transistor above the array, its gate pad over the IN strap

@@ -47,7 +47,10 @@ M1 = {"w": 400.0, "l": 0.18}
 FOLLOWER = {"w": 60.0, "l": 0.15, "sink_l": 4.4, "switch_w": 4.0}
 
 # compensation capacitor side, um
-CX_SIDE = 8.5
+# 11 um (240 fF) with the drawn core, whose CSAOUT carries 13 fF of its own wiring: the
+# 8.5 um capacitor had leaned on an estimated 100 fF of wire, and without it the
+# amplifier's phase margin fell to 58 deg at ss
+CX_SIDE = 11.0
 
 # diffusion extension beyond the gate, um
 DIFFUSION = 0.29
@@ -93,7 +96,8 @@ def netlist():
     values["compensation"] = ""
     if CX_SIDE:
         values["compensation"] = ("\n* dominant pole of the charge amplifier\n"
-                                  "* Kept small, since M1 must charge it and IN moves with that current.\n"
+                                  "* Sized for 60 deg with the drawn core's wiring, and no larger, since M1 must\n"
+                                  "* charge it and IN moves with that current.\n"
                                   f"XCX CSAOUT VSS sky130_fd_pr__cap_mim_m3_1 w={CX_SIDE:g} l={CX_SIDE:g}\n")
     text = HEADER.format(**values)
     text += "".join(UNIT.format(k=k, copy=unit(f"XMB{k}", "SUM", f"NB{k}", "FB")) for k in range(1, UNITS + 1))
