@@ -221,7 +221,7 @@ Cost of the extracted core
 
 Magic's netlist of the core holds 298 devices (the 28 dummy units, the 25 dummy capacitors, M1 in 40 fingers and the follower in 12) and 229 capacitors, against 70 devices in the schematic. A first comparison made it look 2.5 to 4 times as slow as the schematic, but those runs shared the 8 cores with twice as many other runs. Run side by side on an otherwise idle machine, the leakage bench at tt took 26.8 s of CPU on the schematic, 30.7 s on Magic's netlist and 27.4 s on the same netlist without its tied-off dummies, with the same time points (ngspice ``rusage``). ``scripts/drop_dummies.py`` therefore writes the extracted core without the dummy units and capacitors (every terminal on one net, so they carry no signal) and keeps every extracted capacitor, and ``make build`` writes it to ``build/cells/citrel_core_extracted.spice``. The whole circuit costs more: 60 us of the pulse bench at tt took 76 s on the extracted core against 64 s on the schematic, with the same time points.
 
-A clean-clone ``.ci/run`` with the channel benches on that netlist (the core's ``extracted`` key set in ``signoff/citrel.toml`` and the wire estimates removed) took 42 minutes, the rows alone 2094 s, against 28 minutes on the schematic. It also failed: the stability bench at ss gave no figure, since a measure of the loop's unity-gain crossing found nothing. Its other figures were ENC 230 to 240 e, the branch's charge error 1.89 to 2.60 % and the copies' mismatch sigma 4.0 %. The channel configuration therefore still simulates the core's schematic with its estimated wire loads, and the extracted channel stands in ``signoff/pending``. Merging the drawn fingers into one device with ``nf`` is not done, since it is not equivalent in this kit (fingers of the unit's upper half, above).
+A clean-clone ``.ci/run`` with the channel benches on that netlist (the core's ``extracted`` key set in ``signoff/citrel.toml`` and the wire estimates removed) took 42 minutes, the rows alone 2094 s, against 28 minutes on the schematic. It also failed: the stability bench at ss gave no figure, since a measure of the loop's unity-gain crossing found nothing. Its other figures were ENC 230 to 240 e, the branch's charge error 1.89 to 2.60 % and the copies' mismatch sigma 4.0 %. The channel configuration went back to the core's schematic until the two causes below were mended; it now simulates the extracted core. Merging the drawn fingers into one device with ``nf`` is not done, since it is not equivalent in this kit (fingers of the unit's upper half, above).
 
 The enc bench names the extracted core's devices from their nets (M1 is the pfet on IN, Mf the VGF-gated nfets on IN, NF and NFS1, the branch the other VGF-gated nfets but the sink switch), so that its breakdown by block still holds. With the core's extracted key set by hand, ``signoff sim signoff/citrel.toml enc --corner tt`` gives 230.3 e (229.1 on the schematic), with Mf 116, M1 38 and the branch 26 e.
 

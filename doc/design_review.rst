@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L3. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -130,5 +130,15 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L3
      - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major
-     - Not yet fixed. The tied-off dummies are left out of the extracted netlist (a quarter of its cost in the analog benches), and the channel benches still simulate the core's schematic.
-     - A clean-clone ``.ci/run`` with the extracted core, run once and not kept (design notes). It stands in ``signoff/pending``.
+     - The channel benches now simulate the extracted core (without its tied-off dummies). The clocked benches use KLU (18 % faster on the pulse bench at tt, with the same gain and peaking time) and the wake-up run ends at its second pulse. The time is still open; see L4 and L5 for the stability bench.
+     - Clean-clone ``.ci/run`` on the extracted core (README); CI's time stands in ``signoff/pending``.
+   * - L4
+     - On the extracted core the charge amplifier's phase margin at ss fell to 58 deg against 60: FB's wiring under the capacitors adds to the follower's pole, and the 8.5 um pole capacitor had leaned on an estimated 100 fF of wire on CSAOUT.
+     - major
+     - XCX grown to 11 um (about 240 fF); the wire estimates kept only for the routes between blocks (30 fF each on CSAOUT, SUM and VGF).
+     - csa_stability row on the extracted core, run at tt, ss and ff: 67 to 69 deg.
+   * - L5
+     - The stability bench at ss and 0.1 nA reached a false operating point on the extracted core (IN at 1.91 V, CSAOUT at 10 mV), so no crossing was measured.
+     - major
+     - Node sets on IN and CSAOUT near the working point.
+     - stability_operating_point row on the extracted core, run at tt, ss and ff: 0.61 to 0.73 mV.

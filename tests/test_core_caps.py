@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "core_caps.py"
 
@@ -35,10 +35,13 @@ def test_in_unit_is_the_centroid_of_its_copies(drawn):
 
 
 def test_capm_sizes(drawn):
-    _, drawing, cell, _, roles = drawn
+    module, drawing, cell, _, roles = drawn
     sizes = sorted((b.width(), b.height()) for b in (p.bbox() for p in flat(drawing, cell, "capm").each()))
     assert sizes.count((6920, 6920)) == len(roles)
-    assert sizes.count((8500, 8500)) == 1
+    # the pole capacitor, at the side that the core netlist gives XCX
+    pole = round(module.CX_SIDE * 1000)
+    assert pole > 6920
+    assert sizes.count((pole, pole)) == 1
     assert len(sizes) == len(roles) + 1
 
 

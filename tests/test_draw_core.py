@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "draw_core.py"
 PORTS = {"IN", "CSAOUT", "SUM", "VGF", "FOLD", "VDD", "VSS"}
