@@ -235,6 +235,8 @@ The same bench at ss and 0.1 nA then reached a false operating point with IN at 
 Cost of the clocked benches
 ---------------------------
 
-A copy of the wake-up bench at ff, stopped at 30 us, took 72 s on the extracted core and 68 s on the schematic core, and 7.6 s with the clock held low: the clock edges cost 90 % of the whole-circuit runs, with about 72 accepted and 21 rejected time points a cycle and five Newton iterations a point, three quarters of the time in the device models (ngspice ``rusage``). With KLU in place of Sparse the same run took 52 s with the same time points. The pulse, wake-up and power benches, which are clocked, now use KLU; the power-down bench keeps Sparse, since KLU moved its current from 5.3 to 9.2 nA.
+A copy of the wake-up bench at ff, stopped at 30 us, took 72 s on the extracted core and 68 s on the schematic core, and 7.6 s with the clock held low: the clock edges cost 90 % of the whole-circuit runs, with about 72 accepted and 21 rejected time points a cycle and five Newton iterations a point, three quarters of the time in the device models (ngspice ``rusage``). With KLU in place of Sparse the same run took 52 s with the same time points. The pulse, wake-up and power benches, which are clocked, now use KLU; the power-down bench keeps Sparse, since KLU moved its current from 5.3 to 9.2 nA. On the drawn core the pulse bench at tt gave 60.0813 mV/fC and 0.9702 us with either solver, in 573 s of CPU with KLU and 701 s with Sparse. The wake-up bench at ff gave 208 us with either, with pulse amplitudes within 0.003 %, but OUT's baseline lay 0.7 mV lower with KLU (346.25 against 346.97 mV), a difference between the solvers on a node held by nanoamperes, against the 5 mV band of the wake-up row.
 
 The wake-up bench ran to a third pulse at 610 us. In the run at ff on the drawn core the third pulse agreed with the second within 0.001 % and its baseline within 0.02 mV, so the second pulse, 200 us after the first, is the settled reference and the run ends at 416 us. The wake-up at ff took 1098 s of CPU on the extracted core and 897 s on the schematic core (both to 616 us, on this machine, which ran the same bench about a quarter slower than the one of the table above).
+
+A clean clone's ``.ci/run`` with every channel bench on the extracted core then passed in 34 minutes (2062 s): the rows took 1630 s and the two faults 396 s. Of the rows' CPU, the 44 trim runs took 5060 s (89 to 148 s each), the three pulse runs 455 to 486 s, the wake-up runs 469 to 569 s, the power run 369 s, the six INL runs 197 to 251 s and the three trim sweeps 292 to 299 s. Signoff started the wake-up runs 18 minutes in, once the trim runs had freed their cores. Each trim search wakes the channel from power-down for every code that it tries, and so does the trim sweep; CI's time stands in ``signoff/pending`` until the searches take fewer wake-ups.

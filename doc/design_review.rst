@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made on the schematic at the corners given; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given, in the latest clean-clone run on the channel with the drawn core extracted unless the row says otherwise (the runs before it were on the schematic); "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the extracted core, the stability bench's operating point at 1 nA fell on a false solution (NEG2 at 230 V).
      - major
      - Node sets on Ra's and Rb's inner nodes near the working point.
-     - stability_operating_point row, run by hand on the extracted core at tt, ss and ff (0.61 to 0.73 mV), and in CI on the schematic.
+     - stability_operating_point row on the extracted core, run at tt, ss and ff in the clean-clone run (0.61 to 0.73 mV).
    * - L3
      - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major

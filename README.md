@@ -19,32 +19,32 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the schematic, in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that gates the sequencer's clock after READY. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that puts the extracted core into every channel bench. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.98 | 53.79 | 67.94 | met |
+| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 60.08 | 53.87 | 68.07 | met |
 | Peaking time | 0.9 to 1.1 us at tt | 0.970 | 1.275 | 0.722 | met at tt |
-| ENC at 1 nA | at most 350 e, 200 e stretch | 229 | 233 | 239 | met, stretch missed |
-| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.03 / 0.15 | 0.08 / 0.31 | 0.04 / 0.24 | met |
-| Gain change from 0.1 to 1 nA | at most 3 % | 0.75 | 1.05 | 0.49 | met, and 0.06 to 1.68 in 8 mismatch samples at tt |
-| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.87 to 60.46 | 59.73 to 60.08 | 59.73 to 60.33 | met, and 59.32 to 60.71 in 32 mismatch runs at tt |
-| Gain before trim, code 7 | reported | 59.87 to 60.46 | 53.16 to 53.82 | 67.94 to 68.76 | reported |
-| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.03, 2.35, 2.08 | 39.14, 2.84, 1.93 | 39.24, 2.35, 1.87 | met |
+| ENC at 1 nA | at most 350 e, 200 e stretch | 230 | 234 | 240 | met, stretch missed |
+| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.02 / 0.17 | 0.09 / 0.34 | 0.05 / 0.19 | met |
+| Gain change from 0.1 to 1 nA | at most 3 % | 0.58 | 0.92 | 0.33 | met, and 0.29 to 1.40 in 8 mismatch samples at tt |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.97 to 60.56 | 59.82 to 60.17 | 59.84 to 60.42 | met, and 59.25 to 60.72 in 32 mismatch runs at tt |
+| Gain before trim, code 7 | reported | 59.97 to 60.56 | 53.24 to 53.89 | 68.07 to 68.87 | reported |
+| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.08, 2.35, 2.08 | 39.17, 2.84, 1.94 | 39.29, 2.34, 1.87 | met |
 | Wake-up from EN at 0.1 nA | at most 250 us | 208 | 208 | 208 | met |
-| Active power | at most 360 uW at tt | 266.8 | | | met |
-| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 5.3 | 4.4 | 43.9 | met |
-| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 | at least 60 deg | 70, 71 / 74 / 125 | 70, 71 / 76 / 128 | 71, 72 / 73 / 121 | met |
-| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 38 / 66 | 39 / 68 | 33 / 63 | VGF loop missed |
-| .ac operating point against the channel woken from power-down | at most 5 mV | 0.65 | 0.62 | 0.69 | met |
+| Active power | at most 360 uW at tt | 267.0 | | | met |
+| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 9.9 | 4.8 | 44.3 | met |
+| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 | at least 60 deg | 67, 69 / 75 / 125 | 68, 69 / 76 / 128 | 66, 67 / 73 / 121 | met |
+| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 37 / 66 | 38 / 68 | 32 / 63 | VGF loop missed |
+| .ac operating point against the channel woken from power-down | at most 5 mV | 0.67 | 0.61 | 0.73 | met |
 | Bias start-up | at most 25 us | 1.60 | 1.97 | 1.34 | met |
-| Feedback unit against a branch copy | at most 1.5 % | 0.14 | 0.08 | 0.42 | met |
-| Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 3.31 | | | missed |
-| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.18 | 2.38 | 1.85 | missed |
+| Feedback unit against a branch copy | at most 1.5 % | 0.26 | 0.14 | 0.78 | met |
+| Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 3.50 | | | missed |
+| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.36 | 2.60 | 1.91 | missed |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the parts not yet built (the drawn core, the model, the spectrum, the datasheet and the supply-ramp bench) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the parts not yet built (the model, the spectrum, the datasheet and the supply-ramp bench) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
@@ -52,7 +52,7 @@ The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at s
 
 The core (M1, the output follower and its sink, the pole capacitor, and the 21 feedback units with their capacitors) is drawn by `scripts/draw_core.py` in a 110 x 106 um cell. The units sit on a 7 x 7 grid, each unit's transistors under its own capacitor, with the unit at IN in the centre, its 20 copies around it so that their centroid is the IN unit, and dummies in the other places. The capacitors' bottom plates form one met3 plane on FB, IN leaves on met5 up the centre column to M1 above the array, and CSAOUT stays on the east side with the follower, so that IN and CSAOUT never cross. The picture is drawn from the GDS by `scripts/plot_core.py`.
 
-`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1045 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. The channel benches above still simulate the core's schematic, because a whole run on the extracted core took 42 minutes, over CI's 30, and its stability bench failed at ss; `signoff/pending` gives the figures taken on the extracted core so far.
+`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1046 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.78 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. `make build` writes the extracted core without its tied-off dummies (`scripts/drop_dummies.py`), and every channel bench of `signoff/citrel.toml` simulates that netlist. On it the pole capacitor XCX had to grow from 8.5 to 11 um, since the schematic's charge amplifier had leaned on an estimated 100 fF of wire on CSAOUT (58 deg at ss before, 66 to 69 deg after); `doc/design_notes.rst` gives the cause.
 
 ## Ports
 
