@@ -13,7 +13,7 @@ Cq QR IN {cinj}
 
 .control
 set num_threads=1
-* KLU, 28 % faster than Sparse in this clocked circuit; see the design notes
+* KLU: 18 to 28 % faster than Sparse in the clocked benches; see the design notes
 option klu
 save i(vdd) v(vdd) v(ready) v(en)
 tran 1u 216u

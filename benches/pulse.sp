@@ -19,7 +19,7 @@ Rtick TICK 0 1k
 
 .control
 set num_threads=1
-* KLU, 28 % faster than Sparse in this clocked circuit; see the design notes
+* KLU: 18 to 28 % faster than Sparse in the clocked benches; see the design notes
 option klu
 save v(out) v(ready) v(en) v(xdut.xanalog.csaout) v(xdut.xanalog.s1out)
 tran 1u 216u

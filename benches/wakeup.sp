@@ -18,7 +18,7 @@ Cq QR IN {cinj}
 
 .control
 set num_threads=1
-* KLU, 28 % faster than Sparse in this clocked circuit; see the design notes
+* KLU: 18 to 28 % faster than Sparse in the clocked benches; see the design notes
 option klu
 save v(out) v(ready) v(en) v(xdut.frst) v(xdut.settle) v(xdut.xanalog.csaout) v(xdut.xanalog.vgf)
 tran 1u 416u
