@@ -44,7 +44,7 @@ xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 * It halves the whole circuit's CPU time at ff and 70 C, where the trapezoidal rule rings on
 * the sequencer's clock edges, and matches the analog fixture. The KLU solver took 11 % less
 * time but moved the power-down current at tt from 5.3 to 9.2 nA, so the fixture keeps
-* ngspice's own sparse solver.
+* ngspice's own sparse solver, and only the clocked pulse, wake-up and power benches turn KLU on.
 .options method=gear
 
 * power-down node sets, as in the analog fixture (the divider's taps hang on poly alone)
