@@ -1,4 +1,5 @@
 citrel branch charge bench
+.include cells/citrel_analog.spice
 .param ileak=1e-10
 .param code=7
 .param charge=10
@@ -45,10 +46,8 @@ Vbranch SUMCORE SUM 0
 xcsa FOLD CSAOUT IBCSA EN FRST VDD 0 citrel_csa
 xshaper SUM S1OUT S1OUT OUT OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
-* routes between the core and the other blocks, as in citrel_analog
-cwire_csaout CSAOUT 0 30f
-cwire_sum SUM 0 30f
-cwire_vgf VGF 0 30f
+* routes between the core and the other blocks
+xroutes CSAOUT SUM VGF 0 citrel_routes
 
 * operating point in power-down, 1 Tohm from every node
 .options gminsteps=0 rshunt=1e12

@@ -1,4 +1,5 @@
 citrel loop stability bench
+.include cells/citrel_analog.spice
 .param ileak=1e-9
 .param code=7
 
@@ -32,10 +33,8 @@ xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
 xcsa FOLD CSADRIVE IBCSA EN FRST VDD 0 citrel_csa
 xshaper SUM S1DRIVE S1OUT S2DRIVE OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
-* routes between the core and the other blocks, as in citrel_analog
-cwire_csaout CSAOUT 0 30f
-cwire_sum SUM 0 30f
-cwire_vgf VGF 0 30f
+* routes between the core and the other blocks
+xroutes CSAOUT SUM VGF 0 citrel_routes
 
 * double-injection probes, closed at DC
 Vpcsa CSADRIVE CSAOUT dc 0 ac 0
