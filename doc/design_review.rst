@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given, in the latest clean-clone run on the channel with the drawn core extracted unless the row says otherwise (the runs before it were on the schematic); "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
      - Sink, load and cascode gates behind 25 Mohm and 10 to 20 pF, bypassed while FRST is high. Sink w=224 l=4 and load l=4 for their 1/f noise.
-     - enc bench with the breakdown by block, run at tt, ss and ff: 229, 233 and 239 e. The CSA amplifier (85 e at tt), the VRA buffer (54 e) and S1 with S2 (112 e) stay over their budget lines, so the 200 e stretch is missed.
+     - enc bench with the breakdown by block, run at tt, ss and ff on the extracted core: 230, 234 and 240 e. The CSA amplifier (84 e at tt), the VRA buffer (54 e), S1 (63 e) and S2 (51 e) stay over their budget lines, so the 200 e stretch is missed.
    * - F2
      - .noise leaves every res_xhigh_po silent, so the ENC misses about 54 e.
      - major
@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major
      - The channel benches now simulate the extracted core (without its tied-off dummies). The clocked benches use KLU (18 % faster on the pulse bench at tt, with the same gain and peaking time) and the wake-up run ends at its second pulse. The time is still open; see L4 and L5 for the stability bench.
-     - Clean-clone ``.ci/run`` on the extracted core (README); CI's time stands in ``signoff/pending``.
+     - Clean-clone ``.ci/run`` on the extracted core (README), 34 and 39 minutes; CI's time stands in ``signoff/pending``.
    * - L4
      - On the extracted core the charge amplifier's phase margin at ss fell to 58 deg against 60: FB's wiring under the capacitors adds to the follower's pole, and the 8.5 um pole capacitor had leaned on an estimated 100 fF of wire on CSAOUT.
      - major

@@ -19,7 +19,7 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that puts the extracted core into every channel bench. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that keeps the estimated route loads in one subcircuit; every figure equals that of the earlier clean-clone run on the commit that put the extracted core into every channel bench. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
