@@ -12,7 +12,7 @@ BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability
 
 all: build
 
-build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp \
+build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp build/benches/train.sp \
   build/gds/citrel_core.gds build/cells/citrel_core_extracted.spice
 
 # sequencer netlist
@@ -44,6 +44,11 @@ build/benches/enc_companions.sp: scripts/make_companions.py $(wildcard cells/*.s
 build/benches/clock.sp: scripts/clock_pwl.py
 	mkdir -p build/benches
 	$(PYTHON) scripts/clock_pwl.py $@
+
+# charge train of the analog benches, compared with the committed one by signoff
+build/benches/train.sp: scripts/train_pwl.py
+	mkdir -p build/benches
+	$(PYTHON) scripts/train_pwl.py $@
 
 # core layout, drawn with KLayout's Python module
 layout: build/gds/citrel_core.gds

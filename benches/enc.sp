@@ -15,7 +15,7 @@ Vshot SHOT 0 0
 Fshot 0 IN Vshot 1
 
 * charge of the pulse, for the post script
-.csparam charge_fc={charge}
+.csparam charge_fc={charge0}
 
 .control
 * operating point from the sources' dc values, before any transient

@@ -1,11 +1,8 @@
 * citrel analog channel fixture
 
-.param code=7
-.param charge=10
 .param ton=2u
 .param tfrst=100u
 .param tsettle=120u
-.param tq=300u
 
 Vdd VDD 0 {vdd}
 
@@ -15,10 +12,6 @@ Vdd VDD 0 {vdd}
 Ven ENS 0 dc {vdd} pwl(0 0 {ton} 0 {ton+10n} {vdd})
 Vfrst FRSTS 0 dc 0 pwl(0 {vdd} {tfrst} {vdd} {tfrst+10n} 0)
 Vsettle SETTLES 0 dc 0 pwl(0 0 {tfrst} 0 {tfrst+10n} {vdd} {tsettle} {vdd} {tsettle+10n} 0)
-Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
-Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 TS2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 TS3 0 {vdd*floor(code/8)}
 xben ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
 xbfrst FRSTS 0 0 VDD VDD FRST sky130_fd_sc_hd__buf_2
 xbsettle SETTLES 0 0 VDD VDD SETTLE sky130_fd_sc_hd__buf_2
@@ -27,14 +20,8 @@ xbt1 TS1 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_2
 xbt2 TS2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_2
 xbt3 TS3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
 
-* precision capacitor of 1 fF per fC, 1 V step with a 10 ns edge from 50 ohm
-Vq QS 0 pwl(0 0 {tq} 0 {tq+10n} 1)
-Rq QS QR 50
-Cq QR IN {charge*1e-15}
-
-* time points every 10 ns from just before the charge
-Vtick TICK 0 pwl(0 0 10n 1 20n 0 r=0 td={tq-0.5u})
-Rtick TICK 0 1k
+* trim code and charge of each pulse
+.include benches/train.sp
 
 * ADC load
 Cload OUT 0 2p

@@ -13,8 +13,10 @@ Vq QS 0 pwl(0 0 210u 0 210.01u {charge*1e-15/cinj})
 Rq QS QR 50
 Cq QR IN {cinj}
 
-* time points every 10 ns around the pulse
-Vtick TICK 0 pwl(0 0 10n 1 20n 0 r=0 td=204.5u)
+* time points every 10 ns from just before the charge to the end of the run
+* A pulse source with a count loses its breakpoints this far into the run, and the peak then
+* reads 1 % high.
+Vtick TICK 0 pwl(0 0 10n 1 20n 0 r=0 td=209.8u)
 Rtick TICK 0 1k
 
 .control
@@ -22,7 +24,7 @@ set num_threads=1
 * KLU: 18 to 28 % faster than Sparse in the clocked benches; see the design notes
 option klu
 save v(out) v(ready) v(en) v(xdut.xanalog.csaout) v(xdut.xanalog.s1out)
-tran 1u 216u
+tran 1u 213u
 
 * READY delay from EN in clock cycles
 meas tran ten when v(en)=0.8 rise=1
@@ -31,8 +33,8 @@ let ready_cycles = (tready - ten) / 1e-6
 
 * pulse
 meas tran base find v(out) at=209.9u
-meas tran peak max v(out) from=210u to=215u
-meas tran tpeak max_at v(out) from=210u to=215u
+meas tran peak max v(out) from=210u to=213u
+meas tran tpeak max_at v(out) from=210u to=213u
 let gain = (peak - base) / 10e-3
 let ptime = (tpeak - 210.005e-6) * 1e6
 

@@ -1,4 +1,9 @@
-"""Production gain trim: bisection at 27 C and 1.8 V, then the gain where the part runs."""
+"""Production gain trim: bisection at 27 C and 1.8 V, then the gain where the part runs.
+
+The channel is woken once at 27 C and 1.8 V and charged at every code in turn, and the
+bisection reads its gains from that train. It is then woken at the run's own supply and
+temperature for the trimmed code, with the nominal code's charge 20 us later.
+"""
 
 import os
 import re
@@ -12,6 +17,9 @@ CODES = 16
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 CHARGE_FC = 10.0
+# charge train of benches/train.sp
+TRAIN_START = 300e-6
+TRAIN_PERIOD = 20e-6
 CELL_LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                             "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -90,34 +98,32 @@ class Session:
         self.log.close()
 
 
-def run_pulse(session, code, vdd, temp):
-    """Wake the channel from power-down at one code, supply and temperature, and run one pulse.
+def run_train(session, codes, vdd, temp):
+    """Gains in mV/fC of one charge at each code in turn, from one wake-up at one supply and temperature.
 
-    Parameters are altered and the circuit reset rather than reloaded, which keeps the
-    mismatch sample. The temperature is set after the reset, which would restore the deck's own.
+    Parameters are altered and the circuit reset rather than reloaded, which keeps the mismatch
+    sample. The temperature is set after the reset, which would restore the deck's own. A baseline
+    outside 0.1 to 0.8 V is one of the poly resistors' false solutions and fails the run.
     """
     session.command(f"alterparam vdd = {vdd}")
-    session.command(f"alterparam code = {code}")
+    for pulse, code in enumerate(codes):
+        session.command(f"alterparam code{pulse} = {code}")
     session.command("reset")
     session.command(f"option temp = {temp}")
-    session.command("tran 0.2u 306u")
-    base = session.measure("meas tran base find v(out) at=299.9u")
-    peak = session.measure("meas tran peak max v(out) from=300u to=305u")
-    return base, peak
+    stop = TRAIN_START + (len(codes) - 1) * TRAIN_PERIOD + 6e-6
+    session.command(f"tran 0.2u {stop:.6g}")
 
-
-def gain_at(session, code, vdd, temp):
-    """Gain in mV/fC at one code, supply and temperature, from a settled channel.
-
-    A baseline outside 0.1 to 0.8 V is one of the poly resistors' false solutions and
-    fails the run.
-    """
-    base, peak = run_pulse(session, code, vdd, temp)
-    if not 0.1 < base < 0.8:
-        raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
-    gain = (peak - base) / CHARGE_FC * 1e3
-    print(f"trim: code {code:2d} at {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
-    return gain
+    gains = []
+    for pulse, code in enumerate(codes):
+        start = TRAIN_START + pulse * TRAIN_PERIOD
+        base = session.measure(f"meas tran base{pulse} find v(out) at={start - 0.1e-6:.6g}")
+        peak = session.measure(f"meas tran peak{pulse} max v(out) from={start:.6g} to={start + 5e-6:.6g}")
+        if not 0.1 < base < 0.8:
+            raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
+        gain = (peak - base) / CHARGE_FC * 1e3
+        print(f"trim: code {code:2d} at {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
+        gains.append(gain)
+    return gains
 
 
 def write_deck(folder, root, leakage):
@@ -152,10 +158,12 @@ def main():
     session = Session(deck, folder)
     try:
         session.command("option noopiter")
-        code, _ = bisect(lambda c: gain_at(session, c, TRIM_VDD, TRIM_TEMP))
-        trimmed = gain_at(session, code, vdd, temp)
-        # the same run when the search lands on the nominal code
-        untrimmed = trimmed if code == NOMINAL_CODE else gain_at(session, NOMINAL_CODE, vdd, temp)
+        search = run_train(session, range(CODES), TRIM_VDD, TRIM_TEMP)
+        code, _ = bisect(lambda c: search[c])
+        # the trimmed charge first, from a settled channel, then the nominal code
+        codes = [code] if code == NOMINAL_CODE else [code, NOMINAL_CODE]
+        gains = run_train(session, codes, vdd, temp)
+        trimmed, untrimmed = gains[0], gains[-1]
     except SimulationError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

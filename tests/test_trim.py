@@ -53,3 +53,39 @@ def test_bisection_with_a_tie_between_bracketing_codes():
     gains = [70.0 - code for code in range(16)]
     gains[9], gains[10] = 60.5, 59.5
     assert trim.bisect(lambda c: gains[c])[0] == 9
+
+
+class FakeSession:
+    """Answers the train's measures from given baselines and peaks."""
+
+    def __init__(self, bases, peaks):
+        self.bases, self.peaks = bases, peaks
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+    def measure(self, text):
+        self.commands.append(text)
+        name = text.split()[2]
+        pulse = int(name.lstrip("abcdefghijklmnopqrstuvwxyz"))
+        return self.bases[pulse] if name.startswith("base") else self.peaks[pulse]
+
+
+def test_train_sets_each_pulse_code_and_reads_each_gain():
+    session = FakeSession([0.33, 0.32], [0.93, 0.90])
+    gains = trim.run_train(session, [11, 7], 1.7, 70.0)
+    assert gains == pytest.approx([60.0, 58.0])
+    assert "alterparam code0 = 11" in session.commands
+    assert "alterparam code1 = 7" in session.commands
+    # the temperature follows the reset, which would restore the deck's own
+    assert session.commands.index("option temp = 70.0") > session.commands.index("reset")
+    assert any(text.startswith("tran") and text.endswith("0.000326") for text in session.commands)
+    assert any("at=0.0003199" in text for text in session.commands)
+
+
+def test_train_fails_on_a_false_operating_point():
+    session = FakeSession([0.33, 1.2], [0.93, 1.8])
+    with pytest.raises(trim.SimulationError, match="code 7"):
+        trim.run_train(session, [11, 7], 1.7, 70.0)
