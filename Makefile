@@ -6,9 +6,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit seq_tb seq_flow
+BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit branch model seq_tb seq_flow
 
-.PHONY: all build layout core sim trim crossings test signoff check clean
+.PHONY: all build layout core sim trim model crossings test signoff check clean
 
 all: build
 
@@ -75,6 +75,12 @@ sim: build
 
 trim: build
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# the model's block runs and fit at one corner; its parameters serve the spectrum and the datasheet
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	mkdir -p build/model/$(CORNER)
+	cp build/signoff/citrel.sim.model/spec/model/$(CORNER)/parameters.json build/model/$(CORNER)/parameters.json
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
