@@ -239,4 +239,15 @@ A copy of the wake-up bench at ff, stopped at 30 us, took 72 s on the extracted 
 
 The wake-up bench ran to a third pulse at 610 us. In the run at ff on the drawn core the third pulse agreed with the second within 0.001 % and its baseline within 0.02 mV, so the second pulse, 200 us after the first, is the settled reference and the run ends at 416 us. The wake-up at ff took 1098 s of CPU on the extracted core and 897 s on the schematic core (both to 616 us, on this machine, which ran the same bench about a quarter slower than the one of the table above).
 
-A clean clone's ``.ci/run`` with every channel bench on the extracted core then passed in 34 minutes (2062 s): the rows took 1630 s and the two faults 396 s. Of the rows' CPU, the 44 trim runs took 5060 s (89 to 148 s each), the three pulse runs 455 to 486 s, the wake-up runs 469 to 569 s, the power run 369 s, the six INL runs 197 to 251 s and the three trim sweeps 292 to 299 s. Signoff started the wake-up runs 18 minutes in, once the trim runs had freed their cores. Each trim search wakes the channel from power-down for every code that it tries, and so does the trim sweep; CI's time stands in ``signoff/pending`` until the searches take fewer wake-ups.
+A clean clone's ``.ci/run`` with every channel bench on the extracted core then passed in 34 minutes (2062 s): the rows took 1630 s and the two faults 396 s. Of the rows' CPU, the 44 trim runs took 5060 s (89 to 148 s each), the three pulse runs 455 to 486 s, the wake-up runs 469 to 569 s, the power run 369 s, the six INL runs 197 to 251 s and the three trim sweeps 292 to 299 s. Signoff started the wake-up runs 18 minutes in, once the trim runs had freed their cores. Each trim search woke the channel from power-down for every code that it tried, and so did the trim sweep and the INL bench for every charge.
+
+Charge trains in the analog benches
+-----------------------------------
+
+The trim search, the trim sweep and the INL bench now wake the channel once and charge it with a train of pulses 20 us apart (``benches/train.sp``, written by ``scripts/train_pwl.py``), each pulse with its own trim code and charge. A code moves half-way between two charges. Fine time points (a 50 ns tick) are forced only from 0.2 us before each charge to 2.5 us after it. In a first try the tick ran through the whole train at 20 ns and the train cost more than the wake-ups it replaced (400 s of CPU for 18 pulses at tt); without any tick the gain read 0.56 % high, because the 0.2 us steps were too coarse on the pulse's rise. A 100 ns tick gave the same gain as a 20 ns one within 0.0002 %.
+
+At tt the sweep's train gave every code within 0.02 % of a fresh wake-up at that code (70.4888 against 70.4989 mV/fC at code 0, 60.101 against 60.0899 at code 7, 50.3373 against 50.3282 at code 15), and a repeat of code 7 at the end of a train read 0.03 % high, the trace of the earlier pulses on Mf. The sweep's figures moved by at most 0.08 % of span (40.03, 39.10 and 39.26 % at tt, ss and ff against 40.08, 39.17 and 39.29 %). The INL train's amplitudes agreed with the wake-ups' within 0.07 %, and the INL at tt became 0.171 % at 1 nA and 0.014 % at 0.1 nA (0.173 and 0.019 % before). The 21 trim runs at tt whose results from the previous clean-clone run were still at hand landed on the same codes as there, with trimmed gains 0.005 to 0.011 mV/fC lower, and the 32 samples at tt trimmed to 59.24 to 60.71 mV/fC (59.25 to 60.72 before). The CPU of one run fell from 338 to 53 s for the sweep, from 215 to 35 s for the INL bench, and from 89 to 148 s to 64 to 70 s for a trim run, whose search now reads its bisection from one train through all 16 codes at 27 C and 1.8 V, and whose trimmed and nominal gains come from a second wake-up at the run's own supply and temperature (``signoff sim signoff/citrel.toml trim --corner tt``, on the extracted core).
+
+The pulse bench forced 10 ns time points from 204.5 us to the end of its run at 216 us. They now start at 209.8 us, just before the charge, and the run ends at 213 us, 2 us past the latest peak. The gain and peaking time at tt are unchanged (60.081 mV/fC and 0.9695 us against 60.0813 and 0.9702 us) and the run took 394 s of CPU against 474 s. A pulse source with a count of 135 ticks was tried first: ngspice kept none of its breakpoints that far into the run, and the gain read 1 % high.
+
+A clean clone's ``.ci/run`` with the trains passed in 1722 s (29 minutes): the rows took 1302 s and the faults 376 s, almost all of it the shaper fault's pulse run at tt. Of the rows' 7908 s of CPU, the 44 trim runs took 2993 s, the three wake-up runs 523 to 689 s, the three pulse runs 1381 s together and the power run 435 s. Signoff started the wake-up runs 10 minutes in, and the last of them ended the rows.

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A full 16-code trim scan on every trim run costs 12 to 24 minutes of CI.
      - major
      - Bisection with the nearer bracketing code, in one ngspice session for each run.
-     - tests/test_trim.py (bisection against a full scan, ties in both orders), run. A trim run takes 50 to 95 s of CPU; the time of each bench is recorded in the design notes.
+     - tests/test_trim.py (bisection against a full scan, ties in both orders, and the train's codes and measures), run. A trim run takes 64 to 70 s of CPU on the extracted core; the time of each bench is recorded in the design notes.
    * - C1
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major
@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L3
      - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major
-     - The channel benches now simulate the extracted core (without its tied-off dummies). The clocked benches use KLU (18 % faster on the pulse bench at tt, with the same gain and peaking time) and the wake-up run ends at its second pulse. The time is still open; see L4 and L5 for the stability bench.
-     - Clean-clone ``.ci/run`` on the extracted core (README), 34 and 39 minutes; CI's time stands in ``signoff/pending``.
+     - The channel benches now simulate the extracted core (without its tied-off dummies). The clocked benches use KLU (18 % faster on the pulse bench at tt, with the same gain and peaking time) and the wake-up run ends at its second pulse. The trim search, the trim sweep and the INL bench charge the channel with a train of pulses from one wake-up, and the pulse bench forces fine time points only around its pulse. See L4 and L5 for the stability bench.
+     - Clean-clone ``.ci/run`` on the extracted core (README): 34 and 39 minutes before the trains, 29 minutes (1722 s) with them.
    * - L4
      - On the extracted core the charge amplifier's phase margin at ss fell to 58 deg against 60: FB's wiring under the capacitors adds to the follower's pole, and the 8.5 um pole capacitor had leaned on an estimated 100 fF of wire on CSAOUT.
      - major

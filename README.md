@@ -19,18 +19,18 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that keeps the estimated route loads in one subcircuit; every figure equals that of the earlier clean-clone run on the commit that put the extracted core into every channel bench. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that charges the analog channel with a train of pulses from one wake-up (the whole `.ci/run` took 1722 s, 29 minutes). The INL, trim and trim-sweep figures come from those trains, and agree with the earlier runs' wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 60.08 | 53.87 | 68.07 | met |
 | Peaking time | 0.9 to 1.1 us at tt | 0.970 | 1.275 | 0.722 | met at tt |
 | ENC at 1 nA | at most 350 e, 200 e stretch | 230 | 234 | 240 | met, stretch missed |
-| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.02 / 0.17 | 0.09 / 0.34 | 0.05 / 0.19 | met |
+| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.01 / 0.17 | 0.14 / 0.34 | 0.03 / 0.19 | met |
 | Gain change from 0.1 to 1 nA | at most 3 % | 0.58 | 0.92 | 0.33 | met, and 0.29 to 1.40 in 8 mismatch samples at tt |
-| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.97 to 60.56 | 59.82 to 60.17 | 59.84 to 60.42 | met, and 59.25 to 60.72 in 32 mismatch runs at tt |
-| Gain before trim, code 7 | reported | 59.97 to 60.56 | 53.24 to 53.89 | 68.07 to 68.87 | reported |
-| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.08, 2.35, 2.08 | 39.17, 2.84, 1.94 | 39.29, 2.34, 1.87 | met |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.96 to 60.55 | 59.82 to 60.17 | 59.83 to 60.41 | met, and 59.24 to 60.71 in 32 mismatch runs at tt |
+| Gain before trim, code 7 | reported | 59.96 to 60.55 | 53.26 to 53.93 | 68.07 to 68.87 | reported |
+| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.03, 2.34, 2.09 | 39.10, 2.86, 1.93 | 39.26, 2.35, 1.87 | met |
 | Wake-up from EN at 0.1 nA | at most 250 us | 208 | 208 | 208 | met |
 | Active power | at most 360 uW at tt | 267.0 | | | met |
 | Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 9.9 | 4.8 | 44.3 | met |
