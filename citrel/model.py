@@ -26,12 +26,15 @@ class Parameters:
     vdd: float              # V
     cf: float               # feedback capacitance seen by the charge, Q / CSAOUT step
     slope: float            # Mf subthreshold slope factor n
+    inner_ratio: float      # capacitance of the node between Mf's halves over Cf
     tau_csa: float          # charge amplifier rise
     ratio: float            # branch ratio N, charge into SUM over charge at IN
     epsilon: float          # branch copy error of the Mf current
     c1: float               # S1 feedback capacitance at code 0
     trim_step: float        # relative C1 added by one code
-    tau1: float             # R1 C1
+    tau1: float             # R1 C1 at code 0
+    tau1_step: float        # relative R1 C1 added by one code
+    tau_s1: float           # S1's own rise
     tau2: float             # Rp Cp
     gain_s2: float          # S2 gain g
     tau3: float             # S2 band limit
@@ -86,8 +89,12 @@ class Channel:
         return self.p.c1 * (1.0 + self.p.trim_step * self.code)
 
     @property
+    def tau1(self):
+        return self.p.tau1 * (1.0 + self.p.tau1_step * self.code)
+
+    @property
     def r1(self):
-        return self.p.tau1 / self.c1
+        return self.tau1 / self.c1
 
     @property
     def tau_mf(self):
@@ -99,16 +106,10 @@ class Channel:
         return self.p.baseline + self.p.baseline_slope * (self.leakage - 1e-10)
 
     def mf_current(self, charge, times):
-        """Mf's current above the leakage after a charge, from its exponential law.
-
-        With VGF fixed, a drop V of CSAOUT raises Mf's current to IL exp(V / (n UT)), and
-        Cf dV/dt = -IL (exp(V / (n UT)) - 1) has the closed solution used here.
-        """
+        """Mf's current into IN above the leakage after a charge, from its two subthreshold halves."""
         scale = self.p.slope * thermal_voltage(self.p.temperature)
-        start = charge / self.p.cf
-        remaining = 1.0 - (1.0 - math.exp(-start / scale)) * np.exp(-times / self.tau_mf)
-        drop = -scale * np.log(remaining)
-        return self.leakage * np.expm1(drop / scale)
+        _, inner = discharge(times, charge / self.p.cf, scale, self.p.inner_ratio, self.tau_mf)
+        return self.leakage * np.expm1(inner / scale)
 
     def pulse(self, charge_fc, times):
         """OUT in V at the given times (s, evenly spaced from 0) after a charge in fC at IN."""
@@ -121,7 +122,7 @@ class Channel:
         current = first_order(current, self.p.tau_csa, step)
 
         # S1 into R1 || C1, then Rp Cp, then S2 with its band limit
-        s1 = first_order(current * self.r1, self.p.tau1, step)
+        s1 = first_order(first_order(current * self.r1, self.tau1, step), self.p.tau_s1, step)
         s2_in = first_order(s1, self.p.tau2, step)
         out = self.p.gain_s2 * first_order(s2_in, self.p.tau3, step)
         return np.minimum(self.baseline + out, self.p.out_max)
@@ -146,10 +147,16 @@ class Channel:
 
     # noise
     def response(self, frequencies):
-        """Small-signal OUT per coulomb at IN."""
+        """Small-signal OUT per ampere into IN (a charge Q arriving at once gives Q times this).
+
+        Linearised, Mf returns a charge through 1 / (1 + s tau + s^2 ratio tau^2).
+        """
         s = 2j * np.pi * frequencies
-        branch = self.p.ratio * (1.0 + self.p.epsilon / (1.0 + s * self.tau_mf)) / (1.0 + s * self.p.tau_csa)
-        shaper = self.r1 / (1.0 + s * self.p.tau1) / (1.0 + s * self.p.tau2) * self.p.gain_s2 / (1.0 + s * self.p.tau3)
+        tau = self.tau_mf
+        returned = 1.0 / (1.0 + s * tau + s * s * self.p.inner_ratio * tau * tau)
+        branch = self.p.ratio * (1.0 + self.p.epsilon * returned) / (1.0 + s * self.p.tau_csa)
+        shaper = (self.r1 / (1.0 + s * self.tau1) / (1.0 + s * self.p.tau_s1) / (1.0 + s * self.p.tau2)
+                  * self.p.gain_s2 / (1.0 + s * self.p.tau3))
         return branch * shaper
 
     def noise_terms(self):
@@ -171,7 +178,8 @@ class Channel:
     def enc_e(self, low=10.0, high=1e8, points=2000):
         """ENC in electrons, total and by source, over the channel's own response."""
         frequencies = np.logspace(math.log10(low), math.log10(high), points)
-        gain = np.abs(self.response(frequencies)) ** 2
+        # a charge density reaches OUT as a current, (2 pi f)^2 times it, through the transimpedance
+        gain = np.abs(2.0 * np.pi * frequencies * self.response(frequencies)) ** 2
         electron_peak = self.peak(1.0)[0] * ELECTRON / FEMTO
         parts = {}
         for name, density in self.noise_terms().items():
@@ -193,60 +201,110 @@ def exponential_tail(times, values):
     return math.exp(intercept), -1.0 / slope
 
 
-def mf_discharge(times, drop, scale):
-    """Start and time constant of Mf's discharge for one n UT, with the fit's rms residual.
+def lagged_exponential(times, values, taus=np.geomspace(0.2e-6, 3e-6, 121), lags=np.geomspace(1e-9, 0.3e-6, 61)):
+    """Amplitude, time constant and lag of A exp(-t / tau) seen through 1 / (1 + s lag), by least squares.
 
-    1 - exp(-V / (n UT)) decays as a plain exponential, so its logarithm is a line in time.
+    The amplitude is solved for each pair on the grid, and the pair with the least error is kept.
     """
-    remaining = 1.0 - np.exp(-np.asarray(drop) / scale)
-    if np.any(remaining <= 0):
-        raise FitError("CSAOUT rises above its baseline in the discharge window")
-    slope, intercept = np.polyfit(times, np.log(remaining), 1)
-    residual = np.log(remaining) - (slope * np.asarray(times) + intercept)
-    if slope >= 0:
-        raise FitError("CSAOUT does not return")
-    start = -scale * math.log(1.0 - math.exp(intercept)) if intercept < 0 else math.inf
-    return start, -1.0 / slope, float(np.sqrt(np.mean(residual ** 2)))
-
-
-def fit_discharge(times, drop, low=0.01, high=0.12, steps=200):
-    """n UT, starting drop and time constant of Mf's discharge, the n UT that fits it best."""
+    times, values = np.asarray(times), np.asarray(values)
     best = None
-    for scale in np.linspace(low, high, steps):
-        start, tau, residual = mf_discharge(times, drop, scale)
-        if math.isfinite(start) and (best is None or residual < best[3]):
-            best = (scale, start, tau, residual)
-    if best is None:
-        raise FitError("no n UT fits the discharge")
-    if best[0] in (low, high):
-        raise FitError(f"the best n UT ({best[0]:.3g} V) lies at the end of the search")
+    for tau in taus:
+        for lag in lags:
+            if abs(tau - lag) < 1e-12:
+                continue
+            shape = tau / (tau - lag) * (np.exp(-times / tau) - np.exp(-times / lag))
+            amplitude = float(np.dot(shape, values) / np.dot(shape, shape))
+            error = float(np.sum((values - amplitude * shape) ** 2))
+            if best is None or error < best[3]:
+                best = (amplitude, float(tau), float(lag), error)
+    if best[0] <= 0:
+        raise FitError("the pulse has no positive amplitude")
+    if best[1] in (taus[0], taus[-1]) or best[2] == lags[-1]:
+        raise FitError(f"the best time constant ({best[1]:.3g} s) or lag ({best[2]:.3g} s) lies at the end of the search")
     return best[:3]
 
 
-def shaper_moments(times, first, second):
-    """Gain and the two time constants between two pulses, from their areas and moments.
+def discharge(times, start, scale, ratio, tau):
+    """CSAOUT's drop after a charge, and the drop of the node between Mf's halves.
 
-    A chain of first-order sections keeps the area times its gain and adds each time
-    constant to the mean delay and its square to the variance.
+    Both halves of Mf are saturated in weak inversion with their gates at VGF. A drop V of
+    CSAOUT raises the lower half's current to IL exp(V / nUT), which first pulls the inner
+    node down by u, and only the upper half's current IL exp(u / nUT) returns Cf's charge:
+
+        Cf dV/dt = -IL (exp(u / nUT) - 1)
+        ratio Cf du/dt = IL (exp(V / nUT) - exp(u / nUT))
+
+    with tau = Cf nUT / IL. The arguments may be arrays of equal shape, to fit many at once.
+    The inner node is stepped semi-implicitly, since its own time constant can be far shorter.
     """
-    times = np.asarray(times)
-    area_first = np.trapezoid(first, times)
-    area_second = np.trapezoid(second, times)
-    if area_first <= 0 or area_second <= 0:
-        raise FitError("a pulse has no positive area")
-    mean_first = np.trapezoid(times * first, times) / area_first
-    mean_second = np.trapezoid(times * second, times) / area_second
-    spread_first = np.trapezoid((times - mean_first) ** 2 * first, times) / area_first
-    spread_second = np.trapezoid((times - mean_second) ** 2 * second, times) / area_second
-    total = mean_second - mean_first
-    squares = spread_second - spread_first
-    product = (total * total - squares) / 2.0
-    discriminant = total * total - 4.0 * product
-    if total <= 0 or product <= 0 or discriminant < 0:
-        raise FitError(f"the moments give no two real time constants (sum {total:.3g} s, "
-                       f"sum of squares {squares:.3g} s^2)")
-    root = math.sqrt(discriminant)
-    return area_second / area_first, (total + root) / 2.0, (total - root) / 2.0
+    start, scale, ratio, tau = np.broadcast_arrays(
+        *(np.asarray(value, dtype=float) for value in (start, scale, ratio, tau)))
+    drop = np.empty((len(times),) + start.shape)
+    inner_drop = np.empty_like(drop)
+    voltage, inner = start.copy(), np.zeros_like(start)
+    for index in range(len(times)):
+        drop[index], inner_drop[index] = voltage, inner
+        if index + 1 == len(times):
+            break
+        step = times[index + 1] - times[index]
+        upper = np.exp(inner / scale)
+        rate = scale / (ratio * tau)
+        inner = inner + step * rate * (np.exp(voltage / scale) - upper) / (1.0 + step * rate * upper / scale)
+        voltage = voltage - step * scale / tau * (np.exp(inner / scale) - 1.0)
+    return drop, inner_drop
+
+
+def fit_discharge(runs, temperature, slopes=np.linspace(1.0, 2.5, 31), ratios=np.geomspace(0.03, 10.0, 31),
+                  step=5e-9):
+    """n and the inner node's capacitance ratio that fit CSAOUT's drop at one or more leakages.
+
+    Each run is (times from the charge, drop, starting drop, Cf / IL), so that tau = Cf n UT / IL.
+    The model is stepped on an even grid from the charge and read at the samples' times.
+    """
+    scales = slopes * thermal_voltage(temperature)
+    grid_scale, grid_ratio = np.meshgrid(scales, ratios, indexing="ij")
+    error = np.zeros_like(grid_scale)
+    for times, drop, start, tau_per_volt in runs:
+        times, drop = np.asarray(times), np.asarray(drop)
+        grid = np.arange(0.0, times[-1] + step, step)
+        modelled, _ = discharge(grid, start, grid_scale, grid_ratio, tau_per_volt * grid_scale)
+        flat = modelled.reshape(len(grid), -1)
+        sampled = np.stack([np.interp(times, grid, flat[:, column]) for column in range(flat.shape[1])], axis=1)
+        error += (np.mean((sampled - drop[:, None]) ** 2, axis=0) / start ** 2).reshape(error.shape)
+    error[~np.isfinite(error)] = np.inf
+    best = np.unravel_index(np.argmin(error), error.shape)
+    if not np.isfinite(error[best]):
+        raise FitError("no n and ratio model the discharge")
+    if best[0] in (0, len(scales) - 1) or best[1] in (0, len(ratios) - 1):
+        raise FitError(f"the best fit (n {slopes[best[0]]:.3g}, ratio {ratios[best[1]]:.3g}) "
+                       "lies at the end of the search")
+    return float(slopes[best[0]]), float(ratios[best[1]]), float(math.sqrt(error[best] / len(runs)))
+
+
+def shaper_lags(times, first, second, stop=3e-6, step=5e-9,
+                firsts=np.geomspace(0.1e-6, 3e-6, 41), seconds=np.geomspace(1e-9, 0.5e-6, 31)):
+    """Gain and the two time constants that take one pulse into the other over its first microseconds.
+
+    The second pulse is taken as g times the first through 1 / (1 + s tau2) and 1 / (1 + s tau3);
+    g is solved for each pair on the grid, and the pair with the least error is kept.
+    """
+    grid = np.arange(0.0, stop, step)
+    source = np.interp(grid, times, first)
+    target = np.interp(grid, times, second)
+    best = None
+    for tau2 in firsts:
+        middle = first_order(source, tau2, step)
+        for tau3 in seconds:
+            shape = first_order(middle, tau3, step)
+            gain = float(np.dot(shape, target) / np.dot(shape, shape))
+            error = float(np.sum((target - gain * shape) ** 2))
+            if best is None or error < best[3]:
+                best = (gain, float(tau2), float(tau3), error)
+    if best[0] <= 0:
+        raise FitError("the second pulse does not follow the first")
+    if best[1] in (firsts[0], firsts[-1]) or best[2] == seconds[-1]:
+        raise FitError(f"the best time constants ({best[1]:.3g} s, {best[2]:.3g} s) lie at the end of the search")
+    return best[:3]
 
 
 def branch_ratio(returned, charge_ratio):

@@ -28,7 +28,7 @@ NODE_LIMIT_MV = 5.0
 NODES = ("in", "xdut.csaout", "xdut.sum", "xdut.s1out", "out", "xdut.vgf")
 WAVES = ("xdut.csaout", "xdut.s1out", "out")
 
-DECK = """citrel model block runs
+HEAD = """citrel model {title}
 .include {header}
 .include {netlist}
 .include {cells}
@@ -37,19 +37,18 @@ DECK = """citrel model block runs
 .include {root}/benches/enc_companions.sp
 
 * detector
-.param ileak={high}
+.param ileak={leakage}
 Cdet IN 0 1p
 Ileak 0 IN {{ileak}}
+"""
 
+# The noise run is a deck of its own: with a capacitor on xdut.sum in the netlist, the working
+# operating point at tt fell on a false solution of the poly resistors (NEG2 at 53 V).
+NOISE = """
 * detector shot noise, as in the noise bench
 Rshot SHOT 0 {{2*1.380649e-23*300.15/(1.602176634e-19*ileak)}} temp=27
 Vshot SHOT 0 0
 Fshot 0 IN Vshot 1
-
-* 200 fC into SUM for the shaper alone, at the second, third and fourth pulses
-Vqsum QSUM 0 pwl(0 0 320u 0 320.01u 20 340u 20 340.01u 40 360u 40 360.01u 60)
-Rqsum QSUM QSUMR 50
-Cqsum QSUMR xdut.sum 10f
 
 .control
 set num_threads=1
@@ -62,16 +61,27 @@ noise v(out) vq dec 20 10 100meg
 setplot noise1
 wrdata model_noise.txt inoise_spectrum onoise_spectrum
 
-* 1 nA: one 10 fC charge at IN, from power-down
+* one 10 fC charge at IN, from power-down
 save {saves}
 option noopiter
 tran 0.2u 318u
 {node_measures}
 echo "model_node 2 {nodes_tran}"
 wrdata model_high.txt {waves}
+.endc
+.end
+"""
 
-* 0.1 nA: 10 fC at IN, 200 fC into SUM at codes 7, 0 and 15, then 45 fC at IN
-alterparam ileak = {low}
+TRAIN = """
+* 200 fC out of SUM for the shaper alone, as the branch draws it, at the second, third and fourth pulses
+Vqsum QSUM 0 pwl(0 0 320u 0 320.01u -20 340u -20 340.01u -40 360u -40 360.01u -60)
+Rqsum QSUM QSUMR 50
+Cqsum QSUMR xdut.sum 10f
+
+.control
+set num_threads=1
+
+* 10 fC at IN, 200 fC into SUM at codes 7, 0 and 15, then 45 fC at IN, from power-down
 alterparam charge1 = 0
 alterparam charge2 = 0
 alterparam charge3 = 0
@@ -79,39 +89,45 @@ alterparam charge4 = {ceiling}
 alterparam code2 = 0
 alterparam code3 = 15
 reset
+save {waves}
+option noopiter
 tran 0.2u 386u
 wrdata model_low.txt {waves}
-shell sh {root}/scripts/cpu_seconds.sh
 .endc
 .end
 """
 
 
-def write_deck(folder, root):
+def write_decks(folder, root):
+    """The noise and 1 nA deck, and the 0.1 nA train with the charges into SUM."""
     names = [f"n{index}" for index in range(len(NODES))]
-    deck = DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], cells=CELL_LIBRARY,
-        root=root, high=HIGH_LEAKAGE, low=LOW_LEAKAGE, ceiling=CEILING_CHARGE_FC,
+    common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                  cells=CELL_LIBRARY, root=root, waves=" ".join(f"v({node})" for node in WAVES))
+    noise = HEAD.format(title="noise and 1 nA runs", leakage=HIGH_LEAKAGE, **common) + NOISE.format(
         nodes_op=" ".join(f"$&v({node})" for node in NODES),
         saves=" ".join(f"v({node})" for node in NODES),
         node_measures="\n".join(f"meas tran {name} find v({node}) at=299.9u" for name, node in zip(names, NODES)),
-        nodes_tran=" ".join(f"$&{name}" for name in names),
-        waves=" ".join(f"v({node})" for node in WAVES))
-    path = os.path.join(folder, "model.cir")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return path
+        nodes_tran=" ".join(f"$&{name}" for name in names), **common)
+    train = HEAD.format(title="0.1 nA runs", leakage=LOW_LEAKAGE, **common) + TRAIN.format(
+        ceiling=CEILING_CHARGE_FC, **common)
+    paths = []
+    for name, text in (("model_noise.cir", noise), ("model_train.cir", train)):
+        paths.append(os.path.join(folder, name))
+        with open(paths[-1], "w") as handle:
+            handle.write(text)
+    return paths
 
 
 def simulate(folder, deck):
-    log = os.path.join(folder, "model.log")
+    log = os.path.join(folder, os.path.basename(deck).replace(".cir", ".log"))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
-        raise FitError(f"ngspice failed ({result.returncode}): {errors[0] if errors else 'see model.log'}")
+        raise FitError(f"ngspice failed on {os.path.basename(deck)} ({result.returncode}): "
+                       f"{errors[0] if errors else 'see its log'}")
     return text
 
 
@@ -164,14 +180,20 @@ def drift_free(times, values, pulse):
     return local, values[mask] - (first + (last - first) * local / (TRAIN_PERIOD - 0.1e-6))
 
 
-def csa_fit(times, csaout, pulse, stop):
-    """Start, n UT, time constant and rise of the CSAOUT discharge after a charge at IN."""
+def csa_window(times, csaout, pulse, stop):
+    """CSAOUT's drop after a charge at IN: its plateau, its rise, and the samples to fit.
+
+    The window stops where the drop falls below a tenth of its plateau, since at 1 nA CSAOUT
+    then overshoots its baseline by a few millivolts.
+    """
     local, change = pulse_window(times, csaout, pulse, 0.0, stop)
     drop = -change
-    late = local >= 0.5e-6
-    scale, start, tau = model.fit_discharge(local[late], drop[late])
-    rise = local[np.argmax(drop >= 0.5 * start)] - 5e-9
-    return start, scale, tau, rise / math.log(2.0), local, drop
+    plateau = float(np.median(drop[(local >= 0.2e-6) & (local <= 0.5e-6)]))
+    rise = (local[np.argmax(drop >= 0.5 * plateau)] - 5e-9) / math.log(2.0)
+    after = np.nonzero((local >= 0.3e-6) & (drop < 0.1 * plateau))[0]
+    end = after[0] if len(after) else len(local)
+    window = (local >= 0.3e-6) & (np.arange(len(local)) < end)
+    return plateau, rise, local[window], drop[window], local, drop
 
 
 def s1_charge(local, s1, c1, tau1):
@@ -190,32 +212,42 @@ def fit(folder, temperature, vdd, text):
     times_high, (csa_high, s1_high, out_high) = read_waves(os.path.join(folder, "model_high.txt"), 3)
     times_low, (csa_low, s1_low, out_low) = read_waves(os.path.join(folder, "model_low.txt"), 3)
 
-    # charge amplifier and Mf, from CSAOUT after 10 fC at IN
-    start_low, scale_low, tau_low, tau_csa, local_low, drop_low = csa_fit(times_low, csa_low, 0, 19.5e-6)
-    start_high, scale_high, tau_high, _, local_high, drop_high = csa_fit(times_high, csa_high, 0, 17.5e-6)
-    thermal = model.thermal_voltage(temperature)
-    sources["cf"] = "CSAOUT's step at 0.1 nA, Mf's discharge fitted back to the charge"
-    sources["slope"] = "the shape of Mf's discharge of CSAOUT at 0.1 nA"
+    # charge amplifier and Mf, from CSAOUT after 10 fC at IN at both leakages
+    start_low, tau_csa, fit_times_low, fit_drop_low, local_low, drop_low = csa_window(times_low, csa_low, 0, 19.5e-6)
+    start_high, _, fit_times_high, fit_drop_high, local_high, drop_high = csa_window(times_high, csa_high, 0, 17.5e-6)
+    cf = CHARGE / start_low
+    slope, inner_ratio, residual = model.fit_discharge([
+        (fit_times_low, fit_drop_low, start_low, cf / LOW_LEAKAGE),
+        (fit_times_high, fit_drop_high, start_high, cf / HIGH_LEAKAGE)], temperature)
+    sources["cf"] = "CSAOUT's step after 10 fC at IN, 0.1 nA"
+    sources["slope"] = "Mf's discharge of CSAOUT after 10 fC at IN, 0.1 and 1 nA"
+    sources["inner_ratio"] = sources["slope"]
     sources["tau_csa"] = "CSAOUT's delay to half its step at 0.1 nA"
 
-    # S1 at three codes, from 200 fC into SUM
-    capacitances = {}
+    # S1 at three codes, from 200 fC out of SUM, over the pulse's first 4 us
+    capacitances, rises = {}, {}
     for pulse, code in CODES.items():
-        local, s1 = pulse_window(times_low, s1_low, pulse, 0.5e-6, 8e-6)
-        amplitude, tau = model.exponential_tail(local, s1)
+        local, s1 = drift_free(times_low, s1_low, pulse)
+        early = (local >= 10e-9) & (local <= 4e-6)
+        amplitude, tau, lag = model.lagged_exponential(local[early] - 5e-9, s1[early])
         capacitances[code] = (SUM_CHARGE / amplitude, tau)
-    c1_nominal, tau1 = capacitances[7]
-    c1_zero, trim_step = model.trim_scaling(list(capacitances), [c for c, _ in capacitances.values()])
-    sources["c1"] = "S1OUT's step after 200 fC into SUM at codes 0, 7 and 15, 0.1 nA"
+        rises[code] = lag
+    c1_nominal, tau1_nominal = capacitances[7]
+    codes = list(capacitances)
+    c1_zero, trim_step = model.trim_scaling(codes, [c for c, _ in capacitances.values()])
+    tau1_zero, tau1_step = model.trim_scaling(codes, [t for _, t in capacitances.values()])
+    sources["c1"] = "S1OUT's first 4 us after 200 fC out of SUM at codes 0, 7 and 15, 0.1 nA"
+    sources["tau_s1"] = "S1OUT's first 4 us after 200 fC out of SUM at code 7, 0.1 nA"
     sources["trim_step"] = sources["c1"]
-    sources["tau1"] = "S1OUT's decay after 200 fC into SUM at code 7, 0.1 nA"
+    sources["tau1"] = sources["c1"]
+    sources["tau1_step"] = sources["tau1"]
 
     # Rp Cp and S2, from OUT against S1OUT for the charge into SUM
     local, s1 = drift_free(times_low, s1_low, 1)
     _, out = drift_free(times_low, out_low, 1)
-    gain_s2, tau2, tau3 = model.shaper_moments(local, s1, out)
-    sources["gain_s2"] = "areas of OUT and S1OUT after 200 fC into SUM at code 7, 0.1 nA"
-    sources["tau2"] = "mean delays and spreads of OUT and S1OUT after 200 fC into SUM at code 7, 0.1 nA"
+    gain_s2, tau2, tau3 = model.shaper_lags(local, s1, out)
+    sources["gain_s2"] = "OUT against S1OUT over 3 us after 200 fC out of SUM at code 7, 0.1 nA"
+    sources["tau2"] = sources["gain_s2"]
     sources["tau3"] = sources["tau2"]
 
     # branch, from the charge into SUM against the share Mf has returned, both leakages
@@ -224,7 +256,7 @@ def fit(folder, temperature, vdd, text):
             (times_low, s1_low, local_low, drop_low, start_low, 19.5e-6),
             (times_high, s1_high, local_high, drop_high, start_high, 17.5e-6)):
         local, s1 = pulse_window(times, s1_wave, 0, 0.0, stop)
-        charge = s1_charge(local, s1, c1_nominal, tau1)
+        charge = s1_charge(local, s1, c1_nominal, tau1_nominal)
         late = local >= 1e-6
         returned.append(1.0 - np.interp(local[late], local_csa, drop) / start)
         ratios.append(charge[late] / CHARGE)
@@ -242,8 +274,8 @@ def fit(folder, temperature, vdd, text):
     sources["out_max"] = f"OUT's highest after {CEILING_CHARGE_FC} fC at IN, 0.1 nA"
 
     parameters = Parameters(
-        temperature=temperature, vdd=vdd, cf=CHARGE / start_low, slope=scale_low / thermal, tau_csa=tau_csa,
-        ratio=ratio, epsilon=epsilon, c1=c1_zero, trim_step=trim_step, tau1=tau1, tau2=tau2, gain_s2=gain_s2,
+        temperature=temperature, vdd=vdd, cf=cf, slope=slope, inner_ratio=inner_ratio, tau_csa=tau_csa,
+        ratio=ratio, epsilon=epsilon, c1=c1_zero, trim_step=trim_step, tau1=tau1_zero, tau1_step=tau1_step, tau_s1=rises[7], tau2=tau2, gain_s2=gain_s2,
         tau3=tau3, baseline=base_low, baseline_slope=(base_high - base_low) / (HIGH_LEAKAGE - LOW_LEAKAGE),
         out_max=out_max, noise_parallel=0.0, noise_series=0.0, noise_flicker=0.0)
 
@@ -251,7 +283,7 @@ def fit(folder, temperature, vdd, text):
     frequencies, (inoise, onoise) = read_waves(os.path.join(folder, "model_noise.txt"), 2)
     density = (PRECISION * inoise) ** 2
     channel = model.Channel(parameters, HIGH_LEAKAGE)
-    weights = np.abs(channel.response(frequencies)) ** 2 * density * np.gradient(frequencies)
+    weights = np.abs(2.0 * np.pi * frequencies * channel.response(frequencies)) ** 2 * density * np.gradient(frequencies)
     parallel, series, flicker = model.noise_densities(frequencies, density, weights)
     shot = 2.0 * model.ELECTRON * HIGH_LEAKAGE * (2.0 + 1.0 / ratio)
     parameters.noise_parallel = parallel - shot
@@ -270,8 +302,7 @@ def fit(folder, temperature, vdd, text):
     output_rms = figures.rms_from_spectrum(list(frequencies), list(onoise))
     measured["enc_e"] = output_rms / (measured["high"][0] * model.ELECTRON / CHARGE)
 
-    checks = {"op_error_mv": worst_mv, "slope_high": scale_high / thermal,
-              "cf_high": CHARGE / start_high, "tau_mf_low": tau_low, "tau_mf_high": tau_high,
+    checks = {"op_error_mv": worst_mv, "discharge_rms_share": residual, "cf_high": CHARGE / start_high,
               "c1_7": c1_nominal}
     for code, (capacitance, tau) in capacitances.items():
         checks[f"c1_code_{code}"] = capacitance
@@ -291,9 +322,10 @@ def main():
 
     # simulate the blocks and fit
     try:
-        deck = write_deck(folder, root)
-        print(f"model: running the block simulations in {folder}", file=sys.stderr)
-        text = simulate(folder, deck)
+        text = ""
+        for deck in write_decks(folder, root):
+            print(f"model: running {os.path.basename(deck)} in {folder}", file=sys.stderr)
+            text += simulate(folder, deck)
         parameters, sources, measured, checks = fit(folder, temperature, vdd, text)
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)

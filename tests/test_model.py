@@ -9,8 +9,8 @@ from citrel import model, model_bench
 
 
 def nominal(**changes):
-    values = dict(temperature=27.0, vdd=1.8, cf=100e-15, slope=1.4, tau_csa=60e-9, ratio=20.0, epsilon=0.0,
-                  c1=0.85e-12, trim_step=0.026, tau1=0.9e-6, tau2=0.9e-6, gain_s2=7.4, tau3=0.1e-6,
+    values = dict(temperature=27.0, vdd=1.8, cf=100e-15, slope=1.4, inner_ratio=1.0, tau_csa=60e-9, ratio=20.0,
+                  epsilon=0.0, c1=0.85e-12, trim_step=0.026, tau1=0.9e-6, tau1_step=0.0, tau_s1=1e-10, tau2=0.9e-6, gain_s2=7.4, tau3=0.1e-6,
                   baseline=0.33, baseline_slope=1.5e8, out_max=1.55, noise_parallel=1e-28,
                   noise_series=1e-34, noise_flicker=1e-30)
     values.update(changes)
@@ -30,41 +30,64 @@ def test_exponential_tail_rejects_a_rising_signal():
         model.exponential_tail(times, np.exp(times / 1e-6))
 
 
-def discharge(times, start, scale, tau):
-    return -scale * np.log(1.0 - (1.0 - math.exp(-start / scale)) * np.exp(-times / tau))
+@pytest.mark.parametrize("slope, ratio", [(1.3, 0.5), (1.7, 2.0)])
+def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
+    scale = slope * model.thermal_voltage(27.0)
+    runs = []
+    for leakage, stop in ((1e-10, 19e-6), (1e-9, 4e-6)):
+        tau_per_volt = 100e-15 / leakage
+        grid = np.arange(0.0, stop, 5e-9)
+        drop, _ = model.discharge(grid, 0.1, scale, ratio, tau_per_volt * scale)
+        samples = np.linspace(0.3e-6, stop - 0.1e-6, 60)
+        runs.append((samples, np.interp(samples, grid, drop), 0.1, tau_per_volt))
+    found_slope, found_ratio, _ = model.fit_discharge(runs, 27.0)
+    assert found_slope == pytest.approx(slope, abs=0.06)
+    assert found_ratio == pytest.approx(ratio, rel=0.3)
 
 
-@pytest.mark.parametrize("scale", [0.03, 0.05])
-def test_discharge_fit_finds_n_ut_start_and_time_constant(scale):
-    times = np.linspace(0.5e-6, 19e-6, 400)
-    found, start, tau = model.fit_discharge(times, discharge(times, 0.1, scale, 34e-6))
-    assert found == pytest.approx(scale, rel=0.02)
-    assert start == pytest.approx(0.1, rel=0.02)
-    assert tau == pytest.approx(34e-6, rel=0.02)
+def test_discharge_is_monotonic_with_a_small_inner_node_and_overshoots_with_a_large_one():
+    # linearised, the return is 1 / (1 + s tau + s^2 ratio tau^2), damped below a ratio of 1/4
+    grid = np.arange(0.0, 400e-6, 10e-9)
+    drop, inner = model.discharge(grid, 0.1, 0.036, 0.05, 36e-6)
+    assert drop[0] == 0.1 and inner[0] == 0.0
+    assert drop[-1] < 0.01 * drop[0]
+    assert np.all(np.diff(drop) <= 1e-15)
+    drop, _ = model.discharge(grid, 0.1, 0.036, 1.0, 36e-6)
+    assert drop.min() < -0.005
+
+
+def test_lagged_exponential_recovers_amplitude_time_constant_and_lag():
+    times = np.linspace(10e-9, 4e-6, 800)
+    tau, lag = 0.85e-6, 50e-9
+    values = 0.2 * tau / (tau - lag) * (np.exp(-times / tau) - np.exp(-times / lag))
+    amplitude, found_tau, found_lag = model.lagged_exponential(times, values)
+    assert amplitude == pytest.approx(0.2, rel=0.01)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+    assert found_lag == pytest.approx(lag, rel=0.1)
 
 
 def chain(signal, step, gain, first, second):
     return gain * model.first_order(model.first_order(signal, first, step), second, step)
 
 
-@pytest.mark.parametrize("tau2, tau3", [(0.9e-6, 0.1e-6), (0.1e-6, 0.9e-6)])
-def test_shaper_moments_recover_gain_and_time_constants(tau2, tau3):
-    step = 1e-9
+@pytest.mark.parametrize("tau2, tau3", [(0.9e-6, 0.1e-6), (0.7e-6, 0.04e-6)])
+def test_shaper_lags_recover_gain_and_time_constants(tau2, tau3):
+    step = 5e-9
     times = np.arange(0.0, 20e-6, step)
     s1 = np.exp(-times / 0.9e-6)
     out = chain(s1, step, 7.4, tau2, tau3)
-    gain, larger, smaller = model.shaper_moments(times, s1, out)
-    assert gain == pytest.approx(7.4, rel=0.01)
-    assert larger == pytest.approx(max(tau2, tau3), rel=0.03)
-    assert smaller == pytest.approx(min(tau2, tau3), rel=0.1)
+    gain, first, second = model.shaper_lags(times, s1, out)
+    assert gain == pytest.approx(7.4, rel=0.02)
+    assert first == pytest.approx(tau2, rel=0.05)
+    assert second == pytest.approx(tau3, rel=0.15)
 
 
-def test_shaper_moments_reject_a_pulse_that_comes_first():
-    step = 1e-9
+def test_shaper_lags_reject_a_pulse_of_the_other_sign():
+    step = 5e-9
     times = np.arange(0.0, 20e-6, step)
     s1 = np.exp(-times / 0.9e-6)
     with pytest.raises(model.FitError):
-        model.shaper_moments(times, chain(s1, step, 2.0, 0.5e-6, 0.1e-6), s1)
+        model.shaper_lags(times, s1, -chain(s1, step, 2.0, 0.5e-6, 0.1e-6))
 
 
 @pytest.mark.parametrize("epsilon", [0.02, -0.03])
