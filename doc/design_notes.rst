@@ -251,3 +251,47 @@ At tt the sweep's train gave every code within 0.02 % of a fresh wake-up at that
 The pulse bench forced 10 ns time points from 204.5 us to the end of its run at 216 us. They now start at 209.8 us, just before the charge, and the run ends at 213 us, 2 us past the latest peak. The gain and peaking time at tt are unchanged (60.081 mV/fC and 0.9695 us against 60.0813 and 0.9702 us) and the run took 394 s of CPU against 474 s. A pulse source with a count of 135 ticks was tried first: ngspice kept none of its breakpoints that far into the run, and the gain read 1 % high.
 
 A clean clone's ``.ci/run`` with the trains passed in 1722 s (29 minutes): the rows took 1302 s and the faults 376 s, almost all of it the shaper fault's pulse run at tt. Of the rows' 7908 s of CPU, the 44 trim runs took 2993 s, the three wake-up runs 523 to 689 s, the three pulse runs 1381 s together and the power run 435 s. Signoff started the wake-up runs 10 minutes in, and the last of them ended the rows.
+
+Error-and-noise model
+---------------------
+
+``citrel/model.py`` describes the channel by its equations, and ``citrel/model_bench.py`` (the model bench, run by ``make model CORNER=tt``) fits it at one corner from two block runs and compares it with the transistors. A charge Q at IN steps CSAOUT by Q/Cf. Mf is two saturated subthreshold halves with their gates at VGF: the lower half's current IL exp(V/nUT) first pulls the node between the halves down, and only the upper half's current returns Cf's charge, which the model integrates as two coupled equations. The branch hands SUM N times the charge at once and N(1 + epsilon) times Mf's return. S1 is R1 || C1 with a lag for its own rise, Rp Cp and S2's band limit are two first-order sections, S2 has the gain g, and OUT is clipped at its ceiling. The trim code scales C1 and R1 C1 linearly. The baseline moves by 20 g R1 per ampere of leakage. The noise is an input charge density a/(2 pi f)^2 + b + c/f whose parallel term holds the detector's, Mf's and the branch's shot noise (2qIL, 2qIL and 2qIL/N) and a fitted rest, integrated over the model's own response.
+
+The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The second is the analog channel at 0.1 nA with a charge train: 10 fC at IN, 200 fC drawn out of SUM through a 10 fF capacitor at codes 7, 0 and 15 (the shaper alone), and 45 fC at IN for the ceiling. The parameters come from CSAOUT (Cf, n, the inner node, the amplifier's rise), from S1OUT after the charges out of SUM (C1, R1 C1 and S1's lag, by least squares over the first 4 us), from OUT against S1OUT for the same charge (g and the two time constants, by least squares over 3 us), from S1OUT after the charge at IN, turned back into the charge into SUM through C1 and R1 (N and epsilon), from OUT's baseline at both leakages, and from the input-referred noise. The bench prints each parameter with the run it came from.
+
+``signoff sim signoff/citrel.toml model`` (extracted core, the other blocks as schematics) gives these figures. N is 19.92 to 20.00 and epsilon 0.2 to 0.6 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain, mV/fC
+     - Peak against the transistors, %
+     - Model ENC at 1 nA, e
+     - Transistors' ENC in the same run, e
+   * - tt
+     - 60.11
+     - 0.04
+     - 222
+     - 230
+   * - ss
+     - 53.65
+     - 0.44
+     - 228
+     - 234
+   * - ff
+     - 67.72
+     - 0.50
+     - 233
+     - 240
+
+The model's INL is below 0.003 % at every corner, against 0.01 to 0.34 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
+
+The model was not right at first, and each failure was found in the block runs:
+
+- With the 10 fF capacitor on ``xdut.sum`` in the same netlist, the working operating point at tt fell on a false solution of the poly resistors (OUT at 2.60 V, NEG2 at 53 V), although the capacitor carries no DC. The noise run is therefore a deck of its own, without it.
+- CSAOUT stays within 1 mV of its step for the first 2 us at 0.1 nA and only then returns, and at 1 nA it overshoots its baseline by 4 mV. A single exponential device fitted neither. The node between Mf's halves explains both: linearised, Mf returns a charge through 1 / (1 + s tau + s^2 r tau^2), which rings for r above 1/4; r fits at 0.8 to 1.0.
+- S1OUT's tail, fitted from 0.5 to 8 us on a log scale, was pulled by the baseline's drift once the tail fell under a millivolt, and at ff the fitted C1 at code 15 came out twice its size; the model's gain at ff was then 24 % low. The fit now takes S1OUT's first 4 us by least squares.
+- g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it to 0.5 %.
+
+The second circuit fault, ``tests/faults/shaper_c1_size.patch``, types XC1's length as 16.42 um instead of 20.42 um. The model then fits C1 at code 0 as 608 fF instead of 777 fF, and predicts 65.8 mV/fC at tt, which fails the project's model_gain row (57 to 63 mV/fC, the untrimmed gain's window at tt).

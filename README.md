@@ -54,6 +54,10 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 
 `make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1046 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.78 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. `make build` writes the extracted core without its tied-off dummies (`scripts/drop_dummies.py`), and every channel bench of `signoff/citrel.toml` simulates that netlist. On it the pole capacitor XCX had to grow from 8.5 to 11 um, since the schematic's charge amplifier had leaned on an estimated 100 fF of wire on CSAOUT (58 deg at ss before, 66 to 69 deg after); `doc/design_notes.rst` gives the cause.
 
+## Model
+
+`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In `signoff sim signoff/citrel.toml model` its peak at 10 fC is within 0.04, 0.44 and 0.50 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.11 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 222, 228 and 233 e against 230, 234 and 240 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -70,10 +74,10 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 
 signoff is a required tool: it is the project's sign-off, and only its verdict SIGNOFF PASS means signed off. The machine must also provide ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with its stock flow in `$FLOW_HOME`, and the SKY130 PDK in `$PDK_ROOT`.
 
-Install the Python test runner and build the generated netlists:
+Install the Python packages (numpy for the model, matplotlib for the documents' plots, pytest) and build the generated netlists:
 
 ```
-python3 -m pip install pytest && make build
+python3 -m pip install -r requirements.txt && make build
 ```
 
 Run the unit tests, every sign-off configuration, and print the open items:
@@ -88,6 +92,7 @@ make check
 |---|---|
 | `make sim CORNER=ss` | runs every bench at one corner through `signoff sim` |
 | `make trim CORNER=ff` | production trim at 27 C and 1.8 V, then the gain at each supply and temperature: prints the code and the gain before and after |
+| `make model CORNER=tt` | runs the model's block simulations at one corner through `signoff sim`, fits the error-and-noise model, compares it with the transistors, and writes its parameters to build/model/CORNER/parameters.json |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
 | `make layout` | draws the core into build/gds/citrel_core.gds |
@@ -101,9 +106,9 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 |---|---|
 | cells/ | one SPICE subcircuit a block: `citrel_core` (written by `scripts/make_core.py`), `citrel_csa`, `citrel_shaper`, `citrel_bias`, and the wiring cells `citrel_analog` and `citrel` |
 | rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` |
-| benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
+| benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`), the analog benches' charge train (written by `scripts/train_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
 | scripts/ | the writers named above; `draw_core.py` draws the core's layout with `core_devices.py` (transistors, taps, the poly resistor) and `core_caps.py` (the MIM array and XCX), and `plot_core.py` draws its picture |
-| citrel/ | the noise integration, the figures computed after each deck, and the trim search |
+| citrel/ | the error-and-noise model and its bench, the noise integration, the figures computed after each deck, and the trim search |
 | signoff/ | the sign-off configurations of the channel (`citrel.toml`) and of the drawn core (`citrel_core.toml`), the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners |
 | flow/ | the sequencer's place-and-route configuration |
