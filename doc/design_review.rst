@@ -142,3 +142,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - Node sets on IN and CSAOUT near the working point.
      - stability_operating_point row on the extracted core, run at tt, ss and ff: 0.61 to 0.73 mV.
+   * - M1
+     - A model fitted only to the channel's own output would agree with the transistors by construction, and a slip in a block could leave it agreeing with a wrong circuit.
+     - major
+     - The model is fitted from block responses (CSAOUT, S1OUT after charges drawn out of SUM, OUT against S1OUT, the input-referred noise) and compared with OUT after a charge at IN, which no fit uses. A project row holds the model's gain at tt to 57 to 63 mV/fC, and a planted C1 of the wrong size fails it.
+     - model bench, run at tt, ss and ff (peak within 0.04 to 0.50 %); fault shaper_c1_size, run with ``signoff run signoff/citrel.toml --only faults``.
+   * - M2
+     - With a capacitor on SUM in the noise run's netlist, the working operating point at tt fell on a false solution (OUT at 2.60 V, NEG2 at 53 V).
+     - major
+     - The noise run is a deck of its own, without the capacitor, and its operating point is checked against the transient's within 5 mV.
+     - model bench, run at tt, ss and ff (0.59 to 0.74 mV).
