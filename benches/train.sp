@@ -76,25 +76,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 300.9750u 1 301.0000u 0 301.0250u 1 301.0500u 0 301.0750u 1 301.1000u 0 301.1250u 1 301.1500u 0
 + 301.1750u 1 301.2000u 0 301.2250u 1 301.2500u 0 301.2750u 1 301.3000u 0 301.3250u 1 301.3500u 0
 + 301.3750u 1 301.4000u 0 301.4250u 1 301.4500u 0 301.4750u 1 301.5000u 0 301.5250u 1 301.5500u 0
-+ 301.5750u 1 301.6000u 0 301.6250u 1 301.6500u 0 301.6750u 1 301.7000u 0 301.7250u 1 301.7500u 0
-+ 301.7750u 1 301.8000u 0 301.8250u 1 301.8500u 0 301.8750u 1 301.9000u 0 301.9250u 1 301.9500u 0
-+ 301.9750u 1 302.0000u 0 302.0250u 1 302.0500u 0 302.0750u 1 302.1000u 0 302.1250u 1 302.1500u 0
-+ 302.1750u 1 302.2000u 0 302.2250u 1 302.2500u 0 302.2750u 1 302.3000u 0 302.3250u 1 302.3500u 0
-+ 302.3750u 1 302.4000u 0 302.4250u 1 302.4500u 0 302.4750u 1 302.5000u 0 319.8000u 0 319.8250u 1
-+ 319.8500u 0 319.8750u 1 319.9000u 0 319.9250u 1 319.9500u 0 319.9750u 1 320.0000u 0 320.0250u 1
-+ 320.0500u 0 320.0750u 1 320.1000u 0 320.1250u 1 320.1500u 0 320.1750u 1 320.2000u 0 320.2250u 1
-+ 320.2500u 0 320.2750u 1 320.3000u 0 320.3250u 1 320.3500u 0 320.3750u 1 320.4000u 0 320.4250u 1
-+ 320.4500u 0 320.4750u 1 320.5000u 0 320.5250u 1 320.5500u 0 320.5750u 1 320.6000u 0 320.6250u 1
-+ 320.6500u 0 320.6750u 1 320.7000u 0 320.7250u 1 320.7500u 0 320.7750u 1 320.8000u 0 320.8250u 1
-+ 320.8500u 0 320.8750u 1 320.9000u 0 320.9250u 1 320.9500u 0 320.9750u 1 321.0000u 0 321.0250u 1
-+ 321.0500u 0 321.0750u 1 321.1000u 0 321.1250u 1 321.1500u 0 321.1750u 1 321.2000u 0 321.2250u 1
-+ 321.2500u 0 321.2750u 1 321.3000u 0 321.3250u 1 321.3500u 0 321.3750u 1 321.4000u 0 321.4250u 1
-+ 321.4500u 0 321.4750u 1 321.5000u 0 321.5250u 1 321.5500u 0 321.5750u 1 321.6000u 0 321.6250u 1
-+ 321.6500u 0 321.6750u 1 321.7000u 0 321.7250u 1 321.7500u 0 321.7750u 1 321.8000u 0 321.8250u 1
-+ 321.8500u 0 321.8750u 1 321.9000u 0 321.9250u 1 321.9500u 0 321.9750u 1 322.0000u 0 322.0250u 1
-+ 322.0500u 0 322.0750u 1 322.1000u 0 322.1250u 1 322.1500u 0 322.1750u 1 322.2000u 0 322.2250u 1
-+ 322.2500u 0 322.2750u 1 322.3000u 0 322.3250u 1 322.3500u 0 322.3750u 1 322.4000u 0 322.4250u 1
-+ 322.4500u 0 322.4750u 1 322.5000u 0 339.8000u 0 339.8250u 1 339.8500u 0 339.8750u 1 339.9000u 0
++ 301.5750u 1 301.6000u 0 319.8000u 0 319.8250u 1 319.8500u 0 319.8750u 1 319.9000u 0 319.9250u 1
++ 319.9500u 0 319.9750u 1 320.0000u 0 320.0250u 1 320.0500u 0 320.0750u 1 320.1000u 0 320.1250u 1
++ 320.1500u 0 320.1750u 1 320.2000u 0 320.2250u 1 320.2500u 0 320.2750u 1 320.3000u 0 320.3250u 1
++ 320.3500u 0 320.3750u 1 320.4000u 0 320.4250u 1 320.4500u 0 320.4750u 1 320.5000u 0 320.5250u 1
++ 320.5500u 0 320.5750u 1 320.6000u 0 320.6250u 1 320.6500u 0 320.6750u 1 320.7000u 0 320.7250u 1
++ 320.7500u 0 320.7750u 1 320.8000u 0 320.8250u 1 320.8500u 0 320.8750u 1 320.9000u 0 320.9250u 1
++ 320.9500u 0 320.9750u 1 321.0000u 0 321.0250u 1 321.0500u 0 321.0750u 1 321.1000u 0 321.1250u 1
++ 321.1500u 0 321.1750u 1 321.2000u 0 321.2250u 1 321.2500u 0 321.2750u 1 321.3000u 0 321.3250u 1
++ 321.3500u 0 321.3750u 1 321.4000u 0 321.4250u 1 321.4500u 0 321.4750u 1 321.5000u 0 321.5250u 1
++ 321.5500u 0 321.5750u 1 321.6000u 0 339.8000u 0 339.8250u 1 339.8500u 0 339.8750u 1 339.9000u 0
 + 339.9250u 1 339.9500u 0 339.9750u 1 340.0000u 0 340.0250u 1 340.0500u 0 340.0750u 1 340.1000u 0
 + 340.1250u 1 340.1500u 0 340.1750u 1 340.2000u 0 340.2250u 1 340.2500u 0 340.2750u 1 340.3000u 0
 + 340.3250u 1 340.3500u 0 340.3750u 1 340.4000u 0 340.4250u 1 340.4500u 0 340.4750u 1 340.5000u 0
@@ -103,25 +94,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 340.9250u 1 340.9500u 0 340.9750u 1 341.0000u 0 341.0250u 1 341.0500u 0 341.0750u 1 341.1000u 0
 + 341.1250u 1 341.1500u 0 341.1750u 1 341.2000u 0 341.2250u 1 341.2500u 0 341.2750u 1 341.3000u 0
 + 341.3250u 1 341.3500u 0 341.3750u 1 341.4000u 0 341.4250u 1 341.4500u 0 341.4750u 1 341.5000u 0
-+ 341.5250u 1 341.5500u 0 341.5750u 1 341.6000u 0 341.6250u 1 341.6500u 0 341.6750u 1 341.7000u 0
-+ 341.7250u 1 341.7500u 0 341.7750u 1 341.8000u 0 341.8250u 1 341.8500u 0 341.8750u 1 341.9000u 0
-+ 341.9250u 1 341.9500u 0 341.9750u 1 342.0000u 0 342.0250u 1 342.0500u 0 342.0750u 1 342.1000u 0
-+ 342.1250u 1 342.1500u 0 342.1750u 1 342.2000u 0 342.2250u 1 342.2500u 0 342.2750u 1 342.3000u 0
-+ 342.3250u 1 342.3500u 0 342.3750u 1 342.4000u 0 342.4250u 1 342.4500u 0 342.4750u 1 342.5000u 0
-+ 359.8000u 0 359.8250u 1 359.8500u 0 359.8750u 1 359.9000u 0 359.9250u 1 359.9500u 0 359.9750u 1
-+ 360.0000u 0 360.0250u 1 360.0500u 0 360.0750u 1 360.1000u 0 360.1250u 1 360.1500u 0 360.1750u 1
-+ 360.2000u 0 360.2250u 1 360.2500u 0 360.2750u 1 360.3000u 0 360.3250u 1 360.3500u 0 360.3750u 1
-+ 360.4000u 0 360.4250u 1 360.4500u 0 360.4750u 1 360.5000u 0 360.5250u 1 360.5500u 0 360.5750u 1
-+ 360.6000u 0 360.6250u 1 360.6500u 0 360.6750u 1 360.7000u 0 360.7250u 1 360.7500u 0 360.7750u 1
-+ 360.8000u 0 360.8250u 1 360.8500u 0 360.8750u 1 360.9000u 0 360.9250u 1 360.9500u 0 360.9750u 1
-+ 361.0000u 0 361.0250u 1 361.0500u 0 361.0750u 1 361.1000u 0 361.1250u 1 361.1500u 0 361.1750u 1
-+ 361.2000u 0 361.2250u 1 361.2500u 0 361.2750u 1 361.3000u 0 361.3250u 1 361.3500u 0 361.3750u 1
-+ 361.4000u 0 361.4250u 1 361.4500u 0 361.4750u 1 361.5000u 0 361.5250u 1 361.5500u 0 361.5750u 1
-+ 361.6000u 0 361.6250u 1 361.6500u 0 361.6750u 1 361.7000u 0 361.7250u 1 361.7500u 0 361.7750u 1
-+ 361.8000u 0 361.8250u 1 361.8500u 0 361.8750u 1 361.9000u 0 361.9250u 1 361.9500u 0 361.9750u 1
-+ 362.0000u 0 362.0250u 1 362.0500u 0 362.0750u 1 362.1000u 0 362.1250u 1 362.1500u 0 362.1750u 1
-+ 362.2000u 0 362.2250u 1 362.2500u 0 362.2750u 1 362.3000u 0 362.3250u 1 362.3500u 0 362.3750u 1
-+ 362.4000u 0 362.4250u 1 362.4500u 0 362.4750u 1 362.5000u 0 379.8000u 0 379.8250u 1 379.8500u 0
++ 341.5250u 1 341.5500u 0 341.5750u 1 341.6000u 0 359.8000u 0 359.8250u 1 359.8500u 0 359.8750u 1
++ 359.9000u 0 359.9250u 1 359.9500u 0 359.9750u 1 360.0000u 0 360.0250u 1 360.0500u 0 360.0750u 1
++ 360.1000u 0 360.1250u 1 360.1500u 0 360.1750u 1 360.2000u 0 360.2250u 1 360.2500u 0 360.2750u 1
++ 360.3000u 0 360.3250u 1 360.3500u 0 360.3750u 1 360.4000u 0 360.4250u 1 360.4500u 0 360.4750u 1
++ 360.5000u 0 360.5250u 1 360.5500u 0 360.5750u 1 360.6000u 0 360.6250u 1 360.6500u 0 360.6750u 1
++ 360.7000u 0 360.7250u 1 360.7500u 0 360.7750u 1 360.8000u 0 360.8250u 1 360.8500u 0 360.8750u 1
++ 360.9000u 0 360.9250u 1 360.9500u 0 360.9750u 1 361.0000u 0 361.0250u 1 361.0500u 0 361.0750u 1
++ 361.1000u 0 361.1250u 1 361.1500u 0 361.1750u 1 361.2000u 0 361.2250u 1 361.2500u 0 361.2750u 1
++ 361.3000u 0 361.3250u 1 361.3500u 0 361.3750u 1 361.4000u 0 361.4250u 1 361.4500u 0 361.4750u 1
++ 361.5000u 0 361.5250u 1 361.5500u 0 361.5750u 1 361.6000u 0 379.8000u 0 379.8250u 1 379.8500u 0
 + 379.8750u 1 379.9000u 0 379.9250u 1 379.9500u 0 379.9750u 1 380.0000u 0 380.0250u 1 380.0500u 0
 + 380.0750u 1 380.1000u 0 380.1250u 1 380.1500u 0 380.1750u 1 380.2000u 0 380.2250u 1 380.2500u 0
 + 380.2750u 1 380.3000u 0 380.3250u 1 380.3500u 0 380.3750u 1 380.4000u 0 380.4250u 1 380.4500u 0
@@ -130,25 +112,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 380.8750u 1 380.9000u 0 380.9250u 1 380.9500u 0 380.9750u 1 381.0000u 0 381.0250u 1 381.0500u 0
 + 381.0750u 1 381.1000u 0 381.1250u 1 381.1500u 0 381.1750u 1 381.2000u 0 381.2250u 1 381.2500u 0
 + 381.2750u 1 381.3000u 0 381.3250u 1 381.3500u 0 381.3750u 1 381.4000u 0 381.4250u 1 381.4500u 0
-+ 381.4750u 1 381.5000u 0 381.5250u 1 381.5500u 0 381.5750u 1 381.6000u 0 381.6250u 1 381.6500u 0
-+ 381.6750u 1 381.7000u 0 381.7250u 1 381.7500u 0 381.7750u 1 381.8000u 0 381.8250u 1 381.8500u 0
-+ 381.8750u 1 381.9000u 0 381.9250u 1 381.9500u 0 381.9750u 1 382.0000u 0 382.0250u 1 382.0500u 0
-+ 382.0750u 1 382.1000u 0 382.1250u 1 382.1500u 0 382.1750u 1 382.2000u 0 382.2250u 1 382.2500u 0
-+ 382.2750u 1 382.3000u 0 382.3250u 1 382.3500u 0 382.3750u 1 382.4000u 0 382.4250u 1 382.4500u 0
-+ 382.4750u 1 382.5000u 0 399.8000u 0 399.8250u 1 399.8500u 0 399.8750u 1 399.9000u 0 399.9250u 1
-+ 399.9500u 0 399.9750u 1 400.0000u 0 400.0250u 1 400.0500u 0 400.0750u 1 400.1000u 0 400.1250u 1
-+ 400.1500u 0 400.1750u 1 400.2000u 0 400.2250u 1 400.2500u 0 400.2750u 1 400.3000u 0 400.3250u 1
-+ 400.3500u 0 400.3750u 1 400.4000u 0 400.4250u 1 400.4500u 0 400.4750u 1 400.5000u 0 400.5250u 1
-+ 400.5500u 0 400.5750u 1 400.6000u 0 400.6250u 1 400.6500u 0 400.6750u 1 400.7000u 0 400.7250u 1
-+ 400.7500u 0 400.7750u 1 400.8000u 0 400.8250u 1 400.8500u 0 400.8750u 1 400.9000u 0 400.9250u 1
-+ 400.9500u 0 400.9750u 1 401.0000u 0 401.0250u 1 401.0500u 0 401.0750u 1 401.1000u 0 401.1250u 1
-+ 401.1500u 0 401.1750u 1 401.2000u 0 401.2250u 1 401.2500u 0 401.2750u 1 401.3000u 0 401.3250u 1
-+ 401.3500u 0 401.3750u 1 401.4000u 0 401.4250u 1 401.4500u 0 401.4750u 1 401.5000u 0 401.5250u 1
-+ 401.5500u 0 401.5750u 1 401.6000u 0 401.6250u 1 401.6500u 0 401.6750u 1 401.7000u 0 401.7250u 1
-+ 401.7500u 0 401.7750u 1 401.8000u 0 401.8250u 1 401.8500u 0 401.8750u 1 401.9000u 0 401.9250u 1
-+ 401.9500u 0 401.9750u 1 402.0000u 0 402.0250u 1 402.0500u 0 402.0750u 1 402.1000u 0 402.1250u 1
-+ 402.1500u 0 402.1750u 1 402.2000u 0 402.2250u 1 402.2500u 0 402.2750u 1 402.3000u 0 402.3250u 1
-+ 402.3500u 0 402.3750u 1 402.4000u 0 402.4250u 1 402.4500u 0 402.4750u 1 402.5000u 0 419.8000u 0
++ 381.4750u 1 381.5000u 0 381.5250u 1 381.5500u 0 381.5750u 1 381.6000u 0 399.8000u 0 399.8250u 1
++ 399.8500u 0 399.8750u 1 399.9000u 0 399.9250u 1 399.9500u 0 399.9750u 1 400.0000u 0 400.0250u 1
++ 400.0500u 0 400.0750u 1 400.1000u 0 400.1250u 1 400.1500u 0 400.1750u 1 400.2000u 0 400.2250u 1
++ 400.2500u 0 400.2750u 1 400.3000u 0 400.3250u 1 400.3500u 0 400.3750u 1 400.4000u 0 400.4250u 1
++ 400.4500u 0 400.4750u 1 400.5000u 0 400.5250u 1 400.5500u 0 400.5750u 1 400.6000u 0 400.6250u 1
++ 400.6500u 0 400.6750u 1 400.7000u 0 400.7250u 1 400.7500u 0 400.7750u 1 400.8000u 0 400.8250u 1
++ 400.8500u 0 400.8750u 1 400.9000u 0 400.9250u 1 400.9500u 0 400.9750u 1 401.0000u 0 401.0250u 1
++ 401.0500u 0 401.0750u 1 401.1000u 0 401.1250u 1 401.1500u 0 401.1750u 1 401.2000u 0 401.2250u 1
++ 401.2500u 0 401.2750u 1 401.3000u 0 401.3250u 1 401.3500u 0 401.3750u 1 401.4000u 0 401.4250u 1
++ 401.4500u 0 401.4750u 1 401.5000u 0 401.5250u 1 401.5500u 0 401.5750u 1 401.6000u 0 419.8000u 0
 + 419.8250u 1 419.8500u 0 419.8750u 1 419.9000u 0 419.9250u 1 419.9500u 0 419.9750u 1 420.0000u 0
 + 420.0250u 1 420.0500u 0 420.0750u 1 420.1000u 0 420.1250u 1 420.1500u 0 420.1750u 1 420.2000u 0
 + 420.2250u 1 420.2500u 0 420.2750u 1 420.3000u 0 420.3250u 1 420.3500u 0 420.3750u 1 420.4000u 0
@@ -158,25 +131,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 421.0250u 1 421.0500u 0 421.0750u 1 421.1000u 0 421.1250u 1 421.1500u 0 421.1750u 1 421.2000u 0
 + 421.2250u 1 421.2500u 0 421.2750u 1 421.3000u 0 421.3250u 1 421.3500u 0 421.3750u 1 421.4000u 0
 + 421.4250u 1 421.4500u 0 421.4750u 1 421.5000u 0 421.5250u 1 421.5500u 0 421.5750u 1 421.6000u 0
-+ 421.6250u 1 421.6500u 0 421.6750u 1 421.7000u 0 421.7250u 1 421.7500u 0 421.7750u 1 421.8000u 0
-+ 421.8250u 1 421.8500u 0 421.8750u 1 421.9000u 0 421.9250u 1 421.9500u 0 421.9750u 1 422.0000u 0
-+ 422.0250u 1 422.0500u 0 422.0750u 1 422.1000u 0 422.1250u 1 422.1500u 0 422.1750u 1 422.2000u 0
-+ 422.2250u 1 422.2500u 0 422.2750u 1 422.3000u 0 422.3250u 1 422.3500u 0 422.3750u 1 422.4000u 0
-+ 422.4250u 1 422.4500u 0 422.4750u 1 422.5000u 0 439.8000u 0 439.8250u 1 439.8500u 0 439.8750u 1
-+ 439.9000u 0 439.9250u 1 439.9500u 0 439.9750u 1 440.0000u 0 440.0250u 1 440.0500u 0 440.0750u 1
-+ 440.1000u 0 440.1250u 1 440.1500u 0 440.1750u 1 440.2000u 0 440.2250u 1 440.2500u 0 440.2750u 1
-+ 440.3000u 0 440.3250u 1 440.3500u 0 440.3750u 1 440.4000u 0 440.4250u 1 440.4500u 0 440.4750u 1
-+ 440.5000u 0 440.5250u 1 440.5500u 0 440.5750u 1 440.6000u 0 440.6250u 1 440.6500u 0 440.6750u 1
-+ 440.7000u 0 440.7250u 1 440.7500u 0 440.7750u 1 440.8000u 0 440.8250u 1 440.8500u 0 440.8750u 1
-+ 440.9000u 0 440.9250u 1 440.9500u 0 440.9750u 1 441.0000u 0 441.0250u 1 441.0500u 0 441.0750u 1
-+ 441.1000u 0 441.1250u 1 441.1500u 0 441.1750u 1 441.2000u 0 441.2250u 1 441.2500u 0 441.2750u 1
-+ 441.3000u 0 441.3250u 1 441.3500u 0 441.3750u 1 441.4000u 0 441.4250u 1 441.4500u 0 441.4750u 1
-+ 441.5000u 0 441.5250u 1 441.5500u 0 441.5750u 1 441.6000u 0 441.6250u 1 441.6500u 0 441.6750u 1
-+ 441.7000u 0 441.7250u 1 441.7500u 0 441.7750u 1 441.8000u 0 441.8250u 1 441.8500u 0 441.8750u 1
-+ 441.9000u 0 441.9250u 1 441.9500u 0 441.9750u 1 442.0000u 0 442.0250u 1 442.0500u 0 442.0750u 1
-+ 442.1000u 0 442.1250u 1 442.1500u 0 442.1750u 1 442.2000u 0 442.2250u 1 442.2500u 0 442.2750u 1
-+ 442.3000u 0 442.3250u 1 442.3500u 0 442.3750u 1 442.4000u 0 442.4250u 1 442.4500u 0 442.4750u 1
-+ 442.5000u 0 459.8000u 0 459.8250u 1 459.8500u 0 459.8750u 1 459.9000u 0 459.9250u 1 459.9500u 0
++ 439.8000u 0 439.8250u 1 439.8500u 0 439.8750u 1 439.9000u 0 439.9250u 1 439.9500u 0 439.9750u 1
++ 440.0000u 0 440.0250u 1 440.0500u 0 440.0750u 1 440.1000u 0 440.1250u 1 440.1500u 0 440.1750u 1
++ 440.2000u 0 440.2250u 1 440.2500u 0 440.2750u 1 440.3000u 0 440.3250u 1 440.3500u 0 440.3750u 1
++ 440.4000u 0 440.4250u 1 440.4500u 0 440.4750u 1 440.5000u 0 440.5250u 1 440.5500u 0 440.5750u 1
++ 440.6000u 0 440.6250u 1 440.6500u 0 440.6750u 1 440.7000u 0 440.7250u 1 440.7500u 0 440.7750u 1
++ 440.8000u 0 440.8250u 1 440.8500u 0 440.8750u 1 440.9000u 0 440.9250u 1 440.9500u 0 440.9750u 1
++ 441.0000u 0 441.0250u 1 441.0500u 0 441.0750u 1 441.1000u 0 441.1250u 1 441.1500u 0 441.1750u 1
++ 441.2000u 0 441.2250u 1 441.2500u 0 441.2750u 1 441.3000u 0 441.3250u 1 441.3500u 0 441.3750u 1
++ 441.4000u 0 441.4250u 1 441.4500u 0 441.4750u 1 441.5000u 0 441.5250u 1 441.5500u 0 441.5750u 1
++ 441.6000u 0 459.8000u 0 459.8250u 1 459.8500u 0 459.8750u 1 459.9000u 0 459.9250u 1 459.9500u 0
 + 459.9750u 1 460.0000u 0 460.0250u 1 460.0500u 0 460.0750u 1 460.1000u 0 460.1250u 1 460.1500u 0
 + 460.1750u 1 460.2000u 0 460.2250u 1 460.2500u 0 460.2750u 1 460.3000u 0 460.3250u 1 460.3500u 0
 + 460.3750u 1 460.4000u 0 460.4250u 1 460.4500u 0 460.4750u 1 460.5000u 0 460.5250u 1 460.5500u 0
@@ -185,25 +149,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 460.9750u 1 461.0000u 0 461.0250u 1 461.0500u 0 461.0750u 1 461.1000u 0 461.1250u 1 461.1500u 0
 + 461.1750u 1 461.2000u 0 461.2250u 1 461.2500u 0 461.2750u 1 461.3000u 0 461.3250u 1 461.3500u 0
 + 461.3750u 1 461.4000u 0 461.4250u 1 461.4500u 0 461.4750u 1 461.5000u 0 461.5250u 1 461.5500u 0
-+ 461.5750u 1 461.6000u 0 461.6250u 1 461.6500u 0 461.6750u 1 461.7000u 0 461.7250u 1 461.7500u 0
-+ 461.7750u 1 461.8000u 0 461.8250u 1 461.8500u 0 461.8750u 1 461.9000u 0 461.9250u 1 461.9500u 0
-+ 461.9750u 1 462.0000u 0 462.0250u 1 462.0500u 0 462.0750u 1 462.1000u 0 462.1250u 1 462.1500u 0
-+ 462.1750u 1 462.2000u 0 462.2250u 1 462.2500u 0 462.2750u 1 462.3000u 0 462.3250u 1 462.3500u 0
-+ 462.3750u 1 462.4000u 0 462.4250u 1 462.4500u 0 462.4750u 1 462.5000u 0 479.8000u 0 479.8250u 1
-+ 479.8500u 0 479.8750u 1 479.9000u 0 479.9250u 1 479.9500u 0 479.9750u 1 480.0000u 0 480.0250u 1
-+ 480.0500u 0 480.0750u 1 480.1000u 0 480.1250u 1 480.1500u 0 480.1750u 1 480.2000u 0 480.2250u 1
-+ 480.2500u 0 480.2750u 1 480.3000u 0 480.3250u 1 480.3500u 0 480.3750u 1 480.4000u 0 480.4250u 1
-+ 480.4500u 0 480.4750u 1 480.5000u 0 480.5250u 1 480.5500u 0 480.5750u 1 480.6000u 0 480.6250u 1
-+ 480.6500u 0 480.6750u 1 480.7000u 0 480.7250u 1 480.7500u 0 480.7750u 1 480.8000u 0 480.8250u 1
-+ 480.8500u 0 480.8750u 1 480.9000u 0 480.9250u 1 480.9500u 0 480.9750u 1 481.0000u 0 481.0250u 1
-+ 481.0500u 0 481.0750u 1 481.1000u 0 481.1250u 1 481.1500u 0 481.1750u 1 481.2000u 0 481.2250u 1
-+ 481.2500u 0 481.2750u 1 481.3000u 0 481.3250u 1 481.3500u 0 481.3750u 1 481.4000u 0 481.4250u 1
-+ 481.4500u 0 481.4750u 1 481.5000u 0 481.5250u 1 481.5500u 0 481.5750u 1 481.6000u 0 481.6250u 1
-+ 481.6500u 0 481.6750u 1 481.7000u 0 481.7250u 1 481.7500u 0 481.7750u 1 481.8000u 0 481.8250u 1
-+ 481.8500u 0 481.8750u 1 481.9000u 0 481.9250u 1 481.9500u 0 481.9750u 1 482.0000u 0 482.0250u 1
-+ 482.0500u 0 482.0750u 1 482.1000u 0 482.1250u 1 482.1500u 0 482.1750u 1 482.2000u 0 482.2250u 1
-+ 482.2500u 0 482.2750u 1 482.3000u 0 482.3250u 1 482.3500u 0 482.3750u 1 482.4000u 0 482.4250u 1
-+ 482.4500u 0 482.4750u 1 482.5000u 0 499.8000u 0 499.8250u 1 499.8500u 0 499.8750u 1 499.9000u 0
++ 461.5750u 1 461.6000u 0 479.8000u 0 479.8250u 1 479.8500u 0 479.8750u 1 479.9000u 0 479.9250u 1
++ 479.9500u 0 479.9750u 1 480.0000u 0 480.0250u 1 480.0500u 0 480.0750u 1 480.1000u 0 480.1250u 1
++ 480.1500u 0 480.1750u 1 480.2000u 0 480.2250u 1 480.2500u 0 480.2750u 1 480.3000u 0 480.3250u 1
++ 480.3500u 0 480.3750u 1 480.4000u 0 480.4250u 1 480.4500u 0 480.4750u 1 480.5000u 0 480.5250u 1
++ 480.5500u 0 480.5750u 1 480.6000u 0 480.6250u 1 480.6500u 0 480.6750u 1 480.7000u 0 480.7250u 1
++ 480.7500u 0 480.7750u 1 480.8000u 0 480.8250u 1 480.8500u 0 480.8750u 1 480.9000u 0 480.9250u 1
++ 480.9500u 0 480.9750u 1 481.0000u 0 481.0250u 1 481.0500u 0 481.0750u 1 481.1000u 0 481.1250u 1
++ 481.1500u 0 481.1750u 1 481.2000u 0 481.2250u 1 481.2500u 0 481.2750u 1 481.3000u 0 481.3250u 1
++ 481.3500u 0 481.3750u 1 481.4000u 0 481.4250u 1 481.4500u 0 481.4750u 1 481.5000u 0 481.5250u 1
++ 481.5500u 0 481.5750u 1 481.6000u 0 499.8000u 0 499.8250u 1 499.8500u 0 499.8750u 1 499.9000u 0
 + 499.9250u 1 499.9500u 0 499.9750u 1 500.0000u 0 500.0250u 1 500.0500u 0 500.0750u 1 500.1000u 0
 + 500.1250u 1 500.1500u 0 500.1750u 1 500.2000u 0 500.2250u 1 500.2500u 0 500.2750u 1 500.3000u 0
 + 500.3250u 1 500.3500u 0 500.3750u 1 500.4000u 0 500.4250u 1 500.4500u 0 500.4750u 1 500.5000u 0
@@ -212,25 +167,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 500.9250u 1 500.9500u 0 500.9750u 1 501.0000u 0 501.0250u 1 501.0500u 0 501.0750u 1 501.1000u 0
 + 501.1250u 1 501.1500u 0 501.1750u 1 501.2000u 0 501.2250u 1 501.2500u 0 501.2750u 1 501.3000u 0
 + 501.3250u 1 501.3500u 0 501.3750u 1 501.4000u 0 501.4250u 1 501.4500u 0 501.4750u 1 501.5000u 0
-+ 501.5250u 1 501.5500u 0 501.5750u 1 501.6000u 0 501.6250u 1 501.6500u 0 501.6750u 1 501.7000u 0
-+ 501.7250u 1 501.7500u 0 501.7750u 1 501.8000u 0 501.8250u 1 501.8500u 0 501.8750u 1 501.9000u 0
-+ 501.9250u 1 501.9500u 0 501.9750u 1 502.0000u 0 502.0250u 1 502.0500u 0 502.0750u 1 502.1000u 0
-+ 502.1250u 1 502.1500u 0 502.1750u 1 502.2000u 0 502.2250u 1 502.2500u 0 502.2750u 1 502.3000u 0
-+ 502.3250u 1 502.3500u 0 502.3750u 1 502.4000u 0 502.4250u 1 502.4500u 0 502.4750u 1 502.5000u 0
-+ 519.8000u 0 519.8250u 1 519.8500u 0 519.8750u 1 519.9000u 0 519.9250u 1 519.9500u 0 519.9750u 1
-+ 520.0000u 0 520.0250u 1 520.0500u 0 520.0750u 1 520.1000u 0 520.1250u 1 520.1500u 0 520.1750u 1
-+ 520.2000u 0 520.2250u 1 520.2500u 0 520.2750u 1 520.3000u 0 520.3250u 1 520.3500u 0 520.3750u 1
-+ 520.4000u 0 520.4250u 1 520.4500u 0 520.4750u 1 520.5000u 0 520.5250u 1 520.5500u 0 520.5750u 1
-+ 520.6000u 0 520.6250u 1 520.6500u 0 520.6750u 1 520.7000u 0 520.7250u 1 520.7500u 0 520.7750u 1
-+ 520.8000u 0 520.8250u 1 520.8500u 0 520.8750u 1 520.9000u 0 520.9250u 1 520.9500u 0 520.9750u 1
-+ 521.0000u 0 521.0250u 1 521.0500u 0 521.0750u 1 521.1000u 0 521.1250u 1 521.1500u 0 521.1750u 1
-+ 521.2000u 0 521.2250u 1 521.2500u 0 521.2750u 1 521.3000u 0 521.3250u 1 521.3500u 0 521.3750u 1
-+ 521.4000u 0 521.4250u 1 521.4500u 0 521.4750u 1 521.5000u 0 521.5250u 1 521.5500u 0 521.5750u 1
-+ 521.6000u 0 521.6250u 1 521.6500u 0 521.6750u 1 521.7000u 0 521.7250u 1 521.7500u 0 521.7750u 1
-+ 521.8000u 0 521.8250u 1 521.8500u 0 521.8750u 1 521.9000u 0 521.9250u 1 521.9500u 0 521.9750u 1
-+ 522.0000u 0 522.0250u 1 522.0500u 0 522.0750u 1 522.1000u 0 522.1250u 1 522.1500u 0 522.1750u 1
-+ 522.2000u 0 522.2250u 1 522.2500u 0 522.2750u 1 522.3000u 0 522.3250u 1 522.3500u 0 522.3750u 1
-+ 522.4000u 0 522.4250u 1 522.4500u 0 522.4750u 1 522.5000u 0 539.8000u 0 539.8250u 1 539.8500u 0
++ 501.5250u 1 501.5500u 0 501.5750u 1 501.6000u 0 519.8000u 0 519.8250u 1 519.8500u 0 519.8750u 1
++ 519.9000u 0 519.9250u 1 519.9500u 0 519.9750u 1 520.0000u 0 520.0250u 1 520.0500u 0 520.0750u 1
++ 520.1000u 0 520.1250u 1 520.1500u 0 520.1750u 1 520.2000u 0 520.2250u 1 520.2500u 0 520.2750u 1
++ 520.3000u 0 520.3250u 1 520.3500u 0 520.3750u 1 520.4000u 0 520.4250u 1 520.4500u 0 520.4750u 1
++ 520.5000u 0 520.5250u 1 520.5500u 0 520.5750u 1 520.6000u 0 520.6250u 1 520.6500u 0 520.6750u 1
++ 520.7000u 0 520.7250u 1 520.7500u 0 520.7750u 1 520.8000u 0 520.8250u 1 520.8500u 0 520.8750u 1
++ 520.9000u 0 520.9250u 1 520.9500u 0 520.9750u 1 521.0000u 0 521.0250u 1 521.0500u 0 521.0750u 1
++ 521.1000u 0 521.1250u 1 521.1500u 0 521.1750u 1 521.2000u 0 521.2250u 1 521.2500u 0 521.2750u 1
++ 521.3000u 0 521.3250u 1 521.3500u 0 521.3750u 1 521.4000u 0 521.4250u 1 521.4500u 0 521.4750u 1
++ 521.5000u 0 521.5250u 1 521.5500u 0 521.5750u 1 521.6000u 0 539.8000u 0 539.8250u 1 539.8500u 0
 + 539.8750u 1 539.9000u 0 539.9250u 1 539.9500u 0 539.9750u 1 540.0000u 0 540.0250u 1 540.0500u 0
 + 540.0750u 1 540.1000u 0 540.1250u 1 540.1500u 0 540.1750u 1 540.2000u 0 540.2250u 1 540.2500u 0
 + 540.2750u 1 540.3000u 0 540.3250u 1 540.3500u 0 540.3750u 1 540.4000u 0 540.4250u 1 540.4500u 0
@@ -239,25 +185,16 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 540.8750u 1 540.9000u 0 540.9250u 1 540.9500u 0 540.9750u 1 541.0000u 0 541.0250u 1 541.0500u 0
 + 541.0750u 1 541.1000u 0 541.1250u 1 541.1500u 0 541.1750u 1 541.2000u 0 541.2250u 1 541.2500u 0
 + 541.2750u 1 541.3000u 0 541.3250u 1 541.3500u 0 541.3750u 1 541.4000u 0 541.4250u 1 541.4500u 0
-+ 541.4750u 1 541.5000u 0 541.5250u 1 541.5500u 0 541.5750u 1 541.6000u 0 541.6250u 1 541.6500u 0
-+ 541.6750u 1 541.7000u 0 541.7250u 1 541.7500u 0 541.7750u 1 541.8000u 0 541.8250u 1 541.8500u 0
-+ 541.8750u 1 541.9000u 0 541.9250u 1 541.9500u 0 541.9750u 1 542.0000u 0 542.0250u 1 542.0500u 0
-+ 542.0750u 1 542.1000u 0 542.1250u 1 542.1500u 0 542.1750u 1 542.2000u 0 542.2250u 1 542.2500u 0
-+ 542.2750u 1 542.3000u 0 542.3250u 1 542.3500u 0 542.3750u 1 542.4000u 0 542.4250u 1 542.4500u 0
-+ 542.4750u 1 542.5000u 0 559.8000u 0 559.8250u 1 559.8500u 0 559.8750u 1 559.9000u 0 559.9250u 1
-+ 559.9500u 0 559.9750u 1 560.0000u 0 560.0250u 1 560.0500u 0 560.0750u 1 560.1000u 0 560.1250u 1
-+ 560.1500u 0 560.1750u 1 560.2000u 0 560.2250u 1 560.2500u 0 560.2750u 1 560.3000u 0 560.3250u 1
-+ 560.3500u 0 560.3750u 1 560.4000u 0 560.4250u 1 560.4500u 0 560.4750u 1 560.5000u 0 560.5250u 1
-+ 560.5500u 0 560.5750u 1 560.6000u 0 560.6250u 1 560.6500u 0 560.6750u 1 560.7000u 0 560.7250u 1
-+ 560.7500u 0 560.7750u 1 560.8000u 0 560.8250u 1 560.8500u 0 560.8750u 1 560.9000u 0 560.9250u 1
-+ 560.9500u 0 560.9750u 1 561.0000u 0 561.0250u 1 561.0500u 0 561.0750u 1 561.1000u 0 561.1250u 1
-+ 561.1500u 0 561.1750u 1 561.2000u 0 561.2250u 1 561.2500u 0 561.2750u 1 561.3000u 0 561.3250u 1
-+ 561.3500u 0 561.3750u 1 561.4000u 0 561.4250u 1 561.4500u 0 561.4750u 1 561.5000u 0 561.5250u 1
-+ 561.5500u 0 561.5750u 1 561.6000u 0 561.6250u 1 561.6500u 0 561.6750u 1 561.7000u 0 561.7250u 1
-+ 561.7500u 0 561.7750u 1 561.8000u 0 561.8250u 1 561.8500u 0 561.8750u 1 561.9000u 0 561.9250u 1
-+ 561.9500u 0 561.9750u 1 562.0000u 0 562.0250u 1 562.0500u 0 562.0750u 1 562.1000u 0 562.1250u 1
-+ 562.1500u 0 562.1750u 1 562.2000u 0 562.2250u 1 562.2500u 0 562.2750u 1 562.3000u 0 562.3250u 1
-+ 562.3500u 0 562.3750u 1 562.4000u 0 562.4250u 1 562.4500u 0 562.4750u 1 562.5000u 0 579.8000u 0
++ 541.4750u 1 541.5000u 0 541.5250u 1 541.5500u 0 541.5750u 1 541.6000u 0 559.8000u 0 559.8250u 1
++ 559.8500u 0 559.8750u 1 559.9000u 0 559.9250u 1 559.9500u 0 559.9750u 1 560.0000u 0 560.0250u 1
++ 560.0500u 0 560.0750u 1 560.1000u 0 560.1250u 1 560.1500u 0 560.1750u 1 560.2000u 0 560.2250u 1
++ 560.2500u 0 560.2750u 1 560.3000u 0 560.3250u 1 560.3500u 0 560.3750u 1 560.4000u 0 560.4250u 1
++ 560.4500u 0 560.4750u 1 560.5000u 0 560.5250u 1 560.5500u 0 560.5750u 1 560.6000u 0 560.6250u 1
++ 560.6500u 0 560.6750u 1 560.7000u 0 560.7250u 1 560.7500u 0 560.7750u 1 560.8000u 0 560.8250u 1
++ 560.8500u 0 560.8750u 1 560.9000u 0 560.9250u 1 560.9500u 0 560.9750u 1 561.0000u 0 561.0250u 1
++ 561.0500u 0 561.0750u 1 561.1000u 0 561.1250u 1 561.1500u 0 561.1750u 1 561.2000u 0 561.2250u 1
++ 561.2500u 0 561.2750u 1 561.3000u 0 561.3250u 1 561.3500u 0 561.3750u 1 561.4000u 0 561.4250u 1
++ 561.4500u 0 561.4750u 1 561.5000u 0 561.5250u 1 561.5500u 0 561.5750u 1 561.6000u 0 579.8000u 0
 + 579.8250u 1 579.8500u 0 579.8750u 1 579.9000u 0 579.9250u 1 579.9500u 0 579.9750u 1 580.0000u 0
 + 580.0250u 1 580.0500u 0 580.0750u 1 580.1000u 0 580.1250u 1 580.1500u 0 580.1750u 1 580.2000u 0
 + 580.2250u 1 580.2500u 0 580.2750u 1 580.3000u 0 580.3250u 1 580.3500u 0 580.3750u 1 580.4000u 0
@@ -267,23 +204,14 @@ Vtick TICK 0 pwl(0 0 299.8000u 0 299.8250u 1 299.8500u 0 299.8750u 1 299.9000u 0
 + 581.0250u 1 581.0500u 0 581.0750u 1 581.1000u 0 581.1250u 1 581.1500u 0 581.1750u 1 581.2000u 0
 + 581.2250u 1 581.2500u 0 581.2750u 1 581.3000u 0 581.3250u 1 581.3500u 0 581.3750u 1 581.4000u 0
 + 581.4250u 1 581.4500u 0 581.4750u 1 581.5000u 0 581.5250u 1 581.5500u 0 581.5750u 1 581.6000u 0
-+ 581.6250u 1 581.6500u 0 581.6750u 1 581.7000u 0 581.7250u 1 581.7500u 0 581.7750u 1 581.8000u 0
-+ 581.8250u 1 581.8500u 0 581.8750u 1 581.9000u 0 581.9250u 1 581.9500u 0 581.9750u 1 582.0000u 0
-+ 582.0250u 1 582.0500u 0 582.0750u 1 582.1000u 0 582.1250u 1 582.1500u 0 582.1750u 1 582.2000u 0
-+ 582.2250u 1 582.2500u 0 582.2750u 1 582.3000u 0 582.3250u 1 582.3500u 0 582.3750u 1 582.4000u 0
-+ 582.4250u 1 582.4500u 0 582.4750u 1 582.5000u 0 599.8000u 0 599.8250u 1 599.8500u 0 599.8750u 1
-+ 599.9000u 0 599.9250u 1 599.9500u 0 599.9750u 1 600.0000u 0 600.0250u 1 600.0500u 0 600.0750u 1
-+ 600.1000u 0 600.1250u 1 600.1500u 0 600.1750u 1 600.2000u 0 600.2250u 1 600.2500u 0 600.2750u 1
-+ 600.3000u 0 600.3250u 1 600.3500u 0 600.3750u 1 600.4000u 0 600.4250u 1 600.4500u 0 600.4750u 1
-+ 600.5000u 0 600.5250u 1 600.5500u 0 600.5750u 1 600.6000u 0 600.6250u 1 600.6500u 0 600.6750u 1
-+ 600.7000u 0 600.7250u 1 600.7500u 0 600.7750u 1 600.8000u 0 600.8250u 1 600.8500u 0 600.8750u 1
-+ 600.9000u 0 600.9250u 1 600.9500u 0 600.9750u 1 601.0000u 0 601.0250u 1 601.0500u 0 601.0750u 1
-+ 601.1000u 0 601.1250u 1 601.1500u 0 601.1750u 1 601.2000u 0 601.2250u 1 601.2500u 0 601.2750u 1
-+ 601.3000u 0 601.3250u 1 601.3500u 0 601.3750u 1 601.4000u 0 601.4250u 1 601.4500u 0 601.4750u 1
-+ 601.5000u 0 601.5250u 1 601.5500u 0 601.5750u 1 601.6000u 0 601.6250u 1 601.6500u 0 601.6750u 1
-+ 601.7000u 0 601.7250u 1 601.7500u 0 601.7750u 1 601.8000u 0 601.8250u 1 601.8500u 0 601.8750u 1
-+ 601.9000u 0 601.9250u 1 601.9500u 0 601.9750u 1 602.0000u 0 602.0250u 1 602.0500u 0 602.0750u 1
-+ 602.1000u 0 602.1250u 1 602.1500u 0 602.1750u 1 602.2000u 0 602.2250u 1 602.2500u 0 602.2750u 1
-+ 602.3000u 0 602.3250u 1 602.3500u 0 602.3750u 1 602.4000u 0 602.4250u 1 602.4500u 0 602.4750u 1
-+ 602.5000u 0)
++ 599.8000u 0 599.8250u 1 599.8500u 0 599.8750u 1 599.9000u 0 599.9250u 1 599.9500u 0 599.9750u 1
++ 600.0000u 0 600.0250u 1 600.0500u 0 600.0750u 1 600.1000u 0 600.1250u 1 600.1500u 0 600.1750u 1
++ 600.2000u 0 600.2250u 1 600.2500u 0 600.2750u 1 600.3000u 0 600.3250u 1 600.3500u 0 600.3750u 1
++ 600.4000u 0 600.4250u 1 600.4500u 0 600.4750u 1 600.5000u 0 600.5250u 1 600.5500u 0 600.5750u 1
++ 600.6000u 0 600.6250u 1 600.6500u 0 600.6750u 1 600.7000u 0 600.7250u 1 600.7500u 0 600.7750u 1
++ 600.8000u 0 600.8250u 1 600.8500u 0 600.8750u 1 600.9000u 0 600.9250u 1 600.9500u 0 600.9750u 1
++ 601.0000u 0 601.0250u 1 601.0500u 0 601.0750u 1 601.1000u 0 601.1250u 1 601.1500u 0 601.1750u 1
++ 601.2000u 0 601.2250u 1 601.2500u 0 601.2750u 1 601.3000u 0 601.3250u 1 601.3500u 0 601.3750u 1
++ 601.4000u 0 601.4250u 1 601.4500u 0 601.4750u 1 601.5000u 0 601.5250u 1 601.5500u 0 601.5750u 1
++ 601.6000u 0)
 Rtick TICK 0 1k

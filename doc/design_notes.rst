@@ -244,7 +244,7 @@ A clean clone's ``.ci/run`` with every channel bench on the extracted core then 
 Charge trains in the analog benches
 -----------------------------------
 
-The trim search, the trim sweep and the INL bench now wake the channel once and charge it with a train of pulses 20 us apart (``benches/train.sp``, written by ``scripts/train_pwl.py``), each pulse with its own trim code and charge. A code moves half-way between two charges. Fine time points (a 50 ns tick) are forced only from 0.2 us before each charge to 2.5 us after it. In a first try the tick ran through the whole train at 20 ns and the train cost more than the wake-ups it replaced (400 s of CPU for 18 pulses at tt); without any tick the gain read 0.56 % high, because the 0.2 us steps were too coarse on the pulse's rise. A 100 ns tick gave the same gain as a 20 ns one within 0.0002 %.
+The trim search, the trim sweep and the INL bench now wake the channel once and charge it with a train of pulses 20 us apart (``benches/train.sp``, written by ``scripts/train_pwl.py``), each pulse with its own trim code and charge. A code moves half-way between two charges. Fine time points (a 50 ns tick) are forced only from 0.2 us before each charge to 1.6 us after it, past the latest peak (1.28 us at ss); a window to 2.5 us gave the same figures within 0.003 % (sweep and INL at ss) and took a fifth more CPU. In a first try the tick ran through the whole train at 20 ns and the train cost more than the wake-ups it replaced (400 s of CPU for 18 pulses at tt); without any tick the gain read 0.56 % high, because the 0.2 us steps were too coarse on the pulse's rise. A 100 ns tick gave the same gain as a 20 ns one within 0.0002 %.
 
 At tt the sweep's train gave every code within 0.02 % of a fresh wake-up at that code (70.4888 against 70.4989 mV/fC at code 0, 60.101 against 60.0899 at code 7, 50.3373 against 50.3282 at code 15), and a repeat of code 7 at the end of a train read 0.03 % high, the trace of the earlier pulses on Mf. The sweep's figures moved by at most 0.08 % of span (40.03, 39.10 and 39.26 % at tt, ss and ff against 40.08, 39.17 and 39.29 %). The INL train's amplitudes agreed with the wake-ups' within 0.07 %, and the INL at tt became 0.171 % at 1 nA and 0.014 % at 0.1 nA (0.173 and 0.019 % before). The 21 trim runs at tt whose results from the previous clean-clone run were still at hand landed on the same codes as there, with trimmed gains 0.005 to 0.011 mV/fC lower, and the 32 samples at tt trimmed to 59.24 to 60.71 mV/fC (59.25 to 60.72 before). The CPU of one run fell from 338 to 53 s for the sweep, from 215 to 35 s for the INL bench, and from 89 to 148 s to 64 to 70 s for a trim run, whose search now reads its bisection from one train through all 16 codes at 27 C and 1.8 V, and whose trimmed and nominal gains come from a second wake-up at the run's own supply and temperature (``signoff sim signoff/citrel.toml trim --corner tt``, on the extracted core).
 

@@ -12,7 +12,7 @@ DEFAULT_CHARGE_FC = 10
 PRECISION_FF = 10.0
 TICK_NS = 50.0
 TICK_BEFORE_US = 0.2
-TICK_AFTER_US = 2.5
+TICK_AFTER_US = 1.6
 
 
 def microseconds(value):
