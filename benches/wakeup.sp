@@ -23,6 +23,7 @@ option klu
 save v(out) v(ready) v(en) v(xdut.frst) v(xdut.settle) v(xdut.xanalog.csaout) v(xdut.xanalog.vgf)
 tran 1u 416u
 wrdata wake_out.txt v(out)
+wrdata wake_signals.txt v(en) v(xdut.frst) v(xdut.settle) v(ready) v(xdut.xanalog.csaout) v(out)
 echo "wake_enable 2.005e-6"
 foreach start 210.005e-6 410.005e-6
   echo "wake_pulse $start"
