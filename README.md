@@ -93,6 +93,7 @@ make check
 | `make sim CORNER=ss` | runs every bench at one corner through `signoff sim` |
 | `make trim CORNER=ff` | production trim at 27 C and 1.8 V, then the gain at each supply and temperature: prints the code and the gain before and after |
 | `make model CORNER=tt` | runs the model's block simulations at one corner through `signoff sim`, fits the error-and-noise model, compares it with the transistors, and writes its parameters to build/model/CORNER/parameters.json |
+| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run` of the channel in build/signoff/citrel, the model's parameters in build/model/tt and the spectrum in build/spectrum |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
 | `make layout` | draws the core into build/gds/citrel_core.gds |
