@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit branch model seq_tb seq_flow
 
-.PHONY: all build layout core sim trim model crossings datasheet test signoff check clean
+.PHONY: all build layout core sim trim model crossings spectrum datasheet test signoff check clean
 
 all: build
 
@@ -93,6 +93,13 @@ crossings: build
 	    signoff sim crossings/citrel.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.txt; \
 	  done; \
 	done
+
+# pulse-height spectrum from the model fitted at tt, outside CI
+spectrum: build/model/tt/parameters.json
+	$(PYTHON) -m citrel.spectrum --parameters build/model/tt/parameters.json --output build/spectrum
+
+build/model/tt/parameters.json:
+	$(MAKE) model CORNER=tt
 
 # datasheet from the last sign-off run, the model at tt and the spectrum, outside CI
 datasheet:
