@@ -295,3 +295,68 @@ The model was not right at first, and each failure was found in the block runs:
 - g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it to 0.5 %.
 
 The second circuit fault, ``tests/faults/shaper_c1_size.patch``, types XC1's length as 16.42 um instead of 20.42 um. The model then fits C1 at code 0 as 608 fF instead of 777 fF, and predicts 65.8 mV/fC at tt, which fails the project's model_gain row (57 to 63 mV/fC, the untrimmed gain's window at tt).
+
+Pulse-height spectrum
+---------------------
+
+``make spectrum`` runs the error-and-noise model, fitted at tt, over a long train of pulses and records the pulse-height spectrum that a digitiser after the channel would see. It reads ``build/model/tt/parameters.json``, runs ``make model CORNER=tt`` first when that file is missing, and writes ``build/spectrum/spectrum.png``, ``spectrum.txt`` (the counts in 0.05 fC bins for each rate and leakage) and ``summary.json``. It is not part of CI.
+
+The source is a Cs-137 field on the PIN diode, with an Am-241 line added to measure the resolution. Charge is taken at 3.62 eV per electron-hole pair, so the specification's 15 fC is 339 keV, and the Am-241 line is 16,436 e (2.63 fC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Energy in silicon
+     - Share of the pulses
+   * - Compton electrons of Cs-137's 661.7 keV gamma (Klein-Nishina)
+     - 0 to 477 keV
+     - 69.8 %
+   * - Cs-137 photopeak
+     - 661.7 keV
+     - 0.2 %
+   * - environmental background, a falling exponential
+     - 40 keV mean
+     - 20 %
+   * - Am-241 test line
+     - 59.5 keV
+     - 10 %
+
+Every Compton electron is taken to stop in the diode. The top of the continuum and the photopeak lie beyond OUT's ceiling (24.4 fC at 0.1 nA and 22.4 fC at 1 nA in this model) and collect there. The same 10^5 charges are run with Poisson arrivals at 10 /s (background) and 10^5 /s (a high dose rate), each at 0.1 and 1 nA and code 7, with seed 1.
+
+OUT is the sum of the model's pulses, clipped at the ceiling. The model's pulse is tabled every 2 ns at 32 charges up to the train's largest, until every pulse has fallen below 10^-4 of its peak (116 us at 0.1 nA, 38 us at 1 nA), and a pulse of any charge is interpolated from the table. The digitiser samples OUT every 25 ns and reads, as a height above the idle baseline, each sample above 0.25 fC that is larger than the one before it and no smaller than the one after it. Pulses that overlap therefore give one reading of their sum, or a later pulse reads high on an earlier one's tail. The noise is added to each reading as a Gaussian with the model's ENC at that leakage, because the model gives the noise at the peak and no noise waveform. Noise triggers and the correlation of the noise between close readings are left out.
+
+The FWHM comes from a Gaussian on a straight background fitted to the readings around the Am-241 line, with the bins' own width taken out. ``make spectrum`` (``python3 -m citrel.spectrum --parameters build/model/tt/parameters.json --output build/spectrum``, with the parameters that ``make model CORNER=tt`` fitted on the extracted core, whose gain is 60.05 mV/fC and ENC at 1 nA 222 e) gives these figures, all from the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - Leakage
+     - Readings of 10^5 pulses
+     - Line's FWHM, e
+     - 2.355 times the model's ENC, e
+   * - 10 /s
+     - 0.1 nA
+     - 96,423
+     - 418.9
+     - 423.3
+   * - 10 /s
+     - 1 nA
+     - 96,419
+     - 534.5
+     - 523.3
+   * - 10^5 /s
+     - 0.1 nA
+     - 85,810
+     - 480.8
+     - 423.3
+   * - 10^5 /s
+     - 1 nA
+     - 85,637
+     - 541.4
+     - 523.3
+
+At 10 /s only one pulse in 10^5 arrives within a rise of the one before, and the FWHM agrees with 2.355 times the ENC within 1.0 % at 0.1 nA and 2.1 % at 1 nA. That is within the statistical spread of a fit to about 10^4 counts, since the same run with ``--seed 2`` and ``--seed 3`` gave 423.5 and 414.6 e at 0.1 nA and 529.3 and 523.1 e at 1 nA.
+
+At 10^5 /s, 9.2 % of the pulses arrive within 0.96 us (the pulse's rise) of the one before, and you will see the pile-up in the spectrum. Sums fill the range from the Compton edge up to the ceiling, and small pulses are lost on the tails of larger ones (11 % fewer readings than at 10 /s). The Am-241 line moves up by 0.56 % at 0.1 nA and 0.16 % at 1 nA, and its FWHM grows by 7 to 15 % at 0.1 nA and 1 to 9 % at 1 nA over the three seeds. The run took 46 s of CPU, of which the two pulse tables took 23 and 9 s and each train 1 to 7 s.
