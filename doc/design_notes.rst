@@ -34,7 +34,7 @@ Noise analysis after a transient
 The .noise operating point failed to converge when it followed a transient in the same run. The noise bench runs .noise first.
 
 Amplifier input pairs and the class-AB output at 1.7 V
------------------------------------------------------
+------------------------------------------------------
 
 The PMOS threshold is about 1 V at ss, so a PMOS input pair cannot sit at VR1 (0.755 V) on a 1.7 V supply, and a translinear class-AB level shifter has no room. S1 and S2 use NMOS input pairs, and the NMOS output device of S2 is driven through a 1 pF coupling capacitor from the PMOS gate and held at its bias through 1 Mohm. The output stage is push-pull for fast signals and class A at DC.
 
@@ -91,7 +91,7 @@ Silent poly resistors in .noise
 The kit's res_xhigh_po body is a behavioural resistor, and ngspice gives it no thermal noise. ``scripts/make_companions.py`` writes ``benches/enc_companions.sp``, a noise-only companion across the body of each of the 36 poly resistors, whose value is the kit's own body formula at the run's corner. ``tests/test_enc.py`` runs ngspice on one kit resistor of 1 Mohm and reads 128.7 nV/sqrt(Hz), which is 4kTR, against 1.9 nV/sqrt(Hz) without the companion. R1, Rp and Ra with Rb now add 37, 21 and 30 e at tt.
 
 False solutions inside the R1 trim chain
----------------------------------------
+----------------------------------------
 
 With every bench waking the channel from power-down, 3 of 16 trim-sweep codes, 1 of 9 INL charges and every one of 8 trim mismatch samples still ended a run with the baseline near 0 or 1.78 V. The listing of the failing power-down operating point showed the inner nodes of the R1 trim groups, between two unit segments of 19.4 kohm, at up to 1.45e9 V with their neighbours at -1.4e9 V, and SUM at 2.6 V. The kit's res_xhigh_po body turns negative at a few tens of volts across a short segment, so two segments in series with nothing else on their common node admit a false solution. Each trim bit is now one resistor of the same value (l = 21.08, 10.55, 5.29 and 2.66 um), so every node of R1 carries a switch junction. S2's inputs NEG2 and CP, which see only poly, capacitors and gates, carry the drain junctions of two off transistors each, since NEG2 had also been found at 204 V. After the change all 16 codes of the tt trim sweep and all 8 trim samples give a figure (``signoff sim signoff/citrel.toml trim --corner tt --samples 8 --at temp=27 --at vdd=1.8``).
 
@@ -212,7 +212,7 @@ Fingers of the unit's upper half
 The first drawing split each unit's upper half (w=20) into eight fingers of w=2.5. It passed DRC and LVS but missed the unit row at ff with 2.90 %. On the schematic the copy error at ff grows with the number of fingers (0.41, 0.75, 1.43 and 2.79 % for 1, 2, 4 and 8), because the kit's model gives a narrow finger a larger threshold shift, which leaves the lower half of the unit closer to the edge of saturation. The upper half is now two fingers of w=10. Writing the drawn fingers back as one device with ``nf`` does not reproduce this, since the kit's width terms take the whole width: the extracted unit bench gave 0.78 % at ff with the fingers apart and 0.43 % with them merged, so the extracted netlist is simulated as it is.
 
 False operating point of the stability bench on the extracted core
---------------------------------------------------------------------
+------------------------------------------------------------------
 
 With the extracted core in the channel, the stability bench's operating point at 1 nA put NEG2 at 230 V and OUT at -2.9 V, and its own operating-point row caught it (3316 mV). Ra (l=4.27) is short enough for the false solution of res_xhigh_po at tens of volts, and Newton reached it from Ra's and Rb's inner nodes at zero, since only NEG2 carried a node set. The bench now sets those inner nodes near the working point, and the row gives 0.61 to 0.73 mV at the three corners on the extracted core.
 

@@ -44,7 +44,7 @@ All figures are from the channel with the drawn core extracted (capacitance only
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the parts not yet built (the model, the spectrum, the datasheet and the supply-ramp bench) are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
@@ -57,6 +57,8 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 ## Model
 
 `citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In `signoff sim signoff/citrel.toml model` its peak at 10 fC is within 0.04, 0.44 and 0.50 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.11 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 222, 228 and 233 e against 230, 234 and 240 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
+
+`make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 419 e at 0.1 nA and 535 e at 1 nA, against 2.355 times the model's ENC (423 and 523 e); `doc/design_notes.rst` gives the source and the pile-up at 10^5 /s.
 
 ## Ports
 
@@ -93,6 +95,7 @@ make check
 | `make sim CORNER=ss` | runs every bench at one corner through `signoff sim` |
 | `make trim CORNER=ff` | production trim at 27 C and 1.8 V, then the gain at each supply and temperature: prints the code and the gain before and after |
 | `make model CORNER=tt` | runs the model's block simulations at one corner through `signoff sim`, fits the error-and-noise model, compares it with the transistors, and writes its parameters to build/model/CORNER/parameters.json |
+| `make spectrum` | runs the model fitted at tt (first `make model CORNER=tt` when build/model/tt/parameters.json is missing) over 10^5 pulses of a Cs-137 source with an Am-241 test line at 10 /s and 10^5 /s and at 0.1 and 1 nA, and writes the pulse-height spectrum, its table and the line's FWHM to build/spectrum, outside CI |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run` of the channel in build/signoff/citrel, the model's parameters in build/model/tt and the spectrum in build/spectrum |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
@@ -109,7 +112,7 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 | rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` |
 | benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`), the analog benches' charge train (written by `scripts/train_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
 | scripts/ | the writers named above; `draw_core.py` draws the core's layout with `core_devices.py` (transistors, taps, the poly resistor) and `core_caps.py` (the MIM array and XCX), and `plot_core.py` draws its picture |
-| citrel/ | the error-and-noise model and its bench, the noise integration, the figures computed after each deck, and the trim search |
+| citrel/ | the error-and-noise model, its bench and the pulse-height spectrum, the noise integration, the figures computed after each deck, and the trim search |
 | signoff/ | the sign-off configurations of the channel (`citrel.toml`) and of the drawn core (`citrel_core.toml`), the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners |
 | flow/ | the sequencer's place-and-route configuration |
