@@ -8,12 +8,12 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability startup unit branch model seq_tb seq_flow
 
-.PHONY: all build layout core sim trim model crossings test signoff check clean
+.PHONY: all build layout core sim trim model crossings supply test signoff check clean
 
 all: build
 
 build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp build/benches/train.sp \
-  build/gds/citrel_core.gds build/cells/citrel_core_extracted.spice
+  build/benches/supply_clock.sp build/gds/citrel_core.gds build/cells/citrel_core_extracted.spice
 
 # sequencer netlist
 build/seq/citrel_seq.json: rtl/citrel_seq.sv
@@ -44,6 +44,11 @@ build/benches/enc_companions.sp: scripts/make_companions.py $(wildcard cells/*.s
 build/benches/clock.sp: scripts/clock_pwl.py
 	mkdir -p build/benches
 	$(PYTHON) scripts/clock_pwl.py $@
+
+# clock of the supply bench, VDD switched by its unit level, compared with the committed one by signoff
+build/benches/supply_clock.sp: scripts/clock_pwl.py
+	mkdir -p build/benches
+	$(PYTHON) scripts/clock_pwl.py --cycles 2900 --node CLKU --high 1 $@
 
 # charge train of the analog benches, compared with the committed one by signoff
 build/benches/train.sp: scripts/train_pwl.py
@@ -92,6 +97,16 @@ crossings: build
 	    echo "== $$bench at $$corner"; \
 	    signoff sim crossings/citrel.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.txt; \
 	  done; \
+	done
+
+# whole circuit through a supply ramp with EN high and a 100 mV step, outside CI
+# Each corner takes over an hour of CPU. Its run folder is kept under build/supply/CORNER.
+SUPPLY_CORNERS := tt ss ff
+supply: build
+	@mkdir -p build/supply
+	@for corner in $(SUPPLY_CORNERS); do \
+	  echo "== supply at $$corner"; \
+	  signoff sim supply/citrel.toml supply --corner $$corner --out build/supply/$$corner 2>&1 | tee build/supply/supply.$$corner.txt; \
 	done
 
 test:

@@ -6,17 +6,9 @@
 .param ton=2u
 .param clock=1
 
-Vdd VDD 0 {vdd}
-
 * logic inputs through kit buffers
-* The clock rises on every whole microsecond, so BIASOK (1.1 to 1.6 us after EN)
-* is taken by the edge at EN + 2 us at every corner.
-.include benches/clock.sp
-Ven ENS 0 pwl(0 0 {ton} 0 {ton+10n} {vdd})
-Vt0 TS0 0 {vdd*(code-2*floor(code/2))}
-Vt1 TS1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 TS2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 TS3 0 {vdd*floor(code/8)}
+* The bench drives VDD and the buffers' inputs (CLKS, ENS, TS0 to TS3): fixture_inputs.sp at
+* a steady supply, the supply bench from its ramp.
 xbclk CLKS 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_2
 xben ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
 xbt0 TS0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_2

@@ -2,6 +2,7 @@ citrel active power bench
 .param ileak=1e-10
 .include cells/citrel_analog.spice
 .include cells/citrel.spice
+.include benches/fixture_inputs.sp
 .include benches/fixture_channel.sp
 
 * detector

@@ -2,6 +2,7 @@ citrel power-down bench
 .param ileak=1e-10
 .include cells/citrel_analog.spice
 .include cells/citrel.spice
+.include benches/fixture_inputs.sp
 .include benches/fixture_channel.sp
 .param ton=1
 .param clock=0

@@ -151,6 +151,76 @@ def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, wind
     return max(pulses_from, base_from) - enable
 
 
+def pulse_amplitudes(times, values, pulses, window=4e-6):
+    """Peak of each pulse above the value just before it."""
+    amplitudes = []
+    for start in pulses:
+        _, top = parabolic_peak(times, values, start, start + window)
+        amplitudes.append(top - value_at(times, values, start - 0.1e-6))
+    return amplitudes
+
+
+def ready_time(times, values, ready, supply, start, pulses, peak_pct=1.0, window=4e-6):
+    """Time from `start` until READY is high and a pulse lies within `peak_pct` of the settled one.
+
+    `pulses` are the injection times after `start`, the last being the settled reference.
+    READY is high above half the supply. A pulse counts only when READY is high from before
+    it to past the reference, and the figure is the first counted pulse from which every
+    later pulse lies within `peak_pct` of the reference.
+    """
+    if len(pulses) < 2:
+        raise FigureError("the phase needs at least one pulse before the reference")
+    if sorted(pulses) != list(pulses) or pulses[0] <= start:
+        raise FigureError("pulses must follow the start of the phase in order")
+    if not len(times) == len(values) == len(ready) == len(supply) or sorted(times) != list(times):
+        raise FigureError("the waveforms' times must rise, one value of each a time")
+    reference = pulses[-1]
+    if reference + window > times[-1] or start < times[0]:
+        raise FigureError("the waveforms do not cover the phase and its reference pulse")
+
+    # last time READY is low up to the reference's peak
+    ready_from = start
+    for t, level, rail in zip(times, ready, supply):
+        if start <= t <= reference + window and level <= rail / 2:
+            ready_from = t
+    if ready_from >= reference:
+        raise FigureError(f"READY is not high at the reference pulse ({reference:.6g} s)")
+
+    # counted pulses against the reference
+    counted = [p for p in pulses if p > ready_from]
+    amplitudes = pulse_amplitudes(times, values, counted, window)
+    if amplitudes[-1] <= 0:
+        raise FigureError("the reference pulse has no positive amplitude")
+    pulses_from = reference
+    for when, amplitude in reversed(list(zip(counted, amplitudes))):
+        if abs(amplitude / amplitudes[-1] - 1.0) > peak_pct / 100.0:
+            break
+        pulses_from = when
+    return pulses_from - start
+
+
+def railed_ready_time(times, ready, csaout, supply, share=0.86):
+    """Time for which READY is high while CSAOUT lies above `share` of the supply.
+
+    Between two samples the time is shared out by linear interpolation of the smaller
+    of the two margins, READY over half the supply and CSAOUT over its threshold.
+    """
+    if not len(times) == len(ready) == len(csaout) == len(supply) or len(times) < 2:
+        raise FigureError("the waveforms need at least two samples, one value of each a time")
+    margins = [min(level - rail / 2, out - share * rail) for level, out, rail in zip(ready, csaout, supply)]
+    total = 0.0
+    for k in range(len(times) - 1):
+        span = times[k + 1] - times[k]
+        if span < 0:
+            raise FigureError("the waveforms' times must rise")
+        first, second = margins[k], margins[k + 1]
+        if first > 0 and second > 0:
+            total += span
+        elif first > 0 or second > 0:
+            total += span * max(first, second) / abs(first - second)
+    return total
+
+
 # noise groups in print order, each with the device paths (fnmatch patterns) in it
 # Resistors come first, so that a resistor inside an amplifier's block is counted
 # with its own kind.

@@ -97,7 +97,32 @@ def wakeup(folder):
     return {"wake_us": wake * 1e6}
 
 
-MEASURES = {"inl": inl, "leakage": leakage, "trimsweep": trimsweep, "enc": enc, "wakeup": wakeup}
+def supply(folder):
+    log = os.path.join(folder, "run.log")
+    columns = read_columns(os.path.join(folder, "supply_out.txt"), 8)
+    times, out, ready, csaout, rail = columns[0], columns[1], columns[3], columns[5], columns[7]
+    ramp_end = read_points(log, "supply_ramp_end", 1)
+    step = read_points(log, "supply_step", 1)
+    pulses = [p for (p,) in read_points(log, "supply_pulse", 1)]
+    if len(ramp_end) != 1 or len(step) != 1:
+        raise LogError("expected one ramp end and one step")
+    ramp_end, step = ramp_end[0][0], step[0][0]
+
+    # one phase after the ramp, one after the step
+    figures_by_phase = {}
+    for name, start, stop in (("ramp", ramp_end, step), ("step", step, times[-1])):
+        phase = [p for p in pulses if start < p < stop]
+        if len(phase) < 2:
+            raise LogError(f"expected two or more pulses after the {name}, found {len(phase)}")
+        amplitudes = figures.pulse_amplitudes(times, out, phase)
+        print(f"diag {name}_pulses_mv " + " ".join(f"{1e3 * a:.4f}" for a in amplitudes))
+        figures_by_phase[f"{name}_us"] = figures.ready_time(times, out, ready, rail, start, phase) * 1e6
+    railed = figures.railed_ready_time(times, ready, csaout, rail)
+    return {**figures_by_phase, "railed_ready_us": railed * 1e6}
+
+
+MEASURES = {"inl": inl, "leakage": leakage, "trimsweep": trimsweep, "enc": enc, "wakeup": wakeup,
+            "supply": supply}
 
 
 def main(argv=None):

@@ -110,3 +110,83 @@ def test_wakeup_fails_without_its_waveform(tmp_path, capsys):
     (tmp_path / "run.log").write_text("wake_enable 1e-05\nwake_pulse 1e-4\nwake_pulse 3e-4\n")
     assert post.main(["wakeup", "--dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def _write_supply(folder, log_lines, ready_at=(150e-6, 700e-6), small=(), railed=(), step=20e-9):
+    """A 1.8 V supply stepping to 1.9 V at 500 us, with 0.6 V pulses at 210, 410, 710 and 910 us.
+
+    READY rises at each time of `ready_at` and falls at the step. A pulse whose time is in
+    `small` is 2 % short. CSAOUT sits at 0.7 V, and at 1.8 V over each (start, stop) of `railed`.
+    """
+    pulses = [210e-6, 410e-6, 710e-6, 910e-6]
+    rows = []
+    for k in range(int(916e-6 / step) + 1):
+        t = k * step
+        supply = 1.8 if t < 500e-6 else 1.9
+        ready = supply if ready_at[0] <= t < 500e-6 or t >= ready_at[1] else 0.0
+        csaout = 1.8 if any(start <= t < stop for start, stop in railed) else 0.7
+        out = 0.3 + sum((0.588 if p in small else 0.6) * (t - p) / 1e-6 * math.exp(1 - (t - p) / 1e-6)
+                        for p in pulses if t > p)
+        rows.append(f"{t:.6e} {out:.6e} {t:.6e} {ready:.6e} {t:.6e} {csaout:.6e} {t:.6e} {supply:.6e}\n")
+    (folder / "supply_out.txt").write_text("".join(rows))
+    (folder / "run.log").write_text("".join(line + "\n" for line in log_lines))
+
+
+SUPPLY_LOG = ["supply_ramp_end 0", "supply_step 5e-4"] + [
+    f"supply_pulse {p}" for p in ("2.1e-4", "4.1e-4", "7.1e-4", "9.1e-4")]
+
+
+def _supply_figures(text):
+    lines = [line for line in text.splitlines() if not line.startswith("diag ")]
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_supply_of_a_channel_ready_at_its_first_pulses(tmp_path, capsys):
+    _write_supply(tmp_path, SUPPLY_LOG, railed=[(500e-6, 500.3e-6)])
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    figures = _supply_figures(capsys.readouterr().out)
+    assert figures["ramp_us"] == pytest.approx(210.005, abs=0.01)
+    assert figures["step_us"] == pytest.approx(210.005, abs=0.01)
+    assert figures["railed_ready_us"] == 0
+
+
+def test_supply_counts_only_pulses_with_ready_high(tmp_path, capsys):
+    # READY rises after the step's first pulse, and a short pulse after the ramp
+    _write_supply(tmp_path, SUPPLY_LOG, ready_at=(150e-6, 720e-6), small=(210e-6,))
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    figures = _supply_figures(capsys.readouterr().out)
+    assert figures["ramp_us"] == pytest.approx(410.005, abs=0.01)
+    assert figures["step_us"] == pytest.approx(410.005, abs=0.01)
+
+
+def test_supply_times_ready_over_a_railed_csaout(tmp_path, capsys):
+    # 3 us railed with READY high before the step, 0.3 us after it with READY low
+    _write_supply(tmp_path, SUPPLY_LOG, railed=[(300e-6, 303e-6), (500e-6, 500.3e-6)])
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    assert _supply_figures(capsys.readouterr().out)["railed_ready_us"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_supply_fails_when_ready_never_rises_after_the_step(tmp_path, capsys):
+    _write_supply(tmp_path, SUPPLY_LOG, ready_at=(150e-6, 1.0))
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lines", [
+    SUPPLY_LOG[1:],
+    SUPPLY_LOG[:1] + SUPPLY_LOG[:1] + SUPPLY_LOG[1:],
+    SUPPLY_LOG[:3] + SUPPLY_LOG[4:],
+    SUPPLY_LOG[:2] + ["supply_pulse 2.1e-4 x"] + SUPPLY_LOG[3:],
+])
+def test_supply_fails_on_a_garbled_log(tmp_path, capsys, lines):
+    _write_supply(tmp_path, lines)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_supply_fails_on_a_missing_or_short_waveform(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("".join(line + "\n" for line in SUPPLY_LOG))
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "supply_out.txt").write_text("0 0.3 0 0\n1e-6 0.3 1e-6 0\n")
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
