@@ -107,6 +107,27 @@ def value_at(times, values, when):
     raise FigureError(f"time {when} was not found")
 
 
+def pulse_amplitudes(times, values, pulses, window=4e-6):
+    """Peak of each pulse above the value just before it."""
+    amplitudes = []
+    for start in pulses:
+        _, top = parabolic_peak(times, values, start, start + window)
+        amplitudes.append(top - value_at(times, values, start - 0.1e-6))
+    return amplitudes
+
+
+def settled_from(pulses, amplitudes, peak_pct):
+    """First pulse from which every later one lies within `peak_pct` of the last, the reference."""
+    if amplitudes[-1] <= 0:
+        raise FigureError("the reference pulse has no positive amplitude")
+    first = pulses[-1]
+    for when, amplitude in reversed(list(zip(pulses, amplitudes))):
+        if abs(amplitude / amplitudes[-1] - 1.0) > peak_pct / 100.0:
+            break
+        first = when
+    return first
+
+
 def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, window=4e-6, tail=20e-6):
     """Time from enable after which the baseline and every pulse match the settled channel.
 
@@ -127,17 +148,7 @@ def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, wind
     final_base = value_at(times, values, reference - 0.1e-6)
 
     # amplitudes against the reference
-    amplitudes = []
-    for start in pulses:
-        _, top = parabolic_peak(times, values, start, start + window)
-        amplitudes.append(top - value_at(times, values, start - 0.1e-6))
-    if amplitudes[-1] <= 0:
-        raise FigureError("the reference pulse has no positive amplitude")
-    pulses_from = reference
-    for start, amplitude in reversed(list(zip(pulses, amplitudes))):
-        if abs(amplitude / amplitudes[-1] - 1.0) > peak_pct / 100.0:
-            break
-        pulses_from = start
+    pulses_from = settled_from(pulses, pulse_amplitudes(times, values, pulses, window), peak_pct)
 
     # last baseline sample outside the band
     base_from = enable
@@ -149,15 +160,6 @@ def wake_time(times, values, enable, pulses, baseline_mv=5.0, peak_pct=1.0, wind
         if abs(v - final_base) > baseline_mv * 1e-3:
             base_from = t
     return max(pulses_from, base_from) - enable
-
-
-def pulse_amplitudes(times, values, pulses, window=4e-6):
-    """Peak of each pulse above the value just before it."""
-    amplitudes = []
-    for start in pulses:
-        _, top = parabolic_peak(times, values, start, start + window)
-        amplitudes.append(top - value_at(times, values, start - 0.1e-6))
-    return amplitudes
 
 
 def ready_time(times, values, ready, supply, start, pulses, peak_pct=1.0, window=4e-6):
@@ -188,15 +190,7 @@ def ready_time(times, values, ready, supply, start, pulses, peak_pct=1.0, window
 
     # counted pulses against the reference
     counted = [p for p in pulses if p > ready_from]
-    amplitudes = pulse_amplitudes(times, values, counted, window)
-    if amplitudes[-1] <= 0:
-        raise FigureError("the reference pulse has no positive amplitude")
-    pulses_from = reference
-    for when, amplitude in reversed(list(zip(counted, amplitudes))):
-        if abs(amplitude / amplitudes[-1] - 1.0) > peak_pct / 100.0:
-            break
-        pulses_from = when
-    return pulses_from - start
+    return settled_from(counted, pulse_amplitudes(times, values, counted, window), peak_pct) - start
 
 
 def railed_ready_time(times, ready, csaout, supply, share=0.86):
