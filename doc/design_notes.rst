@@ -187,7 +187,7 @@ In that run the wakeup runs started 600 s in, once the trim runs had freed their
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the unit, startup, stability and leakage benches at four corners from ``crossings/citrel.toml``: ss at 1.7 V and 0 C with nominal passives, ff at 1.7 V and 70 C with low passives, ss at 1.7 V and 0 C with low passives, and ff at 1.9 V and 70 C with high passives. Every block works at each of them. Start-up takes 1.2 to 1.8 us, every phase margin is at least 64 degrees, and the gain change with leakage is 0.39 to 2.08 %. Two rows are missed. The unit's mismatch sigma is 3.9 to 4.8 %, as at the three corners. The leakage row's mismatch samples at ss with low passives reach 3.40 % in 2 of 8 samples, against 3 %. Both stand in ``signoff/pending``.
+``make crossings`` runs the unit, startup, stability and leakage benches at four corners from ``crossings/citrel.toml``: ss at 1.7 V and 0 C with nominal passives, ff at 1.7 V and 70 C with low passives, ss at 1.7 V and 0 C with low passives, and ff at 1.9 V and 70 C with high passives. Every block works at each of them. Start-up takes 1.2 to 1.8 us, every phase margin is at least 64 degrees, and the gain change with leakage is 0.39 to 2.08 %. Two rows are missed. The unit's mismatch sigma is 3.9 to 4.8 %, as at the three corners. The leakage row's mismatch samples at ss with low passives reach 3.40 % in 2 of 8 samples, against 3 %. Both stood in ``signoff/pending``. On the extracted core the leakage row at ss with low passives (``signoff sim crossings/citrel.toml leakage --corner ss_passives_low``) gives 1.72 % at the corner and 0.60 to 2.61 % in the 8 samples, so it is met there; the unit's sigma stays in ``signoff/pending`` under its own row.
 
 False solution in the bias divider at power-down
 ------------------------------------------------
