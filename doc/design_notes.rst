@@ -252,6 +252,8 @@ The pulse bench forced 10 ns time points from 204.5 us to the end of its run at 
 
 A clean clone's ``.ci/run`` with the trains passed in 1722 s (29 minutes): the rows took 1302 s and the faults 376 s, almost all of it the shaper fault's pulse run at tt. Of the rows' 7908 s of CPU, the 44 trim runs took 2993 s, the three wake-up runs 523 to 689 s, the three pulse runs 1381 s together and the power run 435 s. Signoff started the wake-up runs 10 minutes in, and the last of them ended the rows.
 
+The next clean-clone run, with the model bench, its fault and the shorter tick, took 2559 s (rows 2015 s, faults 494 s) while the three supply runs each held a core, so it gives no figure for CI's time alone.
+
 Error-and-noise model
 ---------------------
 
@@ -259,7 +261,7 @@ Error-and-noise model
 
 The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The second is the analog channel at 0.1 nA with a charge train: 10 fC at IN, 200 fC drawn out of SUM through a 10 fF capacitor at codes 7, 0 and 15 (the shaper alone), and 45 fC at IN for the ceiling. The parameters come from CSAOUT (Cf, n, the inner node, the amplifier's rise), from S1OUT after the charges out of SUM (C1, R1 C1 and S1's lag, by least squares over the first 4 us), from OUT against S1OUT for the same charge (g and the two time constants, by least squares over 3 us), from S1OUT after the charge at IN, turned back into the charge into SUM through C1 and R1 (N and epsilon), from OUT's baseline at both leakages, and from the input-referred noise. The bench prints each parameter with the run it came from.
 
-``signoff sim signoff/citrel.toml model`` (extracted core, the other blocks as schematics) gives these figures. N is 19.92 to 20.00 and epsilon 0.2 to 0.6 %.
+The clean-clone ``.ci/run`` on the commit that gives the VRA buffer's open item its figures (extracted core, the other blocks as schematics) gives these figures. N is 19.98 to 20.12 and epsilon 0.7 to 1.9 %.
 
 .. list-table::
    :header-rows: 1
@@ -270,29 +272,29 @@ The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The
      - Model ENC at 1 nA, e
      - Transistors' ENC in the same run, e
    * - tt
-     - 60.11
-     - 0.04
+     - 60.05
+     - 0.07
      - 222
      - 230
    * - ss
-     - 53.65
-     - 0.44
+     - 53.80
+     - 0.17
      - 228
      - 234
    * - ff
-     - 67.72
-     - 0.50
+     - 68.19
+     - 0.18
      - 233
      - 240
 
-The model's INL is below 0.003 % at every corner, against 0.01 to 0.34 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
+The model's INL is below 0.004 % at every corner, against 0.01 to 0.34 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
 
 The model was not right at first, and each failure was found in the block runs:
 
 - With the 10 fF capacitor on ``xdut.sum`` in the same netlist, the working operating point at tt fell on a false solution of the poly resistors (OUT at 2.60 V, NEG2 at 53 V), although the capacitor carries no DC. The noise run is therefore a deck of its own, without it.
 - CSAOUT stays within 1 mV of its step for the first 2 us at 0.1 nA and only then returns, and at 1 nA it overshoots its baseline by 4 mV. A single exponential device fitted neither. The node between Mf's halves explains both: linearised, Mf returns a charge through 1 / (1 + s tau + s^2 r tau^2), which rings for r above 1/4; r fits at 0.8 to 1.0.
 - S1OUT's tail, fitted from 0.5 to 8 us on a log scale, was pulled by the baseline's drift once the tail fell under a millivolt, and at ff the fitted C1 at code 15 came out twice its size; the model's gain at ff was then 24 % low. The fit now takes S1OUT's first 4 us by least squares.
-- g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it to 0.5 %.
+- g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it within 0.5 %. Ending the charge train's fine time points at 1.6 us rather than 2.5 us moved the fit a little (epsilon from 0.64 to 0.83 % and the model's gain from 60.11 to 60.05 mV/fC at tt), since the block runs use the same train.
 
 The second circuit fault, ``tests/faults/shaper_c1_size.patch``, types XC1's length as 16.42 um instead of 20.42 um. The model then fits C1 at code 0 as 608 fF instead of 777 fF, and predicts 65.8 mV/fC at tt, which fails the project's model_gain row (57 to 63 mV/fC, the untrimmed gain's window at tt).
 

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A supply ramp with EN high powers the flops up in any state.
      - major
      - BIASOK from the bias block holds the sequencer in reset.
-     - seq_tb bench with BIASOK low at time zero, run (no unknown output). The whole-circuit supply-ramp bench is not yet built.
+     - seq_tb bench with BIASOK low at time zero, run (no unknown output). The whole-circuit supply bench (``make supply``, outside CI) is built; its full runs had not finished, so it has no figure yet (``signoff/pending``).
    * - R9
      - A full 16-code trim scan on every trim run costs 12 to 24 minutes of CI.
      - major
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major
      - The bias block holds BIASOK low while CSAOUT is above 0.86 VDD, so the sequencer restarts and FRST ties IN to CSAOUT again.
-     - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply ramp and step are not yet built.
+     - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply bench (``make supply``) holds the time READY is high while CSAOUT is above 0.86 VDD to zero; its full runs had not finished, so it has no figure yet.
    * - F1
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major
      - The channel benches now simulate the extracted core (without its tied-off dummies). The clocked benches use KLU (18 % faster on the pulse bench at tt, with the same gain and peaking time) and the wake-up run ends at its second pulse. The trim search, the trim sweep and the INL bench charge the channel with a train of pulses from one wake-up, and the pulse bench forces fine time points only around its pulse. See L4 and L5 for the stability bench.
-     - Clean-clone ``.ci/run`` on the extracted core (README): 34 and 39 minutes before the trains, 29 minutes (1722 s) with them.
+     - Clean-clone ``.ci/run`` on the extracted core (README): 34 and 39 minutes before the trains, 29 minutes (1722 s) with them, and 43 minutes (2559 s) with the model while three supply runs shared the machine.
    * - L4
      - On the extracted core the charge amplifier's phase margin at ss fell to 58 deg against 60: FB's wiring under the capacitors adds to the follower's pole, and the 8.5 um pole capacitor had leaned on an estimated 100 fF of wire on CSAOUT.
      - major

@@ -19,7 +19,7 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that charges the analog channel with a train of pulses from one wake-up (the whole `.ci/run` took 1722 s, 29 minutes). The INL, trim and trim-sweep figures come from those trains, and agree with the earlier runs' wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that gives the VRA buffer's open item its figures. That run took 2559 s while three whole-circuit supply runs shared the machine; the run before it, on the commit that first charged the analog channel with a pulse train, took 1722 s (29 minutes) alone, with the same figures. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -41,6 +41,7 @@ All figures are from the channel with the drawn core extracted (capacitance only
 | Feedback unit against a branch copy | at most 1.5 % | 0.26 | 0.14 | 0.78 | met |
 | Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 3.50 | | | missed |
 | Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.36 | 2.60 | 1.91 | missed |
+| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 0.07; 60.05 | 0.17 | 0.18 | met (model fitted from block runs) |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
@@ -56,7 +57,7 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 
 ## Model
 
-`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In `signoff sim signoff/citrel.toml model` its peak at 10 fC is within 0.04, 0.44 and 0.50 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.11 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 222, 228 and 233 e against 230, 234 and 240 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
+`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the clean-clone run of the results above its peak at 10 fC is within 0.07, 0.17 and 0.18 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.05 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 222, 228 and 233 e against 230, 234 and 240 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
 
 `make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 419 e at 0.1 nA and 535 e at 1 nA, against 2.355 times the model's ENC (423 and 523 e); `doc/design_notes.rst` gives the source and the pile-up at 10^5 /s.
 
