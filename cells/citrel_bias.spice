@@ -165,8 +165,10 @@ XRU8 replica VGF replica8 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 
 XRL8A replica8 VGF replica8s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRL8B replica8s1 VGF csa_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* VGF buffer, 1 uA
-XGB0 vgf_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* VGF buffer, 4 uA
+* The 84 lower segments of the core's units put about 11 pF of gate on VGF. At 1 uA the
+* buffer's output pole sat inside the loop and left 26 deg; 4 uA moves it out (38 deg).
+XGB0 vgf_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XGB1 vgf_mirror replica vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XGB2 VGFDRIVE VGFDRIVE vgf_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XGB3 vgf_mirror vgf_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

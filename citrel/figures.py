@@ -260,8 +260,9 @@ def core_aliases(netlist):
     """Schematic-like names for the devices of an extracted citrel_core, found from their nets.
 
     Extraction numbers the core's devices (x0, x1, ...), so M1 is the pfet driven by IN, Mf
-    the VGF-gated nfets on IN, NF or NFS1, the branch the other VGF-gated nfets but the sink
-    switch, and the rest keep their numbers. A schematic netlist gives no aliases.
+    the VGF-gated nfets on IN, NF or an NFS node of its lower half, the branch the other
+    VGF-gated nfets but the sink switch, and the rest keep their numbers. A schematic netlist
+    gives no aliases.
     """
     aliases = {}
     try:
@@ -281,7 +282,7 @@ def core_aliases(netlist):
             kind = "xm1"
         elif gate == "vgf" and "fbsink" in ends:
             kind = "xfbs"
-        elif gate == "vgf" and ends & {"in", "nf", "nfs1"}:
+        elif gate == "vgf" and any(end in ("in", "nf") or re.fullmatch(r"nfs\d+", end) for end in ends):
             kind = "xmf"
         elif gate == "vgf":
             kind = "xmb"

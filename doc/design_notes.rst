@@ -117,12 +117,18 @@ With 1 uA in the booster the DC operating point at tt landed on a false solution
 Feedback unit mismatch
 ----------------------
 
-The unit bench's 8 samples give a sigma of 4.4 % for the copy error at tt against the 1.8 % budget. A lower half of 150 um2 (four w=2.5 l=15 segments) gave 1.2 %, but its 8 to 11 pF of gate on VGF made the replica loop oscillate with a period of 60 to 200 us, and SETTLE drove the larger units into strong inversion. The replica loop has since been slowed (below), so the larger unit can be tried again.
+With the lower half of each unit two w=1 l=8 segments in series (16 um2 of gate), the unit bench's 8 samples gave a sigma of 3.3 % for the copy error at tt on the schematic and 3.50 % on the extracted core, against the 1.8 % row. The kit's mismatch model scales the threshold spread as one over the square root of the gate area, and the lower half, in weak inversion, carries all of it. Three larger lower halves were tried:
+
+1. Four w=2.5 l=15 segments (150 um2) gave 1.2 %, but their 8 to 11 pF of gate on VGF made the replica loop oscillate with a period of 60 to 200 us, and SETTLE drove the larger units into strong inversion. The replica loop has since been slowed (below).
+2. Three w=2 l=12 segments (72 um2, W/L 1/18), with the VGF buffer's tail raised from 1 to 4 uA so that its output pole leaves the loop: 1.05 % at tt on the schematic, and the VGF loop's margin 38.5 deg (25.5 deg with the 1 uA tail). Its W/L differs from the replica units' 1/16 that set VGF, so a unit would carry about 11 % less current than the replica, and l=12 does not fit the unit's width beside the upper half.
+3. Four w=2 l=8 segments (64 um2, W/L 1/16 as in the replica units), with the 4 uA buffer tail: 1.39, 1.51 and 1.23 % at tt, ss and ff on the schematic, 0.99 % at tt on the extracted core (``signoff sim signoff/citrel.toml unit`` at each corner, 8 samples). This is the design. The VGF loop's margin is 39, 54 and 36 deg at tt, ss and ff on the extracted core (37, 38 and 32 before), the charge amplifier's 64, 65 and 62 deg.
+
+The lower half now stands four segments high, so the array's pitch grew from 12.6 to 16.12 um (drawing the core, below) and the core from 110 x 106 to 135 x 131 um.
 
 VGF replica loop phase margin
 -----------------------------
 
-Opened at the buffer's output, the VGF loop crosses unity at 58 to 77 kHz with 38, 39 and 33 degrees of margin at tt, ss and ff, against the project's 60 degree row. The inner nodes of each split-length replica unit are poles of 50 to 200 kHz at 0.3 nA. Three capacitors were tried on the replica drain. With 128 fF the loop settles within 0.1 mV by FRST's release at every corner. With 650 fF (18 x 18 um) the margin was 75 to 77 degrees, but in the wakeup bench at tt VGF was still 555 mV short when FRST fell, because the 2.4 nA replica current slews the larger capacitor, and CSAOUT fell to 0.46 V during SETTLE. With 288 fF the margin was 62 degrees at tt and 59 at ff. The design keeps 128 fF, since releasing SETTLE on an unsettled VGF rails the charge amplifier (design review F9). A faster replica (more current, with the CSAOUT level moved back by the divider) or a lead zero in the loop is the next step.
+Opened at the buffer's output, the VGF loop crosses unity at 58 to 77 kHz with 38, 39 and 33 degrees of margin at tt, ss and ff, against the project's 60 degree row. The inner nodes of each split-length replica unit are poles of 50 to 200 kHz at 0.3 nA. Three capacitors were tried on the replica drain. With 128 fF the loop settles within 0.1 mV by FRST's release at every corner. With 650 fF (18 x 18 um) the margin was 75 to 77 degrees, but in the wakeup bench at tt VGF was still 555 mV short when FRST fell, because the 2.4 nA replica current slews the larger capacitor, and CSAOUT fell to 0.46 V during SETTLE. With 288 fF the margin was 62 degrees at tt and 59 at ff. The design keeps 128 fF, since releasing SETTLE on an unsettled VGF rails the charge amplifier (design review F9). A faster replica (more current, with the CSAOUT level moved back by the divider) or a lead zero in the loop is the next step. With the larger lower halves and the VGF buffer's 4 uA tail (feedback unit mismatch, above), the margin on the extracted core is 39, 54 and 36 deg at tt, ss and ff (``signoff sim signoff/citrel.toml stability`` at each corner).
 
 Sequencer counting in ngspice
 -----------------------------
@@ -202,14 +208,19 @@ The counter holds once READY is high, but its 13 flops went on switching their c
 Drawing the core
 ----------------
 
-The core is drawn by ``scripts/draw_core.py`` with KLayout's Python module, from the kit's layers and rules, using ``scripts/core_devices.py`` for the transistors, substrate taps and the poly resistor and ``scripts/core_caps.py`` for the MIM capacitors. The 21 units sit on a 7 x 7 grid at a 12.6 um pitch, each unit's transistors under its own capacitor, with the IN unit at the centre, the 20 copies in the four columns beside it (their centroid is exactly the IN unit) and dummies in the other 28 places. The MIM bottom plates form one met3 plane on FB, which shields the transistors from the top plates, and an FB mesh on met4 runs between the top plates. IN leaves the array on met5 up the empty centre column, over a slot cut in the FB plane, to M1's gate just above the array, and CSAOUT stays on the east side with the follower, so IN and CSAOUT never cross. M1 (40 fingers) sits above the array rather than under it. The cell is 110 x 106 um.
+The core is drawn by ``scripts/draw_core.py`` with KLayout's Python module, from the kit's layers and rules, using ``scripts/core_devices.py`` for the transistors, substrate taps and the poly resistor and ``scripts/core_caps.py`` for the MIM capacitors. The 21 units sit on a 7 x 7 grid at a 16.12 um pitch (12.6 um until the lower halves grew, feedback unit mismatch above), each unit's transistors under its own capacitor, with the IN unit at the centre, the 20 copies in the four columns beside it (their centroid is exactly the IN unit) and dummies in the other 28 places. The MIM bottom plates form one met3 plane on FB, which shields the transistors from the top plates, and an FB mesh on met4 runs between the top plates. IN leaves the array on met5 up the empty centre column, over a slot cut in the FB plane, to M1's gate just above the array, and CSAOUT stays on the east side with the follower, so IN and CSAOUT never cross. M1 (40 fingers) sits above the array rather than under it. The cell is 134.7 x 130.7 um (110 x 106 um at the 12.6 um pitch).
 
-``make core`` (``signoff run signoff/citrel_core.toml``) finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches 90 devices and 7 ports in LVS, and extracts 1045 fF of wiring capacitance (capacitance only). On the extracted core IN carries 39.5 fF, SUM 250 fF, CSAOUT 12.6 fF and FB 531 fF. The wiring from IN to FB is 6.9 % of Cf and from SUM to FB 7.0 % of 20 Cf, so it adds to both sides of the branch in the same ratio. The unit bench on the extracted core gives 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 % (0.14, 0.08 and 0.42 % on the schematic), and 3.05 % of copy error sigma in 8 samples at tt (``signoff sim signoff/citrel.toml unit --corner tt`` with the core's layout key set).
+At the 12.6 um pitch, ``make core`` (``signoff run signoff/citrel_core.toml``) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 90 devices and 7 ports in LVS, and extracted 1045 fF of wiring capacitance (capacitance only). On the extracted core IN carried 39.5 fF, SUM 250 fF, CSAOUT 12.6 fF and FB 531 fF. The wiring from IN to FB was 6.9 % of Cf and from SUM to FB 7.0 % of 20 Cf, so it added to both sides of the branch in the same ratio. At the 16.12 um pitch DRC and LVS are clean again (132 devices), and the extraction gives 1448 fF: IN 46.1 fF, SUM 283 fF, CSAOUT 14.1 fF and FB 765 fF, with 8.03 fF from IN to FB and 160.8 fF from SUM to FB (coupling from FB at the larger pitch, below). The unit bench on the extracted core at the 12.6 um pitch gave 0.26, 0.14 and 0.79 % at tt, ss and ff against 1.5 % (0.14, 0.08 and 0.42 % on the schematic), and 3.05 % of copy error sigma in 8 samples at tt (``signoff sim signoff/citrel.toml unit --corner tt`` with the core's layout key set); at the 16.12 um pitch it gives 0.25 % and a sigma of 0.99 % at tt.
 
 Fingers of the unit's upper half
 --------------------------------
 
 The first drawing split each unit's upper half (w=20) into eight fingers of w=2.5. It passed DRC and LVS but missed the unit row at ff with 2.90 %. On the schematic the copy error at ff grows with the number of fingers (0.41, 0.75, 1.43 and 2.79 % for 1, 2, 4 and 8), because the kit's model gives a narrow finger a larger threshold shift, which leaves the lower half of the unit closer to the edge of saturation. The upper half is now two fingers of w=10. Writing the drawn fingers back as one device with ``nf`` does not reproduce this, since the kit's width terms take the whole width: the extracted unit bench gave 0.78 % at ff with the fingers apart and 0.43 % with them merged, so the extracted netlist is simulated as it is.
+
+Coupling from FB at the larger pitch
+------------------------------------
+
+When the array's pitch grew to 16.12 um, the branch's charge error on the extracted core at tt went from 2.36 to 4.38 % (1.84 % on the schematic), with more charge into SUM than 20 times the input's at every delay. Summing the extracted capacitors by net pair gave the cause: the copies' SUM lines on met2 run longer under the FB plane, and SUM to FB grew from 140.2 to 160.8 fF, while IN to FB fell from 6.90 to 5.70 fF, so the copies saw 8.0 fF of FB wiring each against 5.7 fF at IN. A 10 fC charge swings FB by about 100 mV, and the difference adds about 5 fC to the 200 fC into SUM. The IN line now has a met2 tail, 9 um long and 2.44 um wide, down its own unit under the FB plane (``IN_TAIL`` in ``scripts/draw_core.py``; 9 um at 0.32 um gave only 0.8 fF), which brings IN to FB to 8.03 fF, a twentieth of SUM's. The branch's error at tt is then 2.14 % (``signoff sim signoff/citrel.toml branch --corner tt``), and the gain falls by the 1 % of Cf that the tail adds, which the trim takes up.
 
 False operating point of the stability bench on the extracted core
 ------------------------------------------------------------------

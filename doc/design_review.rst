@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L7. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2
      - A current difference between Mf at IN and its copies at SUM moves the gain between the leakage ends. The drains differ by 0.25 to 0.56 V.
      - major
-     - Split-length feedback unit (w=1, l=8 below w=4, l=0.5). The systematic error is budgeted at 1.5 %.
-     - unit bench (feedback_unit row), run at tt, ss and ff: 0.14, 0.08 and 0.42 % with the unit of F3. leakage bench, run at tt, ss and ff: 0.75, 1.05 and 0.49 %, and every one of its 8 mismatch samples at tt gives a figure, at most 1.68 %. The copy error under mismatch (feedback_unit_mismatch, sigma 3.3 % against 1.8 %) is open.
+     - Split-length feedback unit, first w=1 l=8 below w=4 l=0.5, now four w=2 l=8 in series below w=20 l=0.5 (F3, L6). The systematic error is budgeted at 1.5 %.
+     - unit bench (feedback_unit row), run at tt, ss and ff: 0.14, 0.08 and 0.42 % with the unit of F3. leakage bench, run at tt, ss and ff: 0.75, 1.05 and 0.49 %, and every one of its 8 mismatch samples at tt gives a figure, at most 1.68 %. The copy error under mismatch (feedback_unit_mismatch, 1.8 %) was 3.3 % with the first lower half; with the lower half of L6 it is 1.39, 1.51 and 1.23 % at tt, ss and ff on the schematic and 0.99 % at tt on the extracted core (unit bench, 8 samples, run).
    * - R3
      - VRA as a filtered tap feeds Ra's DC and pulse current through the filter resistor, which lifts and bends the baseline and steps OUT when the bypass opens.
      - blocking
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The gain moved 2.50 % between 0.1 and 1 nA at tt, 2 of 8 samples exceeded 3 %, and the charge into SUM lagged at 0.1 nA and overshot at 1 nA.
      - blocking
      - Both halves of every unit saturated (upper half w=20, two lower halves in series, VR1 at 0.575 VDD). The cause left after that was IN moving by I/Gm while M1 supplied the units' current, so a source follower now drives the units and Cf from CSAOUT, and the output cascode is regulated.
-     - leakage bench, run at tt, ss and ff and in 8 samples at tt: 0.75, 1.05 and 0.49 % at the corners, worst sample 1.68 %. branch bench, run at tt, ss and ff: 2.18, 2.38 and 1.85 % against the 0.5 % row, from SUM moving 1.7 mV. unit bench with 8 samples at tt: sigma of 3.3 % against 1.8 %. Both are open.
+     - leakage bench, run at tt, ss and ff and in 8 samples at tt: 0.75, 1.05 and 0.49 % at the corners, worst sample 1.68 %. branch bench, run at tt, ss and ff: 2.18, 2.38 and 1.85 % against the 0.5 % row, from SUM moving 1.7 mV. unit bench with 8 samples at tt: sigma of 3.3 % against 1.8 % with the first lower half, 0.99 % on the extracted core with that of L6. The branch row is open.
    * - F4
      - After FRST, CSAOUT fell from the IN level at IL/Cf, so READY rose with Mf off.
      - major
@@ -115,12 +115,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - F11
      - The VGF replica loop and the VRA buffer had no stability row, and the CSA loop was opened at 0.1 nA only.
      - major
-     - The stability bench opens both loops and the CSA loop at 1 nA. The VRA buffer's compensation went from 200 fF to 1.35 pF (38 to 66 degrees at tt). The VGF loop keeps 128 fF on the replica drain and 33 to 39 degrees, since a larger capacitor left VGF unsettled at FRST's release.
+     - The stability bench opens both loops and the CSA loop at 1 nA. The VRA buffer's compensation went from 200 fF to 1.35 pF (38 to 66 degrees at tt). The VGF loop keeps 128 fF on the replica drain and 33 to 39 degrees, since a larger capacitor left VGF unsettled at FRST's release; with the larger units of L6 and the buffer's 4 uA tail it has 39, 54 and 36 degrees on the extracted core, which stays open.
      - stability bench, run at tt, ss and ff.
    * - L1
      - The drawn core with each unit's upper half in eight fingers of w=2.5 gave a copy error of 2.90 % at ff against the 1.5 % row.
      - major
-     - Two fingers of w=10 on a 12.6 um unit pitch. The kit's model gives narrow fingers a larger threshold shift, which moves the copies' lower halves toward the edge of saturation.
+     - Two fingers of w=10 beside the lower half (on a 12.6 um unit pitch then, 16.12 um since L6). The kit's model gives narrow fingers a larger threshold shift, which moves the copies' lower halves toward the edge of saturation.
      - ``signoff/citrel_core.toml`` unit row on the extracted core, run at tt, ss and ff: 0.26, 0.14 and 0.79 %.
    * - L2
      - With the extracted core, the stability bench's operating point at 1 nA fell on a false solution (NEG2 at 230 V).
@@ -136,12 +136,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - On the extracted core the charge amplifier's phase margin at ss fell to 58 deg against 60: FB's wiring under the capacitors adds to the follower's pole, and the 8.5 um pole capacitor had leaned on an estimated 100 fF of wire on CSAOUT.
      - major
      - XCX grown to 11 um (about 240 fF); the wire estimates kept only for the routes between blocks (30 fF each on CSAOUT, SUM and VGF).
-     - csa_stability row on the extracted core, run at tt, ss and ff: 67 to 69 deg.
+     - csa_stability row on the extracted core, run at tt, ss and ff: 67 to 69 deg, and 62 to 66 deg at the 16.12 um pitch of L6, whose FB plane carries 765 fF.
    * - L5
      - The stability bench at ss and 0.1 nA reached a false operating point on the extracted core (IN at 1.91 V, CSAOUT at 10 mV), so no crossing was measured.
      - major
      - Node sets on IN and CSAOUT near the working point.
      - stability_operating_point row on the extracted core, run at tt, ss and ff: 0.61 to 0.73 mV.
+   * - L6
+     - With two w=1 l=8 segments in each unit's lower half, the copy error's sigma under mismatch was 3.50 % on the extracted core at tt against 1.8 %.
+     - major
+     - Four w=2 l=8 segments (64 um2, W/L 1/16 as in the replica units), the VGF buffer's tail raised from 1 to 4 uA for the units' 11 pF of gate on VGF, and the unit pitch grown from 12.6 to 16.12 um to hold the taller stack.
+     - unit bench (feedback_unit_mismatch row) on the extracted core at tt, run: 0.99 %; on the schematic at tt, ss and ff: 1.39, 1.51 and 1.23 %. DRC and LVS through ``make core``, run.
+   * - L7
+     - At the 16.12 um pitch the copies' SUM lines run longer under the FB plane: SUM to FB rose to 160.8 fF while IN to FB fell to 5.70 fF, and the branch's charge error on the extracted core at tt rose from 2.36 to 4.38 %.
+     - major
+     - A met2 tail of the IN line, 9 x 2.44 um, under the FB plane in IN's own unit brings IN to FB to 8.03 fF, a twentieth of SUM's.
+     - branch bench on the extracted core at tt, run: 2.14 % (1.84 % on the schematic); the row stays open (F3).
    * - M1
      - A model fitted only to the channel's own output would agree with the transistors by construction, and a slip in a block could leave it agreeing with a wrong circuit.
      - major

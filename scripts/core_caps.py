@@ -33,9 +33,9 @@ UNIT_SIDE = 6.92
 ARRAY_RADIUS = 3
 # The gap holds an FB shield line on metal 4 between the top plates, so every
 # unit, the IN unit included, sees the same FB metal on all four sides. The
-# 12.6 um pitch is set by the transistors drawn under each unit: the lower
-# half's l=8 segments side by side with the upper half's w=10 fingers.
-UNIT_GAP = 5.68
+# 16.12 um pitch is set by the transistors drawn under each unit: the lower
+# half's four l=8 segments, with the upper half's w=10 fingers beside them.
+UNIT_GAP = 9.2
 SHIELD_WIDTH = 0.6
 SLOT_CLEARANCE = 0.3
 # Magic counts met4 over met3 as wiring even where capm lies between them, so

@@ -416,7 +416,7 @@ def join(top, boxes):
 SAMPLES = {
     "upper": ("N", "the upper half, w=20 l=0.5 in 4 fingers", "VSS",
               lambda layout: nfet(layout, "core_upper", 20, 0.5, fingers=4)),
-    "lower": ("S", "the lower half, two w=1 l=8 in series", "VSS",
+    "lower": ("S", "a two-segment series stack, w=1 l=8 each", "VSS",
               lambda layout: nfet_stack(layout, "core_lower", 1, 8)),
     "follower": ("L", "the follower, lvt w=60 l=0.15 in 12 fingers, contacted at both ends", "VSS",
                  lambda layout: nfet(layout, "core_follower", 60, 0.15, fingers=12, lvt=True, gate_ends="both")),

@@ -27,13 +27,23 @@ RADIUS = caps.ARRAY_RADIUS
 # unit transistors, device origins from the grid point
 # The transistors are centred on the capacitor above them, so both grids share
 # the IN unit as their centroid.
+# The lower half is four w=2 l=8 segments in series, W/L 1/16 like the replica units
+# that set VGF, in 64 um2 of gate, which keeps a unit within 1.8 % of its copies.
+LOWER_W = 2
+LOWER_L = 8
+LOWER_SEGMENTS = 4
 LOWER_X = -5.2
 LOWER_Y = -4.9
 UPPER_SHIFT = 9.3
+PAD_CLEARANCE = 0.3
 TAP_BELOW = 1.315
 LINE_WIDTH = 0.32
 FB_VIA_X = (0.625, 1.1)
 NF_RISER = (8.75, 9.05)
+# The copies' SUM lines pass under the FB plane through their units, and IN's line
+# leaves through the slot. The tail runs IN's line down its own unit under the
+# plane, so that IN sees a twentieth of the FB coupling that SUM sees.
+IN_TAIL = (9.0, 2.44)
 
 # array edges and the rails around it
 PLANE = caps.snap((RADIUS + 0.5) * PITCH + caps.SHIELD_WIDTH / 2 + caps.MET3_MARGIN)
@@ -111,51 +121,54 @@ def unit_devices(core):
     layout = core.layout
     return {
         "upper": devices.nfet(layout, "citrel_core_unit_upper", 20, 0.5, fingers=2, tap=""),
-        "lower": devices.nfet(layout, "citrel_core_unit_lower", 1, 8, tap=""),
+        "lower": devices.nfet(layout, "citrel_core_unit_lower", LOWER_W, LOWER_L, tap=""),
     }
 
 
 def unit_cell(core, parts, active):
     """A unit's lower segments stacked strap on strap, with the upper half standing beside them.
 
-    The lower segments lie along x, since l=8 with its contacts is 8.58 um long.
+    The lower segments lie along x, since l=8 with its contacts is 8.58 um long, and
+    the four of them rise strap on strap. The upper half stands beside their top, so
+    that the gate bar crosses to its pad above the stack.
     Returns the cell and its pins in um from the grid point.
     """
     name = "citrel_core_unit" if active else "citrel_core_unit_dummy"
     cell = core.layout.create_cell(name)
     lower, upper = parts["lower"], parts["upper"]
 
-    # place the segments strap on strap, and the upper half level with them
+    # place the segments strap on strap, and the upper half with its gate pad above them
     source_y = LOWER_Y
-    middle_y = snap(source_y + lower.pins["D"][0].top - lower.pins["S"][0].top)
+    step = snap(lower.pins["D"][0].top - lower.pins["S"][0].top)
+    segments = [devices.place(cell, lower, LOWER_X, snap(source_y + k * step))
+                for k in range(LOWER_SEGMENTS)]
+    stack_top = segments[-1]["D"][0].top
     upper_x = snap(LOWER_X + UPPER_SHIFT)
-    upper_y = snap(source_y + lower.pins["S"][0].bottom - upper.pins["S"][0].bottom)
-    pins = {
-        "source": devices.place(cell, lower, LOWER_X, source_y),
-        "middle": devices.place(cell, lower, LOWER_X, middle_y),
-        "upper": devices.place(cell, upper, upper_x, upper_y),
-    }
+    upper_y = snap(max(source_y + lower.pins["S"][0].bottom - upper.pins["S"][0].bottom,
+                       stack_top + PAD_CLEARANCE - upper.pins["G"][0].bottom))
+    pins = {"segments": segments, "upper": devices.place(cell, upper, upper_x, upper_y)}
 
-    # join the segments at NFS1
-    drain, source = pins["source"]["D"][0], pins["middle"]["S"][0]
-    core.rect(cell, "met1", source.left, drain.bottom, drain.right, drain.top)
+    # join the segments at NFS1, NFS2 and NFS3
+    for below, above in zip(segments, segments[1:]):
+        drain, source = below["D"][0], above["S"][0]
+        core.rect(cell, "met1", source.left, drain.bottom, drain.right, drain.top)
 
     # take NF down the riser beside the segments to the upper half's source strap
-    drain, source = pins["middle"]["D"][0], pins["upper"]["S"][0]
+    drain, source = segments[-1]["D"][0], pins["upper"]["S"][0]
     riser = (snap(LOWER_X + NF_RISER[0]), snap(LOWER_X + NF_RISER[1]))
     core.rect(cell, "met1", drain.left, drain.bottom, riser[1], drain.top)
     core.rect(cell, "met1", riser[0], source.bottom, riser[1], drain.top)
     riser_box = db.DBox(riser[0], source.bottom, riser[1], drain.top)
     core.rect(cell, "met1", riser[0], source.bottom, source.right, source.top)
 
-    # join the three gates on a bar left of the segments
-    pads = [pins[key]["G"][0] for key in ("source", "middle", "upper")]
+    # join the gates on a bar left of the segments
+    pads = [segment["G"][0] for segment in segments] + [pins["upper"]["G"][0]]
     top_pad = pads[-1]
     bar = db.DBox(pads[0].left, pads[0].bottom, pads[0].right, top_pad.top)
     core.rect(cell, "met1", bar.left, top_pad.bottom, top_pad.right, top_pad.top)
 
     # lengthen the FB strap to its vias
-    feedback = pins["source"]["S"][0]
+    feedback = segments[0]["S"][0]
     fb_end = snap(LOWER_X + FB_VIA_X[1] + 0.3)
     core.rect(cell, "met1", feedback.left, feedback.bottom, fb_end, feedback.top)
 
@@ -184,7 +197,7 @@ def unit_cell(core, parts, active):
     else:
         # tie every terminal to the substrate row below, so that the dummy drops out of LVS
         core.rect(cell, "met1", bar.left, tap_y + 0.1, bar.right, bar.top)
-        for strap in (feedback, pins["middle"]["S"][0]):
+        for strap in [segment["S"][0] for segment in segments]:
             core.rect(cell, "met1", bar.right, strap.bottom, strap.left + 0.1, strap.top)
         core.rect(cell, "met1", riser[0], tap_y + 0.1, riser[1], source.top)
         core.rect(cell, "met1", top_pad.left, top_pad.bottom, top_pad.right, drain.top)
@@ -259,10 +272,13 @@ def draw_columns(core, pins, places):
     for x in strap_x:
         core.stack(core.top, x, SUM_RAIL_Y, "met2", "met5")
 
-    # run the IN line up the empty column to the met5 strap
+    # run the IN line up the empty column to the met5 strap, from a tail down its unit
     column, row = places["IN"][0]
     core.rect(core.top, "met2", column * PITCH + low, row * PITCH + drain_y - 0.16,
               column * PITCH + high, IN_STACK_Y + 0.2)
+    centre = snap(column * PITCH + (low + high) / 2)
+    core.rect(core.top, "met2", snap(centre - IN_TAIL[1] / 2), snap(row * PITCH + drain_y - IN_TAIL[0]),
+              snap(centre + IN_TAIL[1] / 2), row * PITCH + drain_y + 0.16)
     core.rect(core.top, "met2", -0.2, IN_STACK_Y - 0.2, column * PITCH + high, IN_STACK_Y + 0.2)
     core.stack(core.top, 0, IN_STACK_Y, "met2", "met5")
     return vgf

@@ -182,6 +182,19 @@ def test_core_aliases_name_extracted_devices_by_their_nets():
     assert figures.noise_group(aliases["xdut.xcore.x3"]) == "mf"
 
 
+def test_core_aliases_follow_mf_down_its_four_segments(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt citrel_core IN CSAOUT SUM VGF FOLD VDD VSS\n"
+                       "X5 nfs2 VGF nfs3 VSS sky130_fd_pr__nfet_01v8 w=2 l=8\n"
+                       "X6 nfs3 VGF fb VSS sky130_fd_pr__nfet_01v8 w=2 l=8\n"
+                       "X7 a_1_2# VGF fb VSS sky130_fd_pr__nfet_01v8 w=2 l=8\n"
+                       ".ends citrel_core\n")
+    aliases = figures.core_aliases(str(netlist))
+    assert aliases["xdut.xcore.x5"] == "xdut.xcore.xmf_x5"
+    assert aliases["xdut.xcore.x6"] == "xdut.xcore.xmf_x6"
+    assert aliases["xdut.xcore.x7"] == "xdut.xcore.xmb_x7"
+
+
 def test_core_aliases_of_a_schematic_are_empty(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt citrel_core IN VGF FB VSS\n"

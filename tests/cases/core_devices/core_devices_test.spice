@@ -5,7 +5,7 @@
 * upper half of a feedback unit, drawn in 4 fingers
 XN ND NG NS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* lower half, two segments sharing a bare diffusion node
+* two-segment series stack, sharing a bare diffusion node
 XS1 SD SG SM VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XS2 SM SG SS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
