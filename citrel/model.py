@@ -254,11 +254,15 @@ def discharge(times, start, scale, ratio, tau):
     return drop, inner_drop
 
 
-def fit_discharge(runs, temperature, slopes=np.linspace(1.0, 2.5, 31), ratios=np.geomspace(0.03, 10.0, 31),
-                  step=5e-9):
+RATIOS = 0.03 * (10.0 / 0.03) ** (np.arange(43) / 30)
+
+
+def fit_discharge(runs, temperature, slopes=np.linspace(1.0, 2.5, 31), ratios=RATIOS, step=5e-9):
     """n and the inner node's capacitance ratio that fit CSAOUT's drop at one or more leakages.
 
     Each run is (times from the charge, drop, starting drop, Cf / IL), so that tau = Cf n UT / IL.
+    The ratios step by (10 / 0.03)^(1/30) from 0.03 to about 100: with the 64 um2 lower half the
+    fit gives 7 to 15 Cf on the inner node.
     The model is stepped on an even grid from the charge and read at the samples' times.
     """
     scales = slopes * thermal_voltage(temperature)

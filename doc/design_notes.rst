@@ -107,6 +107,17 @@ VRA buffer phase margin
 
 The stability bench now opens the VRA buffer's loop at its output. With a 200 fF compensation capacitor the loop crossed unity at 22 MHz with 38 degrees of margin at tt. The capacitor is now 1.35 pF (26 x 26 um), which gives 68, 68 and 63 degrees at tt, ss and ff.
 
+VRA buffer under the pulse current
+---------------------------------
+
+After 15 fC, NEG2 follows S2's positive input up by about 118 mV, and Ra (24 kohm) draws up to 4.8 uA of pulse current from VRA. On the extracted core at ss and 1 nA VRA moved by +4.6 and -1.1 mV (a copy of the INL bench's run), against the plan's 1 mV line for the buffer, which with S2's gain of 7.6 keeps S2 flat within 0.5 % (design review R3). The error is largest on the pulse's rising edge, where the current changes fastest, and falls to about 0.3 mV at the peak. The buffer was run alone (its input pair, output stage and compensation from ``cells/citrel_bias.spice``, a 1 uA reference, VRA's reference at 0.95 V and Ra driven by the pulse's shape, ngspice by hand, not a project bench), where it gives +3.9 mV at ss, +4.5 mV at tt and +5.6 mV at ff. Three changes were tried:
+
+1. The output stage doubled (16 uA of sink): +2.3 mV at ss in the buffer's own run.
+2. The input pair at 8 uA and the output stage doubled: +0.8 mV at ss, but the loop's margin in the buffer's own run fell to 28 deg at ss, and the stability bench gave a margin that wrapped through 360 deg.
+3. The input pair at 4 uA, 30 uA of sink and the zero resistor cut from about 8 to 3 kohm: +0.6, +0.8 and +1.0 mV at ss, tt and ff in the buffer's own run, about 49 uW more at tt, and 60.1, 61.2 and 58.8 deg in the stability bench at tt, ss and ff, which misses the 60 deg row at ff.
+
+The design keeps the buffer as it was (66, 68 and 63 deg). Meeting the line needs a new compensation of the buffer at about 50 uW more; the error lies inside the measured gain and INL rows, which are met.
+
 Gain against leakage: IN moved
 ------------------------------
 
@@ -272,7 +283,7 @@ Error-and-noise model
 
 The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The second is the analog channel at 0.1 nA with a charge train: 10 fC at IN, 200 fC drawn out of SUM through a 10 fF capacitor at codes 7, 0 and 15 (the shaper alone), and 45 fC at IN for the ceiling. The parameters come from CSAOUT (Cf, n, the inner node, the amplifier's rise), from S1OUT after the charges out of SUM (C1, R1 C1 and S1's lag, by least squares over the first 4 us), from OUT against S1OUT for the same charge (g and the two time constants, by least squares over 3 us), from S1OUT after the charge at IN, turned back into the charge into SUM through C1 and R1 (N and epsilon), from OUT's baseline at both leakages, and from the input-referred noise. The bench prints each parameter with the run it came from.
 
-The clean-clone ``.ci/run`` on the commit that gives the VRA buffer's open item its figures (extracted core, the other blocks as schematics) gives these figures. N is 19.98 to 20.12 and epsilon 0.7 to 1.9 %.
+The clean-clone ``.ci/run`` that the README names (extracted core with the four-segment units, the other blocks as schematics) gives these figures. N is 20.00 to 20.09 and epsilon 0.43 to 1.36 %.
 
 .. list-table::
    :header-rows: 1
@@ -283,27 +294,27 @@ The clean-clone ``.ci/run`` on the commit that gives the VRA buffer's open item 
      - Model ENC at 1 nA, e
      - Transistors' ENC in the same run, e
    * - tt
-     - 60.05
-     - 0.07
-     - 222
-     - 230
-   * - ss
-     - 53.80
-     - 0.17
-     - 228
-     - 234
-   * - ff
-     - 68.19
-     - 0.18
+     - 60.06
+     - 0.05
+     - 224
      - 233
-     - 240
+   * - ss
+     - 53.86
+     - 0.03
+     - 228
+     - 238
+   * - ff
+     - 68.16
+     - 0.28
+     - 233
+     - 241
 
-The model's INL is below 0.004 % at every corner, against 0.01 to 0.34 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
+The model's INL is below 0.004 % at every corner, against 0.02 to 0.21 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
 
 The model was not right at first, and each failure was found in the block runs:
 
 - With the 10 fF capacitor on ``xdut.sum`` in the same netlist, the working operating point at tt fell on a false solution of the poly resistors (OUT at 2.60 V, NEG2 at 53 V), although the capacitor carries no DC. The noise run is therefore a deck of its own, without it.
-- CSAOUT stays within 1 mV of its step for the first 2 us at 0.1 nA and only then returns, and at 1 nA it overshoots its baseline by 4 mV. A single exponential device fitted neither. The node between Mf's halves explains both: linearised, Mf returns a charge through 1 / (1 + s tau + s^2 r tau^2), which rings for r above 1/4; r fits at 0.8 to 1.0.
+- CSAOUT stays within 1 mV of its step for the first 2 us at 0.1 nA and only then returns, and at 1 nA it overshoots its baseline by 4 mV. A single exponential device fitted neither. The node between Mf's halves explains both: linearised, Mf returns a charge through 1 / (1 + s tau + s^2 r tau^2), which rings for r above 1/4; r fitted at 0.8 to 1.0 with the first units, and fits at 6.8 at tt and ss and 14.7 at ff with the four-segment lower halves, whose larger gate loads the node between the halves. The search for r first ended at 10, and at ff the best fit lay on that end, so the bench stopped there and the model row had no figure at ff; the search now runs on the same steps to about 100.
 - S1OUT's tail, fitted from 0.5 to 8 us on a log scale, was pulled by the baseline's drift once the tail fell under a millivolt, and at ff the fitted C1 at code 15 came out twice its size; the model's gain at ff was then 24 % low. The fit now takes S1OUT's first 4 us by least squares.
 - g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it within 0.5 %. Ending the charge train's fine time points at 1.6 us rather than 2.5 us moved the fit a little (epsilon from 0.64 to 0.83 % and the model's gain from 60.11 to 60.05 mV/fC at tt), since the block runs use the same train.
 

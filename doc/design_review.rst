@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - VRA as a filtered tap feeds Ra's DC and pulse current through the filter resistor, which lifts and bends the baseline and steps OUT when the bypass opens.
      - blocking
      - VRA reaches Ra through a unity-gain buffer after the filter, and is pulled to VSS in power-down.
-     - wakeup bench, run at tt, ss and ff. The buffer's loop has 63 to 68 degrees of margin (vra_stability row, run). Its error under the pulse current (2.1 mV at ss in the bias block's own runs before its compensation was widened, against 1 mV) has not been run again, which is open.
+     - wakeup bench, run at tt, ss and ff. The buffer's loop has 63 to 68 degrees of margin (vra_stability row, run). Its error under the pulse current is +4.6 mV at ss and 15 fC on the extracted core, against 1 mV; three larger buffers in its own run reached 0.6 to 1.0 mV but not the 60 deg margin at ff (design notes, VRA buffer under the pulse current), so it is open.
    * - R4
      - Noise added at S2 and Rp's kT/C reach OUT over S2's whole band.
      - major

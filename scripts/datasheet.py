@@ -922,7 +922,7 @@ def write(args):
         "",
         f"![citrel_core layout]({os.path.relpath(os.path.join(ROOT, 'doc', 'citrel_core.png'), os.path.dirname(output))})",
         "",
-        "The drawn core in its 110 x 106 um cell, as `make core` draws it, pictured from its GDS by "
+        "The drawn core in its 135 x 131 um cell, as `make core` draws it, pictured from its GDS by "
         "scripts/plot_core.py. The feedback unit at IN sits at the centre of a 7 x 7 grid with its 20 copies "
         "around it and dummies in the other places, M1 above the array, and the output follower to the east.",
         "",

@@ -30,7 +30,7 @@ def test_exponential_tail_rejects_a_rising_signal():
         model.exponential_tail(times, np.exp(times / 1e-6))
 
 
-@pytest.mark.parametrize("slope, ratio", [(1.3, 0.5), (1.7, 2.0)])
+@pytest.mark.parametrize("slope, ratio", [(1.3, 0.5), (1.7, 2.0), (1.3, 7.0)])
 def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
     scale = slope * model.thermal_voltage(27.0)
     runs = []

@@ -23,41 +23,41 @@ All figures are from the channel with the drawn core extracted (capacitance only
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 60.08 | 53.87 | 68.07 | met |
-| Peaking time | 0.9 to 1.1 us at tt | 0.970 | 1.275 | 0.722 | met at tt |
-| ENC at 1 nA | at most 350 e, 200 e stretch | 230 | 234 | 240 | met, stretch missed |
-| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.01 / 0.17 | 0.14 / 0.34 | 0.03 / 0.19 | met |
-| Gain change from 0.1 to 1 nA | at most 3 % | 0.58 | 0.92 | 0.33 | met, and 0.29 to 1.40 in 8 mismatch samples at tt |
-| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.96 to 60.55 | 59.82 to 60.17 | 59.83 to 60.41 | met, and 59.24 to 60.71 in 32 mismatch runs at tt |
-| Gain before trim, code 7 | reported | 59.96 to 60.55 | 53.26 to 53.93 | 68.07 to 68.87 | reported |
-| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.03, 2.34, 2.09 | 39.10, 2.86, 1.93 | 39.26, 2.35, 1.87 | met |
+| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.99 | 53.78 | 67.93 | met |
+| Peaking time | 0.9 to 1.1 us at tt | 0.975 | 1.277 | 0.725 | met at tt |
+| ENC at 1 nA | at most 350 e, 200 e stretch | 233 | 238 | 241 | met, stretch missed |
+| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.04 / 0.02 | 0.06 / 0.21 | 0.06 / 0.05 | met |
+| Gain change from 0.1 to 1 nA | at most 3 % | 0.23 | 0.34 | 0.23 | met, and 0.20 to 0.31 in 8 mismatch samples at tt |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.91 to 60.50 | 59.78 to 60.13 | 59.75 to 60.33 | met, and 59.20 to 60.61 in 32 mismatch runs at tt |
+| Gain before trim, code 7 | reported | 59.91 to 60.50 | 53.26 to 53.90 | 68.06 to 68.80 | reported |
+| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 39.98, 2.35, 2.08 | 39.08, 2.86, 1.93 | 39.18, 2.34, 1.89 | met |
 | Wake-up from EN at 0.1 nA | at most 250 us | 208 | 208 | 208 | met |
-| Active power | at most 360 uW at tt | 267.0 | | | met |
-| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 9.9 | 4.8 | 44.3 | met |
-| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 | at least 60 deg | 67, 69 / 75 / 125 | 68, 69 / 76 / 128 | 66, 67 / 73 / 121 | met |
-| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 37 / 66 | 38 / 68 | 32 / 63 | VGF loop missed |
-| .ac operating point against the channel woken from power-down | at most 5 mV | 0.67 | 0.61 | 0.73 | met |
-| Bias start-up | at most 25 us | 1.60 | 1.97 | 1.34 | met |
-| Feedback unit against a branch copy | at most 1.5 % | 0.26 | 0.14 | 0.78 | met |
-| Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 3.50 | | | missed |
-| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.36 | 2.60 | 1.91 | missed |
-| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 0.07; 60.05 | 0.17 | 0.18 | met (model fitted from block runs) |
+| Active power | at most 360 uW at tt | 276.3 | | | met |
+| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 5.7 | 4.8 | 44.3 | met |
+| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 | at least 60 deg | 64, 66 / 75 / 125 | 65, 67 / 76 / 128 | 62, 64 / 73 / 121 | met |
+| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 39 / 66 | 54 / 68 | 36 / 63 | VGF loop missed |
+| .ac operating point against the channel woken from power-down | at most 5 mV | 1.18 | 0.61 | 0.72 | met |
+| Bias start-up | at most 25 us | 1.57 | 1.99 | 1.25 | met |
+| Feedback unit against a branch copy | at most 1.5 % | 0.25 | 0.13 | 0.76 | met |
+| Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 0.99 | | | met |
+| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.14 | 2.39 | 1.74 | missed |
+| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 0.05; 60.06 | 0.03 | 0.28 | met (model fitted from block runs) |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The channel draws about 148 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
 ![citrel_core layout](doc/citrel_core.png)
 
-The core (M1, the output follower and its sink, the pole capacitor, and the 21 feedback units with their capacitors) is drawn by `scripts/draw_core.py` in a 110 x 106 um cell. The units sit on a 7 x 7 grid, each unit's transistors under its own capacitor, with the unit at IN in the centre, its 20 copies around it so that their centroid is the IN unit, and dummies in the other places. The capacitors' bottom plates form one met3 plane on FB, IN leaves on met5 up the centre column to M1 above the array, and CSAOUT stays on the east side with the follower, so that IN and CSAOUT never cross. The picture is drawn from the GDS by `scripts/plot_core.py`.
+The core (M1, the output follower and its sink, the pole capacitor, and the 21 feedback units with their capacitors) is drawn by `scripts/draw_core.py` in a 135 x 131 um cell. The units sit on a 7 x 7 grid, each unit's transistors under its own capacitor, with the unit at IN in the centre, its 20 copies around it so that their centroid is the IN unit, and dummies in the other places. The capacitors' bottom plates form one met3 plane on FB, IN leaves on met5 up the centre column to M1 above the array, and CSAOUT stays on the east side with the follower, so that IN and CSAOUT never cross. The picture is drawn from the GDS by `scripts/plot_core.py`.
 
-`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1046 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.26, 0.14 and 0.78 % at tt, ss and ff against 1.5 %. A planted layout slip (a row of copies left out of the array) fails LVS. `make build` writes the extracted core without its tied-off dummies (`scripts/drop_dummies.py`), and every channel bench of `signoff/citrel.toml` simulates that netlist. On it the pole capacitor XCX had to grow from 8.5 to 11 um, since the schematic's charge amplifier had leaned on an estimated 100 fF of wire on CSAOUT (58 deg at ss before, 66 to 69 deg after); `doc/design_notes.rst` gives the cause.
+`make core` runs `signoff/citrel_core.toml` on it: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean, extraction gives 1448 fF of wiring capacitance, and the feedback unit's copy error on the extracted core is 0.25, 0.13 and 0.76 % at tt, ss and ff against 1.5 %. Each unit's lower half is four w=2 l=8 segments in series, which sets the 16.12 um pitch, and IN's line runs a short met2 tail under the FB plane in its own unit so that IN sees a twentieth of the FB coupling of the copies' SUM lines. A planted layout slip (a row of copies left out of the array) fails LVS. `make build` writes the extracted core without its tied-off dummies (`scripts/drop_dummies.py`), and every channel bench of `signoff/citrel.toml` simulates that netlist. On it the pole capacitor XCX had to grow from 8.5 to 11 um, since the schematic's charge amplifier had leaned on an estimated 100 fF of wire on CSAOUT (58 deg at ss before, 66 to 69 deg after); `doc/design_notes.rst` gives the cause.
 
 ## Model
 
-`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the clean-clone run of the results above its peak at 10 fC is within 0.07, 0.17 and 0.18 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.05 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 222, 228 and 233 e against 230, 234 and 240 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
+`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the clean-clone run of the results above its peak at 10 fC is within 0.05, 0.03 and 0.28 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.06 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 224, 228 and 233 e against 233, 238 and 241 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
 
 `make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 419 e at 0.1 nA and 535 e at 1 nA, against 2.355 times the model's ENC (423 and 523 e); `doc/design_notes.rst` gives the source and the pile-up at 10^5 /s.
 
