@@ -45,7 +45,9 @@ BLOCK = 1 << 20
 # Keep the step at 2 ns or less. The model steps CSAOUT's drop explicitly, and at 1 nA a
 # 30 fC pulse comes out 0.3 % high with 5 ns steps and lasts too long with 10 ns steps.
 TABLE_STEP = 2e-9
-TABLE_LENGTH = 200e-6
+# Mf's return rings through the node between its halves and reaches OUT through epsilon; with
+# the four-segment units a 10 fC pulse at 1 nA stays above 1e-4 of its peak for 135 us.
+TABLE_LENGTH = 500e-6
 TAIL_FRACTION = 1e-4
 CHARGE_ROWS = 32
 
