@@ -116,7 +116,7 @@ After 15 fC, NEG2 follows S2's positive input up by about 118 mV, and Ra (24 koh
 2. The input pair at 8 uA and the output stage doubled: +0.8 mV at ss, but the loop's margin in the buffer's own run fell to 28 deg at ss, and the stability bench gave a margin that wrapped through 360 deg.
 3. The input pair at 4 uA, 30 uA of sink and the zero resistor cut from about 8 to 3 kohm: +0.6, +0.8 and +1.0 mV at ss, tt and ff in the buffer's own run, about 49 uW more at tt, and 60.1, 61.2 and 58.8 deg in the stability bench at tt, ss and ff, which misses the 60 deg row at ff.
 
-The design keeps the buffer as it was (66, 68 and 63 deg). Meeting the line needs a new compensation of the buffer at about 50 uW more; the error lies inside the measured gain and INL rows, which are met.
+The design keeps the buffer as it was (66, 68 and 63 deg). Meeting the line needs a new compensation of the buffer at about 50 uW more; the error lies inside the measured gain and INL rows, which are met. The same run of the buffer alone with the kit's mismatch on (``MC_MM_SWITCH=1``, 8 samples with seeds 1 to 8, operating point at tt, ss and ff) gives offsets of -5.2 to +4.0 mV with a sigma of 3.2 mV; S2 multiplies it by g - 1 (6.4) at OUT's baseline, which is 20 mV for one sigma against the plan's 40 mV for three sigma of the S1, S2 and VRA-buffer offsets together. This is open with the pulse error.
 
 Gain against leakage: IN moved
 ------------------------------
