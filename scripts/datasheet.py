@@ -256,6 +256,49 @@ def unmet(row):
     return row.status in ("missed", "not measured", "not in this run")
 
 
+# supply ramp and step, outside CI
+def supply_rows(folder, configuration_path, corners):
+    """The supply bench's rows from make supply's runs, one folder per corner.
+
+    Returns the table's rows and the corners whose run was found. A corner with no run reads
+    'not run'; a run whose values lack a row reads 'no figure'.
+    """
+    configuration = read_configuration(configuration_path)
+    specs = [spec for spec in configuration["specs"] if spec["figure"].split(".")[0] == "supply"]
+    if not specs:
+        raise DatasheetError(f"{configuration_path}: no rows of the supply bench")
+    runs = {}
+    for corner in corners:
+        path = os.path.join(ROOT, folder, corner, "spec", "values.csv")
+        if os.path.isfile(path):
+            runs[corner] = read_values(path)
+    rows = []
+    for spec in specs:
+        cells, verdicts = [], []
+        for corner in corners:
+            if corner not in runs:
+                cells.append("not run")
+                verdicts.append("not run")
+                continue
+            values = [value for _, value, _ in runs[corner].get(spec["name"], [])]
+            if not values:
+                cells.append("no figure")
+                verdicts.append("missed")
+                continue
+            worst = max(values) if "max" in spec else min(values)
+            cells.append(number(worst))
+            inside = ("max" not in spec or worst <= spec["max"]) and ("min" not in spec or worst >= spec["min"])
+            verdicts.append("met" if inside else "missed")
+        if "missed" in verdicts:
+            status = "missed"
+        elif "not run" in verdicts:
+            status = "not run at every corner"
+        else:
+            status = "met"
+        rows.append([spec.get("about", spec["name"]), limit_text(spec)] + cells + [spec.get("unit", ""), status])
+    return rows, sorted(runs, key=corners.index)
+
+
 # run folders
 def run_folders(folder, bench, corner=None):
     paths = sorted(path for path in glob.glob(os.path.join(folder, bench, "*")) if os.path.isdir(path))
@@ -693,6 +736,8 @@ def main(argv=None):
     parser.add_argument("--parameters", default="build/model/tt/parameters.json")
     parser.add_argument("--spectrum", default="build/spectrum")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--supply", default="build/supply", help="make supply's runs, one folder per corner")
+    parser.add_argument("--supply-configuration", default="supply/citrel.toml")
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/datasheet")
     args = parser.parse_args(argv)
@@ -885,6 +930,19 @@ def write(args):
         table(["Row", "Limit"] + corners + ["Unit", "Source", "Status"],
               [[row.about, row.limit] + [corner_text(row, corner) for corner in corners]
                + [row.unit, sources[row.bench], status_text(row)] for row in rows]),
+        "",
+    ]
+    supply, supply_corners = supply_rows(args.supply, args.supply_configuration, corners)
+    lines += [
+        "### Supply ramp and step",
+        "",
+        f"The whole channel with EN high while VDD ramps from 0 to its corner's value over 2 ms, then a 100 mV "
+        f"upward step (benches/supply.sp, {args.supply_configuration}, design review R8 and C1). It runs outside "
+        f"CI with `make supply`, since one corner takes over an hour of CPU. The figures are read from "
+        f"{args.supply}/CORNER/spec/values.csv, which `make supply` writes, on the extracted core; "
+        + (f"runs were found at {', '.join(supply_corners)}." if supply_corners else "no run was found."),
+        "",
+        table(["Row", "Limit"] + corners + ["Unit", "Status"], supply),
         "",
         "### Rows not met",
         "",

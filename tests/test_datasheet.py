@@ -109,3 +109,32 @@ def test_wake_file_with_unequal_time_columns_fails(tmp_path):
                             for k, t in enumerate((0.0, 1e-6, 2e-6))))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_wake(path)
+
+
+def write_supply(folder, corner, lines):
+    path = folder / corner / "spec"
+    path.mkdir(parents=True)
+    (path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+
+
+def test_supply_rows_name_the_corners_not_run(tmp_path):
+    write_supply(tmp_path, "tt", ["supply_ramp,tt,212.0,us,schematic", "supply_step,tt,205.0,us,schematic",
+                                  "supply_railed_ready,tt,0,us,schematic"])
+    rows, ran = datasheet.supply_rows(str(tmp_path), "supply/citrel.toml", ["tt", "ss", "ff"])
+    assert ran == ["tt"]
+    ramp = next(row for row in rows if row[0].startswith("From the end of a 2 ms supply ramp"))
+    assert ramp[2:5] == ["212", "not run", "not run"]
+    assert ramp[-1] == "not run at every corner"
+
+
+def test_supply_rows_miss_a_figure_over_its_limit_in_either_order(tmp_path):
+    for first, second in ((251.0, 100.0), (100.0, 251.0)):
+        folder = tmp_path / f"{first:g}"
+        for corner, value in (("tt", first), ("ss", second), ("ff", 10.0)):
+            write_supply(folder, corner, [f"supply_ramp,{corner},{value},us,schematic"])
+        rows, ran = datasheet.supply_rows(str(folder), "supply/citrel.toml", ["tt", "ss", "ff"])
+        assert ran == ["tt", "ss", "ff"]
+        ramp = next(row for row in rows if row[0].startswith("From the end of a 2 ms supply ramp"))
+        assert ramp[-1] == "missed"
+        step = next(row for row in rows if row[0].startswith("From a 100 mV upward supply step"))
+        assert step[2:5] == ["no figure"] * 3 and step[-1] == "missed"
