@@ -85,6 +85,14 @@ The per-device .noise breakdown at tt, 1 nA and code 7 gave 1720 of the 1740 e t
 
 The enc bench gives 224, 236 and 217 e at tt, ss and ff (``signoff sim signoff/citrel.toml enc --corner tt``, schematic). The sink's channel thermal noise (about 70 e) no longer falls with gate area, and a lower gm at this current needs a larger saturation voltage than the headroom allows. The VRA buffer (78 e, the thermal noise of its input pair at 1 uA a side) and S1 with S2 (80 e) are over their budget lines, which keeps the 200 e stretch out of reach.
 
+Noise against the 200 e stretch
+-------------------------------
+
+On the extracted core with the four-segment units the enc bench gives 232.9, 237.6 and 241.3 e at tt, ss and ff (the clean-clone run that the README names). At tt the detector gives 102 e, Mf 120 e, the branch 27 e and M1 38 e, and the CSA amplifier (85 e), the other bias and shaper devices (73 e), S1 (63 e), the VRA buffer (54 e) and S2 (51 e) are over their budget lines. The plan's own budget, with every block on its line, comes to 186 e at tt and 211 e at ss, where the shaping is 1.28 times slower and every parallel term grows by its square root, so the 200 e stretch is out of reach at ss even on budget. Two changes were run at tt for their noise, and neither was kept (``signoff sim signoff/citrel.toml enc --corner tt`` on a copy):
+
+- The VRA buffer's third attempt above (4 uA in the pair, 30 uA of sink, a 3 kohm zero resistor): the buffer's share fell from 54 to 49 e and the total to 229.7 e. It misses the buffer's 60 deg row at ff.
+- S1's mirror load at 16 times the area (w=8 l=4 for w=2 l=1, the same W/L): S1's share fell from 63 to 60 e and the total to 232.6 e, and S1's phase margin at tt from 75 to 67 deg. S1's noise is not its load's 1/f noise.
+
 Silent poly resistors in .noise
 -------------------------------
 
