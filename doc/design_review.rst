@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
      - Sink, load and cascode gates behind 25 Mohm and 10 to 20 pF, bypassed while FRST is high. Sink w=224 l=4 and load l=4 for their 1/f noise.
-     - enc bench with the breakdown by block, run at tt, ss and ff on the extracted core: 230, 234 and 240 e. The CSA amplifier (84 e at tt), the VRA buffer (54 e), S1 (63 e) and S2 (51 e) stay over their budget lines, so the 200 e stretch is missed.
+     - enc bench with the breakdown by block, run at tt, ss and ff on the extracted core: 233, 238 and 241 e. The CSA amplifier (85 e at tt), the VRA buffer (54 e), S1 (63 e) and S2 (51 e) stay over their budget lines, so the 200 e stretch is missed; the plan's own budget gives 211 e at ss, and two further changes run for their noise (design notes, noise against the 200 e stretch) came to 229.7 and 232.6 e at tt.
    * - F2
      - .noise leaves every res_xhigh_po silent, so the ENC misses about 54 e.
      - major
