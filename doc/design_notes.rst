@@ -76,7 +76,7 @@ In the pulse bench at tt the pulse at 300 us, while CSAOUT still slews down from
 CSAOUT saturated by a rising supply
 -----------------------------------
 
-When VDD rises after FRST has fallen, IN must follow it and the charge amplifier pushes about ten times the supply change onto CSAOUT. A 100 mV step at tt drove CSAOUT from 0.63 V to 1.78 V with VDD at 1.9 V, and it was still at 1.63 V 270 us later, since only the leakage recharges IN once the feedback transistor is off. The bias block now compares CSAOUT with a divider tap at 0.86 VDD and holds BIASOK low while CSAOUT is above it, with 28 to 39 mV of hysteresis and a 0.24 us minimum low time, so the sequencer restarts and FRST ties IN to CSAOUT again. In block runs with an ideal stand-in for the sequencer, BIASOK fell 92 to 233 ns after the crossing at every corner and CSAOUT returned to the IN level, with no trip at FRST release or on a 15 fC pulse. The threshold sits only 96 mV below the railed CSAOUT at ss, so a step of less than about 90 mV is not caught there. These runs are not part of the project's benches; the whole-circuit supply ramp and step are still to be added.
+When VDD rises after FRST has fallen, IN must follow it and the charge amplifier pushes about ten times the supply change onto CSAOUT. A 100 mV step at tt drove CSAOUT from 0.63 V to 1.78 V with VDD at 1.9 V, and it was still at 1.63 V 270 us later, since only the leakage recharges IN once the feedback transistor is off. The bias block now compares CSAOUT with a divider tap at 0.86 VDD and holds BIASOK low while CSAOUT is above it, with 28 to 39 mV of hysteresis and a 0.24 us minimum low time, so the sequencer restarts and FRST ties IN to CSAOUT again. In block runs with an ideal stand-in for the sequencer, BIASOK fell 92 to 233 ns after the crossing at every corner and CSAOUT returned to the IN level, with no trip at FRST release or on a 15 fC pulse. The threshold sits only 96 mV below the railed CSAOUT at ss, so a step of less than about 90 mV is not caught there. These runs are not part of the project's benches; the whole-circuit supply bench below runs the ramp and the step.
 
 Noise of the charge amplifier's reference chain
 -----------------------------------------------
@@ -283,6 +283,17 @@ The pulse bench forced 10 ns time points from 204.5 us to the end of its run at 
 A clean clone's ``.ci/run`` with the trains passed in 1722 s (29 minutes): the rows took 1302 s and the faults 376 s, almost all of it the shaper fault's pulse run at tt. Of the rows' 7908 s of CPU, the 44 trim runs took 2993 s, the three wake-up runs 523 to 689 s, the three pulse runs 1381 s together and the power run 435 s. Signoff started the wake-up runs 10 minutes in, and the last of them ended the rows.
 
 The next clean-clone run, with the model bench, its fault and the shorter tick, took 2559 s (rows 2015 s, faults 494 s) while the three supply runs each held a core, so it gives no figure for CI's time alone.
+
+Supply ramp and step
+--------------------
+
+``benches/supply.sp`` (``make supply``, from ``supply/citrel.toml``) runs the whole circuit on the extracted four-segment core with EN high while VDD ramps from 0 over 2 ms, then steps it up by 100 mV 450 us after the ramp's end, with 10 fC pulses 210 and 410 us after each. One corner takes 1.6 to 2.1 hours of CPU (5916, 7644 and 7724 s at ss, tt and ff), so it runs outside CI. Its first full runs, at tt, ss and ff, gave:
+
+- ss: READY 86 us after the ramp's end, the pulse at 210 us within 1 % (ramp 210.01 us, met). The step tripped the saturation detector 0.13 us after it and the sequencer restarted, but at FRST's release 99 us later the detector tripped again, and READY came 292 us after the step, so the step row gives 410.01 us (missed). READY stayed high for 0.11 us while CSAOUT was above 0.86 VDD (missed, against 0).
+- ff: READY 127 us after the ramp's end and 92 us after the step (210.01 us for both, met), and READY high for 0.056 us while CSAOUT was above 0.86 VDD (missed).
+- tt: no figure. The detector restarted the sequencer at 1356, 1498, 1634 and 1770 us while VDD was still rising, FRST then stayed high and BIASOK low from 1817 us to the end of the run, while CSAOUT sat steady at 0.94 to 1.12 V, below 0.86 VDD, until the step. The post script stops, since READY is not high at the reference pulse.
+
+In every restart after the first ones, and in the restarts after the step, CSAOUT oscillated at about 8 MHz with 0.5 to 1.3 V of swing (ss) while FRST held IN to it; the first restarts of the ramp (VDD below 1.5 V at tt and ss, 1.7 V at ff) and the FRST of the wakeup bench at each corner's supply are steady. The oscillation crosses the detector's threshold, which explains the second trip at ss. READY's time high above the threshold is the detector's own delay (92 to 233 ns in the bias block's runs), so a zero needs the detector to act before CSAOUT reaches 0.86 VDD, or READY gated by it directly. These runs are the bench's first; the cause of the oscillation in reset and of the stuck BIASOK at tt is open (``signoff/pending``, supply_ramp).
 
 Error-and-noise model
 ---------------------

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A supply ramp with EN high powers the flops up in any state.
      - major
      - BIASOK from the bias block holds the sequencer in reset.
-     - seq_tb bench with BIASOK low at time zero, run (no unknown output). The whole-circuit supply bench (``make supply``, outside CI) is built; its full runs had not finished, so it has no figure yet (``signoff/pending``).
+     - seq_tb bench with BIASOK low at time zero, run (no unknown output). The whole-circuit supply bench (``make supply``, outside CI), run at tt, ss and ff: READY 86 and 127 us after the ramp at ss and ff, but at tt READY never rose, with BIASOK held low from 1817 us on, which is open (``signoff/pending``, supply_ramp).
    * - R9
      - A full 16-code trim scan on every trim run costs 12 to 24 minutes of CI.
      - major
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major
      - The bias block holds BIASOK low while CSAOUT is above 0.86 VDD, so the sequencer restarts and FRST ties IN to CSAOUT again.
-     - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply bench (``make supply``) holds the time READY is high while CSAOUT is above 0.86 VDD to zero; its full runs had not finished, so it has no figure yet.
+     - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply bench (``make supply``), run at tt, ss and ff: READY stayed high for 0.11 us at ss and 0.056 us at ff while CSAOUT was above 0.86 VDD (the detector's delay, against zero), the step's recovery took 292 us at ss and 92 us at ff, and CSAOUT oscillated at about 8 MHz in the restarts' FRST; open (``signoff/pending``, supply_ramp).
    * - F1
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
