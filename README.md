@@ -45,7 +45,7 @@ All figures are from the channel with the drawn core extracted (capacitance only
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The whole-circuit supply bench (`make supply`, outside CI) ran once at each corner on the same circuits: after the 2 ms ramp READY came in time at ss and ff (210 us to a settled pulse), but at tt it never rose, the step's recovery took 410 us at ss, READY stayed high for 0.056 to 0.11 us while CSAOUT was above 0.86 VDD, and CSAOUT oscillated while FRST held IN to it in the later restarts; `doc/design_notes.rst` ("Supply ramp and step") gives the runs, and the item is open. The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
@@ -98,6 +98,7 @@ make check
 | `make model CORNER=tt` | runs the model's block simulations at one corner through `signoff sim`, fits the error-and-noise model, compares it with the transistors, and writes its parameters to build/model/CORNER/parameters.json |
 | `make spectrum` | runs the model fitted at tt (first `make model CORNER=tt` when build/model/tt/parameters.json is missing) over 10^5 pulses of a Cs-137 source with an Am-241 test line at 10 /s and 10^5 /s and at 0.1 and 1 nA, and writes the pulse-height spectrum, its table and the line's FWHM to build/spectrum, outside CI |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run` of the channel in build/signoff/citrel, the model's parameters in build/model/tt and the spectrum in build/spectrum |
+| `make supply` | the whole circuit through a 2 ms supply ramp with EN high and a 100 mV step, at tt, ss and ff from `supply/citrel.toml`, outside CI (1.6 to 2.1 hours of CPU a corner); its runs in build/supply feed the datasheet's supply table |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and process ranges, from `crossings/citrel.toml`, outside CI |
 | `make test` | the Python unit tests |
 | `make layout` | draws the core into build/gds/citrel_core.gds |
