@@ -282,7 +282,7 @@ The pulse bench forced 10 ns time points from 204.5 us to the end of its run at 
 
 A clean clone's ``.ci/run`` with the trains passed in 1722 s (29 minutes): the rows took 1302 s and the faults 376 s, almost all of it the shaper fault's pulse run at tt. Of the rows' 7908 s of CPU, the 44 trim runs took 2993 s, the three wake-up runs 523 to 689 s, the three pulse runs 1381 s together and the power run 435 s. Signoff started the wake-up runs 10 minutes in, and the last of them ended the rows.
 
-The next clean-clone run, with the model bench, its fault and the shorter tick, took 2559 s (rows 2015 s, faults 494 s) while the three supply runs each held a core, so it gives no figure for CI's time alone.
+The next clean-clone run, with the model bench, its fault and the shorter tick, took 2559 s (rows 2015 s, faults 494 s) while the three supply runs each held a core, so it gives no figure for CI's time alone. With the four-segment units, the model bench and the supply bench's datasheet table, a clean-clone run alone on the machine took 1720 s (rows 1283 s, faults 374 s).
 
 Supply ramp and step
 --------------------

@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A clean-clone run with the channel benches on the extracted core took 42 minutes, against 28 on the schematic and CI's 30, and its stability bench at ss gave no figure.
      - major
      - The channel benches now simulate the extracted core (without its tied-off dummies). The clocked benches use KLU (18 % faster on the pulse bench at tt, with the same gain and peaking time) and the wake-up run ends at its second pulse. The trim search, the trim sweep and the INL bench charge the channel with a train of pulses from one wake-up, and the pulse bench forces fine time points only around its pulse. See L4 and L5 for the stability bench.
-     - Clean-clone ``.ci/run`` on the extracted core (README): 34 and 39 minutes before the trains, 29 minutes (1722 s) with them, and 43 minutes (2559 s) with the model while three supply runs shared the machine.
+     - Clean-clone ``.ci/run`` on the extracted core (README): 34 and 39 minutes before the trains, 29 minutes (1722 s) with them, 43 minutes (2559 s) with the model while three supply runs shared the machine, and 29 minutes (1720 s) alone with the four-segment units and the model.
    * - L4
      - On the extracted core the charge amplifier's phase margin at ss fell to 58 deg against 60: FB's wiring under the capacitors adds to the follower's pole, and the 8.5 um pole capacitor had leaned on an estimated 100 fF of wire on CSAOUT.
      - major

@@ -19,7 +19,7 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 24 December 2026 on the commit that gives the VRA buffer's open item its figures. That run took 2559 s while three whole-circuit supply runs shared the machine; the run before it, on the commit that first charged the analog channel with a pulse train, took 1722 s (29 minutes) alone, with the same figures. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 25 December 2026 on the commit that records the charge amplifier's oscillation in the restart's reset, with the four-segment feedback units. That run took 1720 s (29 minutes) alone on the machine, with its rows in 1283 s and its three faults in 374 s; a check run of the same circuits, made while three supply runs shared the machine, took 2427 s and gave the same figures. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
