@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, and the drawing of the core added L1 to L7. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, and the first whole-circuit supply runs added S1. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - A met2 tail of the IN line, 9 x 2.44 um, under the FB plane in IN's own unit brings IN to FB to 8.03 fF, a twentieth of SUM's.
      - branch bench on the extracted core at tt, run: 2.14 % (1.84 % on the schematic); the row stays open (F3).
+   * - S1
+     - After a supply step (and in the later restarts of a supply ramp) the charge amplifier oscillates at about 8 MHz while FRST holds IN to CSAOUT, with FOLD swinging from 0.007 to 1.73 V at ss; the detector trips again at FRST's release, and at tt READY never rose after the ramp.
+     - blocking
+     - Not yet fixed. An ideal 100 pF on the regulated cascode booster's output, in a diagnostic copy, stops it, so the booster's loop takes part.
+     - supply bench (``make supply``), run at tt, ss and ff; the shortened copies at ss named in the design notes, run. Open (``signoff/pending``, supply_ramp).
    * - M1
      - A model fitted only to the channel's own output would agree with the transistors by construction, and a slip in a block could leave it agreeing with a wrong circuit.
      - major
