@@ -293,7 +293,7 @@ Supply ramp and step
 - ff: READY 127 us after the ramp's end and 92 us after the step (210.01 us for both, met), and READY high for 0.056 us while CSAOUT was above 0.86 VDD (missed).
 - tt: no figure. The detector restarted the sequencer at 1356, 1498, 1634 and 1770 us while VDD was still rising, FRST then stayed high and BIASOK low from 1817 us to the end of the run, while CSAOUT sat steady at 0.94 to 1.12 V, below 0.86 VDD, until the step. The post script stops, since READY is not high at the reference pulse.
 
-In every restart after the first ones, and in the restarts after the step, CSAOUT oscillated at about 8 MHz with 0.5 to 1.3 V of swing (ss) while FRST held IN to it; the first restarts of the ramp (VDD below 1.5 V at tt and ss, 1.7 V at ff) and the FRST of the wakeup bench at each corner's supply are steady. The oscillation crosses the detector's threshold, which explains the second trip at ss. READY's time high above the threshold is the detector's own delay (92 to 233 ns in the bias block's runs), so a zero needs the detector to act before CSAOUT reaches 0.86 VDD, or READY gated by it directly. A copy of the bench with a 20 us ramp and the step 300 us after it (the same deck with more nodes written out, ``signoff sim supply/citrel.toml supply --corner ss`` on a copy, 1868 s of CPU) repeats the ss case: READY at 216 us, the step's restart at 320 us, the second trip at FRST's release at 419 us. In the first FRST of that run (9 to 122 us) FOLD, M1's drain, sits at 0.608 V and CSAOUT within 13 mV. In the restart's FRST FOLD swings between 0.007 and 1.73 V, CSAOUT between 0.46 and 1.34 V and IN between 0.94 and 1.22 V at about 8 MHz, for the whole 99 us. The charge amplifier with its reset closed thus has an oscillation besides its working point, which the first, gentle wake-up does not start and the restart from a railed CSAOUT does. The stability bench's small-signal margins do not show it. A second copy, with the step 230 us after a 20 us ramp and an ideal 100 pF added from the booster's output CASG to VSS (a diagnostic change to a copy, not a design), gives a steady restart: through the step's FRST CSAOUT sits at 1.026 V, FOLD at 0.609 V and CASG at 1.366 V, and the run took 417 s of CPU against 1868 s. Slowing the regulated cascode's booster therefore stops the oscillation, so the booster's loop takes part in it. These runs are the bench's first; a booster that is stable from a railed start, and why BIASOK stayed low at tt, are open (``signoff/pending``, supply_ramp). The next step is the booster loop opened in reset, and the charge amplifier alone in reset started from a railed CSAOUT.
+In every restart after the first ones, and in the restarts after the step, CSAOUT oscillated at about 8 MHz with 0.5 to 1.3 V of swing (ss) while FRST held IN to it; the first restarts of the ramp (VDD below 1.5 V at tt and ss, 1.7 V at ff) and the FRST of the wakeup bench at each corner's supply are steady. The oscillation crosses the detector's threshold, which explains the second trip at ss. READY's time high above the threshold is the detector's own delay (92 to 233 ns in the bias block's runs), so a zero needs the detector to act before CSAOUT reaches 0.86 VDD, or READY gated by it directly. A copy of the bench with a 20 us ramp and the step 300 us after it (the same deck with more nodes written out, ``signoff sim supply/citrel.toml supply --corner ss`` on a copy, 1868 s of CPU) repeats the ss case: READY at 216 us, the step's restart at 320 us, the second trip at FRST's release at 419 us. In the first FRST of that run (9 to 122 us) FOLD, M1's drain, sits at 0.608 V and CSAOUT within 13 mV. In the restart's FRST FOLD swings between 0.007 and 1.73 V, CSAOUT between 0.46 and 1.34 V and IN between 0.94 and 1.22 V at about 8 MHz, for the whole 99 us. The charge amplifier with its reset closed thus has an oscillation besides its working point, which the first, gentle wake-up does not start and the restart from a railed CSAOUT does. The stability bench's small-signal margins do not show it. A second copy, with the step 230 us after a 20 us ramp and an ideal 100 pF added from the booster's output CASG to VSS (a diagnostic change to a copy, not a design), gives a steady restart: through the step's FRST CSAOUT sits at 1.026 V, FOLD at 0.609 V and CASG at 1.366 V, and the run took 417 s of CPU against 1868 s. Slowing the regulated cascode's booster therefore stops the oscillation, so the booster's loop takes part in it. The same copy without the capacitor (824 s of CPU) oscillates through the step's FRST as before, with CASG swinging from -0.05 to 1.43 V and FOLD from 0.006 to 1.65 V, so the booster slams between its rails in each cycle. These runs are the bench's first; a booster that is stable from a railed start, and why BIASOK stayed low at tt, are open (``signoff/pending``, supply_ramp). The next step is the booster loop opened in reset, and the charge amplifier alone in reset started from a railed CSAOUT.
 
 Error-and-noise model
 ---------------------
