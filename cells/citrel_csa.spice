@@ -43,6 +43,11 @@ XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 as=64.96 ad=64.9
 XNCASC CSAOUT CASG FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XNBOOST CASG FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XPBOOST CASG IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* booster compensation, 2 pF of gate
+* On the cascode's gate alone the booster's loop crossed at 40 MHz with 23 to 30 deg, against
+* FOLD's pole, and after a railed start it kept the amplifier oscillating at 8 MHz through the reset.
+* 2 pF puts its crossing near 2 MHz with almost 90 deg; l=8 keeps the channel's own RC above 50 MHz.
+XCBOOST VSS CASG VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=8 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * power-down
 * CSAOUT goes to VDD, so M1 sees Vsg = 0 once the reset switch ties IN to it.
