@@ -32,7 +32,7 @@ Cload OUT 0 2p
 xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
 xcsa FOLD CSADRIVE IBCSA EN FRST VDD 0 citrel_csa
 xshaper SUM S1DRIVE S1OUT S2DRIVE OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
-xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
+xbias EN FRST SETTLE IN CSAOUT FOLD SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
 * routes between the core and the other blocks
 xroutes CSAOUT SUM VGF 0 citrel_routes
 

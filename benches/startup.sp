@@ -1,5 +1,8 @@
 citrel bias start-up
 
+* The charge amplifier is not in this bench, so FOLD is tied to VSS, where the fast
+* saturation sense stays clear.
+
 * supply ramp from 0 with EN and FRST tied high
 Vsupply_a vdd_a 0 pwl(0 0 20u {vdd})
 Vmeter_a vdd_a meter_a 0
@@ -16,7 +19,7 @@ Vcsa_a csa_a 0 pwl(0 0 20u {0.67*vdd})
 Csum_a SUM_a 0 2p
 Rs1_a S1OUT_a s1_a 10k
 Vs1_a s1_a 0 pwl(0 0 20u {0.444*vdd})
-Xbias_a vdd_a vdd_a 0 IN_a CSAOUT_a SUM_a S1OUT_a VGF_a VGF_a VRA_a VRA_a VR1_a IBCSA_a IBSH_a BIASOK_a vdd_a 0 citrel_bias
+Xbias_a vdd_a vdd_a 0 IN_a CSAOUT_a 0 SUM_a S1OUT_a VGF_a VGF_a VRA_a VRA_a VR1_a IBCSA_a IBSH_a BIASOK_a vdd_a 0 citrel_bias
 
 * EN rising at 10 us on a settled supply, FRST held high
 Vsupply_b vdd_b 0 {vdd}
@@ -37,7 +40,7 @@ Vcsa_b csa_b 0 {0.67*vdd}
 Csum_b SUM_b 0 2p
 Rs1_b S1OUT_b s1_b 10k
 Vs1_b s1_b 0 {0.444*vdd}
-Xbias_b EN_b FRST_b 0 IN_b CSAOUT_b SUM_b S1OUT_b VGF_b VGF_b VRA_b VRA_b VR1_b IBCSA_b IBSH_b BIASOK_b vdd_b 0 citrel_bias
+Xbias_b EN_b FRST_b 0 IN_b CSAOUT_b 0 SUM_b S1OUT_b VGF_b VGF_b VRA_b VRA_b VR1_b IBCSA_b IBSH_b BIASOK_b vdd_b 0 citrel_bias
 
 .control
 save vdd_a vdd_b BIASOK_a BIASOK_b EN_b i(Vmeter_a) i(Vmeter_b)

@@ -6,7 +6,7 @@
 xcore IN CSAOUT SUM VGF FOLD VDD VSS citrel_core
 xcsa FOLD CSAOUT IBCSA EN FRST VDD VSS citrel_csa
 xshaper SUM S1OUT S1OUT OUT OUT VR1 VRA IBSH EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS citrel_shaper
-xbias EN FRST SETTLE IN CSAOUT SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD VSS citrel_bias
+xbias EN FRST SETTLE IN CSAOUT FOLD SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD VSS citrel_bias
 
 * routes between the drawn core and the other blocks
 xroutes CSAOUT SUM VGF VSS citrel_routes

@@ -1,7 +1,7 @@
 * citrel bias generator
 
 * The level above ties VGFDRIVE to VGF and VRADRIVE to VRA; the stability bench opens the loops there.
-.subckt citrel_bias EN FRST SETTLE IN CSAOUT SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD VSS
+.subckt citrel_bias EN FRST SETTLE IN CSAOUT FOLD SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD VSS
 
 * control inverters
 XENN enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -41,8 +41,10 @@ XOK3 BIASOK good_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps
 XOK4 BIASOK enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XOK5 nor_mid good_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XOK6 nor_low enable_n nor_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
-XOK7 BIASOK saturated nor_low VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XOK9 nor_fast fast_saturated nor_low VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XOK7 BIASOK saturated nor_fast VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XOK8 BIASOK saturated VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XOK10 BIASOK fast_saturated VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * saturation detector, 1 uA
 * CSAOUT above 0.86 VDD means the amplifier has railed after a supply rise with FRST low.
@@ -72,6 +74,24 @@ XSO4 csa_clear saturation_hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=
 XSO5 csa_clear saturation_hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XSO6 saturated csa_clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSO7 saturated csa_clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* fast saturation sense on FOLD
+* After a supply step M1's current jumps above the folding sink's, the cascode cuts off and FOLD
+* rises by most of a volt within 10 ns, while CSAOUT takes 15 to 25 ns to reach 0.86 VDD, and the
+* slow detector 60 to 110 ns more. The charge's own polarity moves IN up and FOLD down, so no
+* pulse comes near this threshold.
+* XSF1 is the booster (w=8 l=2, 2 uA, which sets FOLD) scaled by 1/16, so it carries 0.125 uA
+* at FOLD's working level, and the 1 uA pull-up (one XCP4 unit) trips it about 0.15 V above.
+* Both stay small, so that fold_sense falls within about 2 ns once FOLD is 0.4 V up.
+XSF1 fold_sense FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.15 ad=0.15 ps=1.6 pd=1.6
+XSF2 fold_sense bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* held low in power-down, where FOLD floats and the pull-up is off
+XSF4 fold_sense enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSF5 fast_saturated fold_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSF6 fast_saturated fold_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* The trip pulls BIASOK low at once through its own NOR input, and sets saturation_hold,
+* which keeps it low for the slow detector's hold time.
+XSF3 saturation_hold fold_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * detector power-down
 XSPD1 saturation_hold EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
