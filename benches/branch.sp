@@ -43,7 +43,7 @@ Cload OUT 0 2p
 * channel wired as citrel_analog, with the branch current sensed between core and shaper
 xcore IN CSAOUT SUMCORE VGF FOLD VDD 0 citrel_core
 Vbranch SUMCORE SUM 0
-xcsa FOLD CSAOUT IBCSA EN FRST VDD 0 citrel_csa
+xcsa FOLD CSAOUT IBCSA EN FRST VDD 0 CASG CASG citrel_csa
 xshaper SUM S1OUT S1OUT OUT OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT FOLD SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
 * routes between the core and the other blocks

@@ -30,13 +30,14 @@ Cload OUT 0 2p
 
 * channel wired as citrel_analog, with each loop opened at its amplifier's output
 xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
-xcsa FOLD CSADRIVE IBCSA EN FRST VDD 0 citrel_csa
+xcsa FOLD CSADRIVE IBCSA EN FRST VDD 0 BSTDRIVE CASG citrel_csa
 xshaper SUM S1DRIVE S1OUT S2DRIVE OUT VR1 VRA IBSH EN T0 T1 T2 T3 VDD 0 citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT FOLD SUM S1OUT VGFDRIVE VGF VRADRIVE VRA VR1 IBCSA IBSH BIASOK VDD 0 citrel_bias
 * routes between the core and the other blocks
 xroutes CSAOUT SUM VGF 0 citrel_routes
 
 * double-injection probes, closed at DC
+* The booster's probe sits between its output and the cascode's gate, inside the CSA's own loop.
 Vpcsa CSADRIVE CSAOUT dc 0 ac 0
 Ipcsa 0 CSADRIVE dc 0 ac 0
 Vps1 S1DRIVE S1OUT dc 0 ac 0
@@ -47,6 +48,8 @@ Vpvgf VGFDRIVE VGF dc 0 ac 0
 Ipvgf 0 VGFDRIVE dc 0 ac 0
 Vpvra VRADRIVE VRA dc 0 ac 0
 Ipvra 0 VRADRIVE dc 0 ac 0
+Vpbst BSTDRIVE CASG dc 0 ac 0
+Ipbst 0 BSTDRIVE dc 0 ac 0
 
 * operating point by source stepping from near the working point, 1 Tohm from every node
 .options gminsteps=0 rshunt=1e12
@@ -81,10 +84,10 @@ echo "diag op 1e-9 in csaout sum s1out out vgf $&s1 $&s2 $&s3 $&s4 $&s5 $&s6"
 * The phase margin is read at the last unity crossing. Every loop is opened at 1 nA, and the
 * charge amplifier's loop again at 0.1 nA, where Mf conducts ten times less.
 set leak = 1e-9
-set loops = ( csa s1 s2 vgf vra csa )
-foreach index 1 2 3 4 5 6
+set loops = ( csa s1 s2 vgf vra bst csa )
+foreach index 1 2 3 4 5 6 7
   set loop = $loops[$index]
-  if $index = 6
+  if $index = 7
     set leak = 1e-10
     alter ileak dc = $leak
     op

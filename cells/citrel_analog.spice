@@ -4,7 +4,7 @@
 
 * blocks
 xcore IN CSAOUT SUM VGF FOLD VDD VSS citrel_core
-xcsa FOLD CSAOUT IBCSA EN FRST VDD VSS citrel_csa
+xcsa FOLD CSAOUT IBCSA EN FRST VDD VSS CASG CASG citrel_csa
 xshaper SUM S1OUT S1OUT OUT OUT VR1 VRA IBSH EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS citrel_shaper
 xbias EN FRST SETTLE IN CSAOUT FOLD SUM S1OUT VGF VGF VRA VRA VR1 IBCSA IBSH BIASOK VDD VSS citrel_bias
 

@@ -1,6 +1,8 @@
 * citrel charge amplifier
 
-.subckt citrel_csa FOLD CSAOUT IBCSA EN FRST VDD VSS
+* The level above ties CASGDRIVE, the booster's output, to CASG, the cascode's gate; the
+* stability bench opens the booster's loop there.
+.subckt citrel_csa FOLD CSAOUT IBCSA EN FRST VDD VSS CASGDRIVE CASG
 
 * enable inverter
 XINVP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -41,12 +43,13 @@ XNSINK FOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=28 as=64.96 ad=64.9
 * The booster holds FOLD at its own Vgs, so that CSAOUT's swing barely reaches M1's drain.
 * Without it the cascode set most of CSAOUT's conductance, and the DC gain that holds IN still.
 XNCASC CSAOUT CASG FOLD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XNBOOST CASG FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XPBOOST CASG IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNBOOST CASGDRIVE FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPBOOST CASGDRIVE IBCSA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * booster compensation, 2 pF of gate
-* On the cascode's gate alone the booster's loop crossed at 40 MHz with 23 to 30 deg, against
-* FOLD's pole, and after a railed start it kept the amplifier oscillating at 8 MHz through the reset.
-* 2 pF puts its crossing near 2 MHz with almost 90 deg; l=8 keeps the channel's own RC above 50 MHz.
+* On the cascode's gate alone the booster's loop crossed at 43 to 61 MHz with 23 to 34 deg,
+* against FOLD's pole, and after a railed start it kept the amplifier oscillating at 8 MHz
+* through the reset. 2 pF puts its crossing at 2 to 3 MHz with 87 to 88 deg, and leaves the
+* amplifier's own margin at 64 to 68 deg. At l=8 the channel's own RC is, by estimate, under 1 ns.
 XCBOOST VSS CASG VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=8 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * power-down
@@ -58,6 +61,6 @@ XPOFFOUT CSAOUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 XNOFFSINK SINKD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XLOFFS SINKD ENB VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XLOFFL IBCSA EN LOADG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFFBOOST CASG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFFBOOST CASGDRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends citrel_csa
