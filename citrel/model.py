@@ -25,7 +25,7 @@ class Parameters:
     temperature: float      # C
     vdd: float              # V
     cf: float               # feedback capacitance seen by the charge, Q / CSAOUT step
-    slope: float            # Mf subthreshold slope factor n
+    slope: float            # n, CSAOUT's drop over the drop of Mf's source FB (1 / the follower's gain)
     inner_ratio: float      # capacitance of the node between Mf's halves over Cf
     tau_csa: float          # charge amplifier rise
     ratio: float            # branch ratio N, charge into SUM over charge at IN
@@ -227,9 +227,11 @@ def lagged_exponential(times, values, taus=np.geomspace(0.2e-6, 3e-6, 121), lags
 def discharge(times, start, scale, ratio, tau):
     """CSAOUT's drop after a charge, and the drop of the node between Mf's halves.
 
-    Both halves of Mf are saturated in weak inversion with their gates at VGF. A drop V of
-    CSAOUT raises the lower half's current to IL exp(V / nUT), which first pulls the inner
-    node down by u, and only the upper half's current IL exp(u / nUT) returns Cf's charge:
+    Both halves of Mf are saturated in weak inversion with their gates at VGF and are driven
+    from their sources. A drop V of CSAOUT moves FB, the lower half's source, by V / n through
+    the follower, which raises the lower half's current to IL exp(V / nUT). That current first
+    pulls the inner node down by u (counted, like V, at CSAOUT), and only the upper half's
+    current IL exp(u / nUT) returns Cf's charge:
 
         Cf dV/dt = -IL (exp(u / nUT) - 1)
         ratio Cf du/dt = IL (exp(V / nUT) - exp(u / nUT))
@@ -261,6 +263,9 @@ def fit_discharge(runs, temperature, slopes=np.linspace(1.0, 2.5, 31), ratios=RA
     """n and the inner node's capacitance ratio that fit CSAOUT's drop at one or more leakages.
 
     Each run is (times from the charge, drop, starting drop, Cf / IL), so that tau = Cf n UT / IL.
+    The discharges alone set n and the ratio only as a pair at some corners (at ff the error
+    stays within 1 % from n = 1.0 to 2.0), so the model bench gives a single n, from the
+    follower, and the ratio alone is searched. An end of a search with more than one value fails.
     The ratios step by (10 / 0.03)^(1/30) from 0.03 to about 100: with the 64 um2 lower half the
     fit gives 7 to 15 Cf on the inner node.
     The model is stepped on an even grid from the charge and read at the samples' times.
@@ -279,7 +284,7 @@ def fit_discharge(runs, temperature, slopes=np.linspace(1.0, 2.5, 31), ratios=RA
     best = np.unravel_index(np.argmin(error), error.shape)
     if not np.isfinite(error[best]):
         raise FitError("no n and ratio model the discharge")
-    if best[0] in (0, len(scales) - 1) or best[1] in (0, len(ratios) - 1):
+    if any(size > 1 and index in (0, size - 1) for index, size in zip(best, error.shape)):
         raise FitError(f"the best fit (n {slopes[best[0]]:.3g}, ratio {ratios[best[1]]:.3g}) "
                        "lies at the end of the search")
     return float(slopes[best[0]]), float(ratios[best[1]]), float(math.sqrt(error[best] / len(runs)))

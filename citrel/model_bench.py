@@ -26,7 +26,7 @@ PRECISION = 10 * FEMTO
 CODES = {1: 7, 2: 0, 3: 15}
 NODE_LIMIT_MV = 5.0
 NODES = ("in", "xdut.csaout", "xdut.sum", "xdut.s1out", "out", "xdut.vgf")
-WAVES = ("xdut.csaout", "xdut.s1out", "out")
+WAVES = ("xdut.csaout", "xdut.s1out", "out", "xdut.xcore.fb")
 
 HEAD = """citrel model {title}
 .include {header}
@@ -105,7 +105,7 @@ def write_decks(folder, root):
                   cells=CELL_LIBRARY, root=root, waves=" ".join(f"v({node})" for node in WAVES))
     noise = HEAD.format(title="noise and 1 nA runs", leakage=HIGH_LEAKAGE, **common) + NOISE.format(
         nodes_op=" ".join(f"$&v({node})" for node in NODES),
-        saves=" ".join(f"v({node})" for node in NODES),
+        saves=" ".join(f"v({node})" for node in dict.fromkeys(NODES + WAVES)),
         node_measures="\n".join(f"meas tran {name} find v({node}) at=299.9u" for name, node in zip(names, NODES)),
         nodes_tran=" ".join(f"$&{name}" for name in names), **common)
     train = HEAD.format(title="0.1 nA runs", leakage=LOW_LEAKAGE, **common) + TRAIN.format(
@@ -196,6 +196,17 @@ def csa_window(times, csaout, pulse, stop):
     return plateau, rise, local[window], drop[window], local, drop
 
 
+def follower_slope(csa_step, fb_step):
+    """n of Mf's discharge: CSAOUT's step over FB's, the inverse of the follower's gain.
+
+    Mf's lower half is driven from its source FB, whose move after a charge is CSAOUT's times
+    the follower's gain, below one.
+    """
+    if not 0 < fb_step <= csa_step:
+        raise FitError(f"FB's step ({fb_step:.4g} V) must be positive and no larger than CSAOUT's ({csa_step:.4g} V)")
+    return csa_step / fb_step
+
+
 def s1_charge(local, s1, c1, tau1):
     """Charge into SUM from S1OUT, through C1 and R1."""
     integral = np.concatenate([[0.0], np.cumsum(0.5 * (s1[1:] + s1[:-1]) * np.diff(local))])
@@ -209,19 +220,20 @@ def fit(folder, temperature, vdd, text):
     if worst_mv > NODE_LIMIT_MV:
         raise FitError(f"the noise operating point is {worst_mv:.3g} mV from the transient's")
 
-    times_high, (csa_high, s1_high, out_high) = read_waves(os.path.join(folder, "model_high.txt"), 3)
-    times_low, (csa_low, s1_low, out_low) = read_waves(os.path.join(folder, "model_low.txt"), 3)
+    times_high, (csa_high, s1_high, out_high, _) = read_waves(os.path.join(folder, "model_high.txt"), 4)
+    times_low, (csa_low, s1_low, out_low, fb_low) = read_waves(os.path.join(folder, "model_low.txt"), 4)
 
     # charge amplifier and Mf, from CSAOUT after 10 fC at IN at both leakages
     start_low, tau_csa, fit_times_low, fit_drop_low, local_low, drop_low = csa_window(times_low, csa_low, 0, 19.5e-6)
     start_high, _, fit_times_high, fit_drop_high, local_high, drop_high = csa_window(times_high, csa_high, 0, 17.5e-6)
     cf = CHARGE / start_low
-    slope, inner_ratio, residual = model.fit_discharge([
+    slope = follower_slope(start_low, csa_window(times_low, fb_low, 0, 19.5e-6)[0])
+    _, inner_ratio, residual = model.fit_discharge([
         (fit_times_low, fit_drop_low, start_low, cf / LOW_LEAKAGE),
-        (fit_times_high, fit_drop_high, start_high, cf / HIGH_LEAKAGE)], temperature)
+        (fit_times_high, fit_drop_high, start_high, cf / HIGH_LEAKAGE)], temperature, slopes=np.array([slope]))
     sources["cf"] = "CSAOUT's step after 10 fC at IN, 0.1 nA"
-    sources["slope"] = "Mf's discharge of CSAOUT after 10 fC at IN, 0.1 and 1 nA"
-    sources["inner_ratio"] = sources["slope"]
+    sources["slope"] = "CSAOUT's step over FB's after 10 fC at IN, 0.1 nA"
+    sources["inner_ratio"] = "Mf's discharge of CSAOUT after 10 fC at IN, 0.1 and 1 nA, at that n"
     sources["tau_csa"] = "CSAOUT's delay to half its step at 0.1 nA"
 
     # S1 at three codes, from 200 fC out of SUM, over the pulse's first 4 us

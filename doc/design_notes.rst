@@ -293,14 +293,33 @@ Supply ramp and step
 - ff: READY 127 us after the ramp's end and 92 us after the step (210.01 us for both, met), and READY high for 0.056 us while CSAOUT was above 0.86 VDD (missed).
 - tt: no figure. The detector restarted the sequencer at 1356, 1498, 1634 and 1770 us while VDD was still rising, FRST then stayed high and BIASOK low from 1817 us to the end of the run, while CSAOUT sat steady at 0.94 to 1.12 V, below 0.86 VDD, until the step. The post script stops, since READY is not high at the reference pulse.
 
-In every restart after the first ones, and in the restarts after the step, CSAOUT oscillated at about 8 MHz with 0.5 to 1.3 V of swing (ss) while FRST held IN to it; the first restarts of the ramp (VDD below 1.5 V at tt and ss, 1.7 V at ff) and the FRST of the wakeup bench at each corner's supply are steady. The oscillation crosses the detector's threshold, which explains the second trip at ss. READY's time high above the threshold is the detector's own delay (92 to 233 ns in the bias block's runs), so a zero needs the detector to act before CSAOUT reaches 0.86 VDD, or READY gated by it directly. A copy of the bench with a 20 us ramp and the step 300 us after it (the same deck with more nodes written out, ``signoff sim supply/citrel.toml supply --corner ss`` on a copy, 1868 s of CPU) repeats the ss case: READY at 216 us, the step's restart at 320 us, the second trip at FRST's release at 419 us. In the first FRST of that run (9 to 122 us) FOLD, M1's drain, sits at 0.608 V and CSAOUT within 13 mV. In the restart's FRST FOLD swings between 0.007 and 1.73 V, CSAOUT between 0.46 and 1.34 V and IN between 0.94 and 1.22 V at about 8 MHz, for the whole 99 us. The charge amplifier with its reset closed thus has an oscillation besides its working point, which the first, gentle wake-up does not start and the restart from a railed CSAOUT does. The stability bench's small-signal margins do not show it. A second copy, with the step 230 us after a 20 us ramp and an ideal 100 pF added from the booster's output CASG to VSS (a diagnostic change to a copy, not a design), gives a steady restart: through the step's FRST CSAOUT sits at 1.026 V, FOLD at 0.609 V and CASG at 1.366 V, and the run took 417 s of CPU against 1868 s. Slowing the regulated cascode's booster therefore stops the oscillation, so the booster's loop takes part in it. The same copy without the capacitor (824 s of CPU) oscillates through the step's FRST as before, with CASG swinging from -0.05 to 1.43 V and FOLD from 0.006 to 1.65 V, so the booster slams between its rails in each cycle. These runs are the bench's first; a booster that is stable from a railed start, and why BIASOK stayed low at tt, are open (``signoff/pending``, supply_ramp). The next step is the booster loop opened in reset, and the charge amplifier alone in reset started from a railed CSAOUT.
+In every restart after the first ones, and in the restarts after the step, CSAOUT oscillated at about 8 MHz with 0.5 to 1.3 V of swing (ss) while FRST held IN to it; the first restarts of the ramp (VDD below 1.5 V at tt and ss, 1.7 V at ff) and the FRST of the wakeup bench at each corner's supply are steady. The oscillation crosses the detector's threshold, which explains the second trip at ss. READY's time high above the threshold is the detector's own delay (92 to 233 ns in the bias block's runs), so a zero needs the detector to act before CSAOUT reaches 0.86 VDD, or READY gated by it directly. A copy of the bench with a 20 us ramp and the step 300 us after it (the same deck with more nodes written out, ``signoff sim supply/citrel.toml supply --corner ss`` on a copy, 1868 s of CPU) repeats the ss case: READY at 216 us, the step's restart at 320 us, the second trip at FRST's release at 419 us. In the first FRST of that run (9 to 122 us) FOLD, M1's drain, sits at 0.608 V and CSAOUT within 13 mV. In the restart's FRST FOLD swings between 0.007 and 1.73 V, CSAOUT between 0.46 and 1.34 V and IN between 0.94 and 1.22 V at about 8 MHz, for the whole 99 us. The charge amplifier with its reset closed thus has an oscillation besides its working point, which the first, gentle wake-up does not start and the restart from a railed CSAOUT does. The stability bench's small-signal margins do not show it. A second copy, with the step 230 us after a 20 us ramp and an ideal 100 pF added from the booster's output CASG to VSS (a diagnostic change to a copy, not a design), gives a steady restart: through the step's FRST CSAOUT sits at 1.026 V, FOLD at 0.609 V and CASG at 1.366 V, and the run took 417 s of CPU against 1868 s. Slowing the regulated cascode's booster therefore stops the oscillation, so the booster's loop takes part in it. The same copy without the capacitor (824 s of CPU) oscillates through the step's FRST as before, with CASG swinging from -0.05 to 1.43 V and FOLD from 0.006 to 1.65 V, so the booster slams between its rails in each cycle. These were the bench's first runs. The two entries below give the causes found since and the fixes kept, and the last one the bench's runs with them.
+
+Cascode booster's loop
+----------------------
+
+Two diagnostic decks on copies, run through ``signoff sim`` with the core's schematic, took the charge amplifier in reset apart. The first is the analog channel woken as in the fixture, with FRST held high to 100 us and CSAOUT forced to VDD through 100 ohm from 30 to 40 us, so that the reset starts from a railed CSAOUT as in a restart; it measures CSAOUT's and FOLD's range from 60 to 100 us (about 190 s of CPU a run). The second is the stability bench with FRST held high or low and a second probe pair between the booster's output and the cascode's gate, at 1 nA.
+
+- Forced and released, the amplifier oscillates at ss (CSAOUT 0.36 to 1.28 V, FOLD 0.006 to 1.51 V) and at tt (CSAOUT 0.56 to 1.41 V). IN does not follow CSAOUT through the minimum-size reset switch at 8 MHz: it sits near 0.85 V while CSAOUT swings, and FOLD alternates between 0 and 1.4 V, with CASG at 0 while FOLD is high.
+- The booster's own loop, opened at the cascode's gate, crossed at 43, 51 and 61 MHz with 22.7, 26.8 and 34.0 deg at ss, tt and ff in normal operation, and 30.3, -3.6 and -14.3 deg with FRST high. The amplifier's loop with FRST high (CSAOUT to IN through the reset switch, unity feedback) gave 33.1, -5.8 and -22.2 deg. These reset figures are at the DC solution with FRST held high, where VGF sits at 1.19 V against 0.47 V in a transient reset, so they describe the loop only roughly; the stability bench's own margins, with FRST low, were 64 to 68 deg and do not show the fault.
+- Variants at ss, each an addition in the diagnostic deck: an ideal 0.5 pF on CASG, a second reset switch pair of w=2 beside the first, or twice the booster's current each still oscillate; 1 or 2 pF on CASG, or 0.5 pF with the wider switch, give a steady reset that settles within 2 us of the release. 1 and 2 pF are steady at tt and ff too.
+- With 2 pF on CASG the booster's loop crosses at 2.1 to 3.1 MHz with 87 to 89 deg, in reset and in operation, the amplifier's loop in operation keeps 68.5 to 71.9 deg, and with FRST high it has 25.2 to 33.0 deg (at the same DC solution as above).
+
+Cause: the regulated cascode's booster had no compensation, so its loop crossed near FOLD's pole with little margin; a railed start drives it and the unity-feedback reset loop from rail to rail. Fix: XCBOOST, 2 pF of nfet gate (w=30 l=8) from CASG to VSS in ``cells/citrel_csa.spice``. The stability bench now opens the booster's loop too (row booster_stability, at least 60 deg): 87.4, 87.8 and 86.7 deg at tt, ss and ff on the extracted core, with the charge amplifier's margin at 64.7, 63.9 and 65.8 deg; the pulse bench at tt gives 59.99 mV/fC as before, and the wakeup bench at tt 208 us. The wider reset switch was not kept: it adds leakage and charge at IN and is not needed with the capacitor. The reset loop's margin with FRST high stays low at that DC solution; the transient resets of the supply bench below are its test.
+
+READY against a railed CSAOUT
+-----------------------------
+
+The saturation detector compares CSAOUT with 0.86 VDD, so READY can fall only after CSAOUT is already above the threshold, by the detector's delay. In a shortened copy of the supply bench (a 20 us ramp, the step 230 us later, 60 us after it, about 13 minutes of CPU, extracted core) with the capacitor above, a 100 mV step in 10 ns took CSAOUT to 0.86 VDD 22 ns after the step began at tt (and 22 and 18 ns at ss and ff), and READY fell 103, 134 and 76 ns after it: READY high for 81, 112 and 58 ns above the threshold. FOLD, however, rose from 0.587 to 0.77 V within 5 ns and to 1.0 V within 10 ns at tt: after the step M1's current exceeds the folding sink's, the cascode cuts off, and FOLD moves first. A signal charge moves IN up and so FOLD down.
+
+Fix: a fast sense on FOLD in ``cells/citrel_bias.spice``, which now takes FOLD as a port. XSF1 is the booster scaled by 1/16 (w=0.5 l=2), against a 1 uA pull-up from the bias core, so fold_sense falls once FOLD is about 0.15 V above its working level; an inverter drives a fourth input of the BIASOK NOR, and the sense also sets saturation_hold, so that the slow detector's hold keeps BIASOK low after it. fold_sense is held low in power-down. In the same shortened copy READY now falls 9, 8 and 11 ns after the step began at tt, ss and ff, before CSAOUT reaches 0.86 VDD, which at ff it then never does; READY's time high above the threshold is 0 at each corner. The bias start-up bench at tt (1.59 us), the power-down bench at ff (44.3 nA) and the power bench at tt (276.1 uW) give their figures as before.
 
 Error-and-noise model
 ---------------------
 
-``citrel/model.py`` describes the channel by its equations, and ``citrel/model_bench.py`` (the model bench, run by ``make model CORNER=tt``) fits it at one corner from two block runs and compares it with the transistors. A charge Q at IN steps CSAOUT by Q/Cf. Mf is two saturated subthreshold halves with their gates at VGF: the lower half's current IL exp(V/nUT) first pulls the node between the halves down, and only the upper half's current returns Cf's charge, which the model integrates as two coupled equations. The branch hands SUM N times the charge at once and N(1 + epsilon) times Mf's return. S1 is R1 || C1 with a lag for its own rise, Rp Cp and S2's band limit are two first-order sections, S2 has the gain g, and OUT is clipped at its ceiling. The trim code scales C1 and R1 C1 linearly. The baseline moves by 20 g R1 per ampere of leakage. The noise is an input charge density a/(2 pi f)^2 + b + c/f whose parallel term holds the detector's, Mf's and the branch's shot noise (2qIL, 2qIL and 2qIL/N) and a fitted rest, integrated over the model's own response.
+``citrel/model.py`` describes the channel by its equations, and ``citrel/model_bench.py`` (the model bench, run by ``make model CORNER=tt``) fits it at one corner from two block runs and compares it with the transistors. A charge Q at IN steps CSAOUT by Q/Cf. Mf is two saturated subthreshold halves with their gates at VGF, driven from their sources: a drop V of CSAOUT moves FB, the lower half's source, by V/n through the follower, so that the lower half's current IL exp(V/nUT) first pulls the node between the halves down, and only the upper half's current returns Cf's charge, which the model integrates as two coupled equations. The branch hands SUM N times the charge at once and N(1 + epsilon) times Mf's return. S1 is R1 || C1 with a lag for its own rise, Rp Cp and S2's band limit are two first-order sections, S2 has the gain g, and OUT is clipped at its ceiling. The trim code scales C1 and R1 C1 linearly. The baseline moves by 20 g R1 per ampere of leakage. The noise is an input charge density a/(2 pi f)^2 + b + c/f whose parallel term holds the detector's, Mf's and the branch's shot noise (2qIL, 2qIL and 2qIL/N) and a fitted rest, integrated over the model's own response.
 
-The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The second is the analog channel at 0.1 nA with a charge train: 10 fC at IN, 200 fC drawn out of SUM through a 10 fF capacitor at codes 7, 0 and 15 (the shaper alone), and 45 fC at IN for the ceiling. The parameters come from CSAOUT (Cf, n, the inner node, the amplifier's rise), from S1OUT after the charges out of SUM (C1, R1 C1 and S1's lag, by least squares over the first 4 us), from OUT against S1OUT for the same charge (g and the two time constants, by least squares over 3 us), from S1OUT after the charge at IN, turned back into the charge into SUM through C1 and R1 (N and epsilon), from OUT's baseline at both leakages, and from the input-referred noise. The bench prints each parameter with the run it came from.
+The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The second is the analog channel at 0.1 nA with a charge train: 10 fC at IN, 200 fC drawn out of SUM through a 10 fF capacitor at codes 7, 0 and 15 (the shaper alone), and 45 fC at IN for the ceiling. The parameters come from CSAOUT (Cf, the inner node, the amplifier's rise), from CSAOUT's step over FB's (n, the inverse of the follower's gain), from S1OUT after the charges out of SUM (C1, R1 C1 and S1's lag, by least squares over the first 4 us), from OUT against S1OUT for the same charge (g and the two time constants, by least squares over 3 us), from S1OUT after the charge at IN, turned back into the charge into SUM through C1 and R1 (N and epsilon), from OUT's baseline at both leakages, and from the input-referred noise. The bench prints each parameter with the run it came from.
 
 The clean-clone ``.ci/run`` that the README names (extracted core with the four-segment units, the other blocks as schematics) gives these figures. N is 20.00 to 20.09 and epsilon 0.43 to 1.36 %.
 
@@ -334,6 +353,7 @@ The model was not right at first, and each failure was found in the block runs:
 
 - With the 10 fF capacitor on ``xdut.sum`` in the same netlist, the working operating point at tt fell on a false solution of the poly resistors (OUT at 2.60 V, NEG2 at 53 V), although the capacitor carries no DC. The noise run is therefore a deck of its own, without it.
 - CSAOUT stays within 1 mV of its step for the first 2 us at 0.1 nA and only then returns, and at 1 nA it overshoots its baseline by 4 mV. A single exponential device fitted neither. The node between Mf's halves explains both: linearised, Mf returns a charge through 1 / (1 + s tau + s^2 r tau^2), which rings for r above 1/4; r fitted at 0.8 to 1.0 with the first units, and fits at 6.8 at tt and ss and 14.7 at ff with the four-segment lower halves, whose larger gate loads the node between the halves. The search for r first ended at 10, and at ff the best fit lay on that end, so the bench stopped there and the model row had no figure at ff; the search now runs on the same steps to about 100.
+- The discharges at 0.1 and 1 nA set n and r only as a pair. In the interim clean-clone run on the commit that adds the booster's row, the bench at ff stopped with its best fit at n = 1.0, the end of the search, and the model row had no figure at ff, while ``signoff sim`` of the model bench at ff on the commit before the fast saturation sense gave n = 1.2 and r = 14.7. The two runs' CSAOUT differ by under 0.3 mV. Profiled over n, the least error at ff stays between 5.70 and 5.76 % of the step from n = 1.0 to 1.5, each n with its own r (38.8 at 1.0, 5.6 at 1.5), and the 0.1 nA run alone is as flat; at tt and ss each run's profile varies by under 10 % over the same span, so the fitted n was never more than the argmin of a flat valley. Both halves of Mf are driven from their sources, where a subthreshold device's current goes as exp(-VS/UT) with no slope factor, and FB follows CSAOUT through the follower's gain a, so the model's n is 1/a. The bench now takes n as CSAOUT's step over FB's after the 10 fC charge (1.19, 1.20 and 1.19 at tt, ss and ff) and searches r alone (10.0, 8.2 and 14.7). The peak agrees within 0.06, 0.04 and 0.25 % at tt, ss and ff (``signoff sim`` of the model bench at each corner on the fast-sense circuit), against 0.05 to 0.34 % with the fitted pair.
 - S1OUT's tail, fitted from 0.5 to 8 us on a log scale, was pulled by the baseline's drift once the tail fell under a millivolt, and at ff the fitted C1 at code 15 came out twice its size; the model's gain at ff was then 24 % low. The fit now takes S1OUT's first 4 us by least squares.
 - g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it within 0.5 %. Ending the charge train's fine time points at 1.6 us rather than 2.5 us moved the fit a little (epsilon from 0.64 to 0.83 % and the model's gain from 60.11 to 60.05 mV/fC at tt), since the block runs use the same train.
 

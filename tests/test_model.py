@@ -45,6 +45,44 @@ def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
     assert found_ratio == pytest.approx(ratio, rel=0.3)
 
 
+@pytest.mark.parametrize("ratio", [0.5, 7.0])
+def test_discharge_fit_at_a_given_n_finds_the_inner_ratio(ratio):
+    # one n, as the model bench gives it from the follower, leaves the ratio alone to search
+    scale = 1.2 * model.thermal_voltage(27.0)
+    runs = []
+    for leakage, stop in ((1e-10, 19e-6), (1e-9, 4e-6)):
+        tau_per_volt = 100e-15 / leakage
+        grid = np.arange(0.0, stop, 5e-9)
+        drop, _ = model.discharge(grid, 0.1, scale, ratio, tau_per_volt * scale)
+        samples = np.linspace(0.3e-6, stop - 0.1e-6, 60)
+        runs.append((samples, np.interp(samples, grid, drop), 0.1, tau_per_volt))
+    found_slope, found_ratio, residual = model.fit_discharge(runs, 27.0, slopes=np.array([1.2]))
+    assert found_slope == 1.2
+    assert found_ratio == pytest.approx(ratio, rel=0.15)
+    assert residual < 0.03  # the ratios step by 21 %, so a ratio between two steps leaves about 1 %
+
+
+def test_discharge_fit_at_a_given_n_fails_at_the_end_of_the_ratios():
+    scale = 1.2 * model.thermal_voltage(27.0)
+    grid = np.arange(0.0, 19e-6, 5e-9)
+    drop, _ = model.discharge(grid, 0.1, scale, 500.0, 1e-3 * scale)
+    samples = np.linspace(0.3e-6, 18.9e-6, 60)
+    with pytest.raises(model.FitError, match="end of the search"):
+        model.fit_discharge([(samples, np.interp(samples, grid, drop), 0.1, 1e-3)], 27.0,
+                            slopes=np.array([1.2]))
+
+
+@pytest.mark.parametrize("csa_step, fb_step, slope", [(0.125, 0.1, 1.25), (0.1, 0.1, 1.0)])
+def test_follower_slope_is_the_inverse_of_the_followers_gain(csa_step, fb_step, slope):
+    assert model_bench.follower_slope(csa_step, fb_step) == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("fb_step", [0.0, -0.05, 0.15])
+def test_follower_slope_rejects_a_step_that_no_follower_gives(fb_step):
+    with pytest.raises(model.FitError):
+        model_bench.follower_slope(0.125, fb_step)
+
+
 def test_discharge_is_monotonic_with_a_small_inner_node_and_overshoots_with_a_large_one():
     # linearised, the return is 1 / (1 + s tau + s^2 ratio tau^2), damped below a ratio of 1/4
     grid = np.arange(0.0, 400e-6, 10e-9)
