@@ -97,6 +97,9 @@ def wakeup(folder):
     return {"wake_us": wake * 1e6}
 
 
+RAILED_START = 1e-6
+
+
 def supply(folder):
     log = os.path.join(folder, "run.log")
     columns = read_columns(os.path.join(folder, "supply_out.txt"), 8)
@@ -117,7 +120,10 @@ def supply(folder):
         amplitudes = figures.pulse_amplitudes(times, out, phase)
         print(f"diag {name}_pulses_mv " + " ".join(f"{1e3 * a:.4f}" for a in amplitudes))
         figures_by_phase[f"{name}_us"] = figures.ready_time(times, out, ready, rail, start, phase) * 1e6
-    railed = figures.railed_ready_time(times, ready, csaout, rail)
+    # Every level starts at 0 V with the supply, where the solver leaves READY a residue (1.9e-58 V
+    # at tt) above half of no supply. The count starts 1 us in, as the deck's crossing lists do.
+    begin = next((k for k, t in enumerate(times) if t >= RAILED_START), len(times))
+    railed = figures.railed_ready_time(times[begin:], ready[begin:], csaout[begin:], rail[begin:])
     return {**figures_by_phase, "railed_ready_us": railed * 1e6}
 
 

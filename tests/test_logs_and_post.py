@@ -112,11 +112,13 @@ def test_wakeup_fails_without_its_waveform(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def _write_supply(folder, log_lines, ready_at=(150e-6, 700e-6), small=(), railed=(), step=20e-9):
+def _write_supply(folder, log_lines, ready_at=(150e-6, 700e-6), small=(), railed=(), step=20e-9, zero_start=False):
     """A 1.8 V supply stepping to 1.9 V at 500 us, with 0.6 V pulses at 210, 410, 710 and 910 us.
 
     READY rises at each time of `ready_at` and falls at the step. A pulse whose time is in
     `small` is 2 % short. CSAOUT sits at 0.7 V, and at 1.8 V over each (start, stop) of `railed`.
+    With `zero_start` the first sample has no supply, READY at 1.9e-58 V and CSAOUT at 0.11 V,
+    as the supply bench's first sample at tt.
     """
     pulses = [210e-6, 410e-6, 710e-6, 910e-6]
     rows = []
@@ -127,6 +129,8 @@ def _write_supply(folder, log_lines, ready_at=(150e-6, 700e-6), small=(), railed
         csaout = 1.8 if any(start <= t < stop for start, stop in railed) else 0.7
         out = 0.3 + sum((0.588 if p in small else 0.6) * (t - p) / 1e-6 * math.exp(1 - (t - p) / 1e-6)
                         for p in pulses if t > p)
+        if zero_start and k == 0:
+            supply, ready, csaout = 0.0, 1.8584e-58, 0.111
         rows.append(f"{t:.6e} {out:.6e} {t:.6e} {ready:.6e} {t:.6e} {csaout:.6e} {t:.6e} {supply:.6e}\n")
     (folder / "supply_out.txt").write_text("".join(rows))
     (folder / "run.log").write_text("".join(line + "\n" for line in log_lines))
@@ -164,6 +168,19 @@ def test_supply_times_ready_over_a_railed_csaout(tmp_path, capsys):
     _write_supply(tmp_path, SUPPLY_LOG, railed=[(300e-6, 303e-6), (500e-6, 500.3e-6)])
     assert post.main(["supply", "--dir", str(tmp_path)]) == 0
     assert _supply_figures(capsys.readouterr().out)["railed_ready_us"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_supply_leaves_out_the_residue_at_no_supply(tmp_path, capsys):
+    _write_supply(tmp_path, SUPPLY_LOG, zero_start=True)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    assert _supply_figures(capsys.readouterr().out)["railed_ready_us"] == 0
+
+
+def test_supply_times_a_railed_csaout_from_1_us(tmp_path, capsys):
+    # READY high and CSAOUT railed from 0.5 to 3 us: the 2 us after the first microsecond count
+    _write_supply(tmp_path, SUPPLY_LOG, ready_at=(0.0, 700e-6), railed=[(0.5e-6, 3e-6)], zero_start=True)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    assert _supply_figures(capsys.readouterr().out)["railed_ready_us"] == pytest.approx(2.0, abs=0.03)
 
 
 def test_supply_fails_when_ready_never_rises_after_the_step(tmp_path, capsys):
