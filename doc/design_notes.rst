@@ -88,7 +88,7 @@ The enc bench gives 224, 236 and 217 e at tt, ss and ff (``signoff sim signoff/c
 Noise against the 200 e stretch
 -------------------------------
 
-On the extracted core with the four-segment units the enc bench gives 232.9, 237.6 and 241.3 e at tt, ss and ff (the clean-clone run that the README names). At tt the detector gives 102 e, Mf 120 e, the branch 27 e and M1 38 e, and the CSA amplifier (85 e), the other bias and shaper devices (73 e), S1 (63 e), the VRA buffer (54 e) and S2 (51 e) are over their budget lines. The plan's own budget, with every block on its line, comes to 186 e at tt and 211 e at ss, where the shaping is 1.28 times slower and every parallel term grows by its square root, so the 200 e stretch is out of reach at ss even on budget. Two changes were run at tt for their noise, and neither was kept (``signoff sim signoff/citrel.toml enc --corner tt`` on a copy):
+On the extracted core with the four-segment units the enc bench gives 232.9, 237.8 and 240.9 e at tt, ss and ff (the clean-clone run that the README names). At tt the detector gives 102 e, Mf 120 e, the branch 27 e and M1 38 e, and the CSA amplifier (85 e), the other bias and shaper devices (73 e), S1 (63 e), the VRA buffer (54 e) and S2 (51 e) are over their budget lines. The plan's own budget, with every block on its line, comes to 186 e at tt and 211 e at ss, where the shaping is 1.28 times slower and every parallel term grows by its square root, so the 200 e stretch is out of reach at ss even on budget. Two changes were run at tt for their noise, and neither was kept (``signoff sim signoff/citrel.toml enc --corner tt`` on a copy):
 
 - The VRA buffer's third attempt above (4 uA in the pair, 30 uA of sink, a 3 kohm zero resistor): the buffer's share fell from 54 to 49 e and the total to 229.7 e. It misses the buffer's 60 deg row at ff.
 - S1's mirror load at 16 times the area (w=8 l=4 for w=2 l=1, the same W/L): S1's share fell from 63 to 60 e and the total to 232.6 e, and S1's phase margin at tt from 75 to 67 deg. S1's noise is not its load's 1/f noise.
@@ -314,6 +314,16 @@ The saturation detector compares CSAOUT with 0.86 VDD, so READY can fall only af
 
 Fix: a fast sense on FOLD in ``cells/citrel_bias.spice``, which now takes FOLD as a port. XSF1 is the booster scaled by 1/16 (w=0.5 l=2), against a 1 uA pull-up from the bias core, so fold_sense falls once FOLD is about 0.15 V above its working level; an inverter drives a fourth input of the BIASOK NOR, and the sense also sets saturation_hold, so that the slow detector's hold keeps BIASOK low after it. fold_sense is held low in power-down. In the same shortened copy READY now falls 9, 8 and 11 ns after the step began at tt, ss and ff, before CSAOUT reaches 0.86 VDD, which at ff it then never does; READY's time high above the threshold is 0 at each corner. The bias start-up bench at tt (1.59 us), the power-down bench at ff (44.3 nA) and the power bench at tt (276.1 uW) give their figures as before.
 
+Supply runs with the fixes
+--------------------------
+
+``make supply`` at tt, ss and ff on the circuit with the booster's capacitor and the fast sense (extracted core) took 3806, 3415 and 3843 s of CPU, against 7644, 5916 and 7724 s when the amplifier oscillated in its restarts. Every restart's reset is steady. During the ramp the detector restarted the sequencer several times while VDD rose (FRST rising at 1355, 1498, 1634, 1770 and 1910 us at tt), and READY came 101, 122 and 133 us after the ramp's end at tt, ss and ff. The step cleared READY 10 ns after it began, before CSAOUT reached 0.86 VDD, and READY came back 192, 193 and 96 us after the step. The pulses 210 and 410 us after the ramp agree within 0.02 % (606.78 and 606.88 mV at tt), as do those after the step, so supply_ramp and supply_step are 210.01 us at each corner against 250, and READY's time high over a railed CSAOUT is 0 at each corner.
+
+The post script first counted 7.6e-55 and 1.0e-53 us of it at tt and ss: at the run's first sample VDD is 0, READY 1.9e-58 V and CSAOUT 0.11 V, so READY's residue counted as above half of no supply. The count now starts 1 us in, as the deck's crossing lists do, which the post script's tests cover with such a first sample.
+
+At ff the sequencer ran its restart after the step at twice the clock's rate: FRST for 49 us and SETTLE for 10 us, against 96 and 20 cycles. A copy of the shortened bench with the sequencer's nodes written out (``signoff sim`` at ff, extracted core) shows the count and the synchroniser flops changing at the falling edges of the gated clock as well as at the rising ones once VDD is at 2.0 V (1.9 V and the 100 mV step, at 70 C): the second synchroniser flop rose at 251.5004 us, half a cycle after its data, while its clock was still high. The restarts during the ramp at ff (at up to 1.9 V), those after the steps at tt and ss (1.9 and 1.8 V) and the wakeup bench at ff count one edge a cycle. 2.0 V is above the specification's supply range, and the step's figures still meet their limits there, but the cause inside the flops is not found and stays open (design review S2). A deck of the sequencer's netlist alone, run at ff without the benches' Gear integration and tolerance, miscounted at 1.9 V as well, so it says nothing about the channel and is not used.
+
+
 Error-and-noise model
 ---------------------
 
@@ -321,7 +331,7 @@ Error-and-noise model
 
 The first block run is the noise bench's deck with one 10 fC charge at 1 nA. The second is the analog channel at 0.1 nA with a charge train: 10 fC at IN, 200 fC drawn out of SUM through a 10 fF capacitor at codes 7, 0 and 15 (the shaper alone), and 45 fC at IN for the ceiling. The parameters come from CSAOUT (Cf, the inner node, the amplifier's rise), from CSAOUT's step over FB's (n, the inverse of the follower's gain), from S1OUT after the charges out of SUM (C1, R1 C1 and S1's lag, by least squares over the first 4 us), from OUT against S1OUT for the same charge (g and the two time constants, by least squares over 3 us), from S1OUT after the charge at IN, turned back into the charge into SUM through C1 and R1 (N and epsilon), from OUT's baseline at both leakages, and from the input-referred noise. The bench prints each parameter with the run it came from.
 
-The clean-clone ``.ci/run`` that the README names (extracted core with the four-segment units, the other blocks as schematics) gives these figures. N is 20.00 to 20.09 and epsilon 0.43 to 1.36 %.
+The clean-clone ``.ci/run`` that the README names (extracted core with the four-segment units, the compensated booster and the fast sense, the other blocks as schematics) gives these figures. N is 20.00 to 20.03 and epsilon 0.26 to 1.35 %.
 
 .. list-table::
    :header-rows: 1
@@ -333,21 +343,21 @@ The clean-clone ``.ci/run`` that the README names (extracted core with the four-
      - Transistors' ENC in the same run, e
    * - tt
      - 60.06
-     - 0.05
+     - 0.06
      - 224
      - 233
    * - ss
-     - 53.86
-     - 0.03
+     - 53.87
+     - 0.04
      - 228
      - 238
    * - ff
-     - 68.16
-     - 0.28
+     - 67.80
+     - 0.25
      - 233
      - 241
 
-The model's INL is below 0.004 % at every corner, against 0.02 to 0.21 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
+The model's INL is below 0.004 % at every corner, against 0.02 to 0.22 % on the transistors: its only nonlinearities are Mf's exponential, which reaches OUT only through epsilon, and the output's ceiling, so the INL that the inl bench measures comes from effects the model does not carry.
 
 The model was not right at first, and each failure was found in the block runs:
 
@@ -357,7 +367,7 @@ The model was not right at first, and each failure was found in the block runs:
 - S1OUT's tail, fitted from 0.5 to 8 us on a log scale, was pulled by the baseline's drift once the tail fell under a millivolt, and at ff the fitted C1 at code 15 came out twice its size; the model's gain at ff was then 24 % low. The fit now takes S1OUT's first 4 us by least squares.
 - g and the two time constants were first taken from the areas and the first two moments of S1OUT and OUT. S1OUT has a small slow tail, and the moments weighted it so that the peak was 1.8 to 4 % off. A least-squares fit over the pulse's first 3 us brought it within 0.5 %. Ending the charge train's fine time points at 1.6 us rather than 2.5 us moved the fit a little (epsilon from 0.64 to 0.83 % and the model's gain from 60.11 to 60.05 mV/fC at tt), since the block runs use the same train.
 
-The second circuit fault, ``tests/faults/shaper_c1_size.patch``, types XC1's length as 16.42 um instead of 20.42 um. The model then fits C1 at code 0 as 608 fF instead of 777 fF, and predicts 65.8 mV/fC at tt, which fails the project's model_gain row (57 to 63 mV/fC, the untrimmed gain's window at tt).
+The second circuit fault, ``tests/faults/shaper_c1_size.patch``, types XC1's length as 16.42 um instead of 20.42 um. The model then fits C1 at code 0 as 602 fF instead of 778 fF, and predicts 66.5 mV/fC at tt (the clean-clone run that the README names), which fails the project's model_gain row (57 to 63 mV/fC, the untrimmed gain's window at tt).
 
 Pulse-height spectrum
 ---------------------

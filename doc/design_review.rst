@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, and the first whole-circuit supply runs added S1. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2, and the model's runs after the fixes for S1 and C1 added M3. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A supply ramp with EN high powers the flops up in any state.
      - major
      - BIASOK from the bias block holds the sequencer in reset.
-     - seq_tb bench with BIASOK low at time zero, run (no unknown output). The whole-circuit supply bench (``make supply``, outside CI), run at tt, ss and ff: READY 86 and 127 us after the ramp at ss and ff, but at tt READY never rose, with BIASOK held low from 1817 us on, which is open (``signoff/pending``, supply_ramp).
+     - seq_tb bench with BIASOK low at time zero, run (no unknown output). The whole-circuit supply bench (``make supply``, outside CI), run at tt, ss and ff with the fixes for S1 and C1: READY 101, 122 and 133 us after the 2 ms ramp's end, and a settled 10 fC pulse 210 us after it (supply_ramp, 210.01 us at each corner against 250). The first runs, before those fixes, had READY never rising at tt.
    * - R9
      - A full 16-code trim scan on every trim run costs 12 to 24 minutes of CI.
      - major
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C1
      - A supply ramp with EN high (or a 100 mV upward supply step) after FRST has fallen pushes CSAOUT to VDD, so IN recovers only through the leakage, over milliseconds, while READY is high.
      - major
-     - The bias block holds BIASOK low while CSAOUT is above 0.86 VDD, so the sequencer restarts and FRST ties IN to CSAOUT again.
-     - Shown in block runs outside the project's benches with an ideal stand-in for the sequencer. The whole-circuit supply bench (``make supply``), run at tt, ss and ff: READY stayed high for 0.11 us at ss and 0.056 us at ff while CSAOUT was above 0.86 VDD (the detector's delay, against zero), the step's recovery took 292 us at ss and 92 us at ff, and CSAOUT oscillated at about 8 MHz in the restarts' FRST; open (``signoff/pending``, supply_ramp).
+     - The bias block holds BIASOK low while CSAOUT is above 0.86 VDD, so the sequencer restarts and FRST ties IN to CSAOUT again. Since that detector acts only after CSAOUT has crossed, by its delay, a fast sense on FOLD (which rises within 10 ns of a step, before CSAOUT reaches the threshold) pulls BIASOK low as well.
+     - The whole-circuit supply bench (``make supply``), run at tt, ss and ff: READY falls 10 ns after a 100 mV step begins, and is high for 0 us while CSAOUT is above 0.86 VDD; READY is back 192, 193 and 96 us after the step, with a settled pulse 210 us after it (supply_step, 210.01 us). Before the fast sense, READY stayed high for 81, 112 and 58 ns over the threshold in the shortened copies named in the design notes.
    * - F1
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
@@ -155,8 +155,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - After a supply step (and in the later restarts of a supply ramp) the charge amplifier oscillates at about 8 MHz while FRST holds IN to CSAOUT, with FOLD swinging from 0.007 to 1.73 V at ss; the detector trips again at FRST's release, and at tt READY never rose after the ramp.
      - blocking
-     - Not yet fixed. An ideal 100 pF on the regulated cascode booster's output, in a diagnostic copy, stops it, so the booster's loop takes part.
-     - supply bench (``make supply``), run at tt, ss and ff; the shortened copies at ss named in the design notes, run. Open (``signoff/pending``, supply_ramp).
+     - The booster's loop crossed at 43 to 61 MHz with 23 to 34 deg; 2 pF of gate on the cascode's gate (XCBOOST) puts it at 2 to 3 MHz with 87 to 88 deg.
+     - stability bench with the booster's loop opened (row booster_stability, at least 60 deg), run at tt, ss and ff on the extracted core: 87.4, 87.8 and 86.7 deg. Supply bench, run at tt, ss and ff: every restart's reset steady. The diagnostic decks named in the design notes, run.
+   * - S2
+     - At ff, after the 100 mV step takes VDD to 2.0 V, the sequencer's flops change at both edges of the gated clock, so the restart's FRST and SETTLE last 49 and 10 us instead of 96 and 20 cycles.
+     - minor
+     - Not fixed: 2.0 V is above the specification's supply range, and the step's figures meet their limits there. The cause inside the flops is open.
+     - supply bench at ff and a shortened copy with the sequencer's nodes written out, run (design notes, supply runs with the fixes).
    * - M1
      - A model fitted only to the channel's own output would agree with the transistors by construction, and a slip in a block could leave it agreeing with a wrong circuit.
      - major
@@ -167,3 +172,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - The noise run is a deck of its own, without the capacitor, and its operating point is checked against the transient's within 5 mV.
      - model bench, run at tt, ss and ff (0.59 to 0.74 mV).
+   * - M3
+     - The discharges of CSAOUT at 0.1 and 1 nA fix Mf's n and the inner node only as a pair: at ff the least error stays within 1 % from n = 1.0 to 1.5. A change of under 0.3 mV in CSAOUT moved the fit at ff to the end of its search, and the model row had no figure at ff.
+     - major
+     - Mf's halves are driven from their sources, so n is the inverse of the follower's gain: the bench takes it as CSAOUT's step over FB's after the 10 fC charge, and searches the inner node alone.
+     - model bench, run at tt, ss and ff on the extracted core (n 1.19 to 1.20, peak within 0.04 to 0.25 %); tests/test_model.py (the inner node at a given n, the end of its search, the follower's slope and the steps no follower gives), run.

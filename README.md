@@ -19,33 +19,33 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 25 December 2026 on the commit that records the charge amplifier's oscillation in the restart's reset, with the four-segment feedback units. That run took 1720 s (29 minutes) alone on the machine, with its rows in 1283 s and its three faults in 374 s; a check run of the same circuits, made while three supply runs shared the machine, took 2427 s and gave the same figures. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 25 December 2026 on the commit that counts READY's time over a railed CSAOUT from 1 us in, with the four-segment feedback units, the compensated cascode booster and the fast saturation sense. That run took 1994 s (33 minutes), with its rows in 1596 s and its three faults in 352 s, while three single-thread diagnostic runs shared the machine for its first 25 minutes; the last run alone, on the circuits before the booster's capacitor, took 1720 s. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.99 | 53.78 | 67.93 | met |
+| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 60.00 | 53.78 | 67.93 | met |
 | Peaking time | 0.9 to 1.1 us at tt | 0.975 | 1.277 | 0.725 | met at tt |
 | ENC at 1 nA | at most 350 e, 200 e stretch | 233 | 238 | 241 | met, stretch missed |
-| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.04 / 0.02 | 0.06 / 0.21 | 0.06 / 0.05 | met |
-| Gain change from 0.1 to 1 nA | at most 3 % | 0.23 | 0.34 | 0.23 | met, and 0.20 to 0.31 in 8 mismatch samples at tt |
-| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.91 to 60.50 | 59.78 to 60.13 | 59.75 to 60.33 | met, and 59.20 to 60.61 in 32 mismatch runs at tt |
-| Gain before trim, code 7 | reported | 59.91 to 60.50 | 53.26 to 53.90 | 68.06 to 68.80 | reported |
+| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.04 / 0.02 | 0.06 / 0.22 | 0.06 / 0.05 | met |
+| Gain change from 0.1 to 1 nA | at most 3 % | 0.25 | 0.35 | 0.25 | met, and 0.20 to 0.32 in 8 mismatch samples at tt |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.91 to 60.50 | 59.78 to 60.12 | 59.76 to 60.33 | met, and 59.18 to 61.15 in 32 mismatch runs at tt |
+| Gain before trim, code 7 | reported | 59.91 to 60.50 | 53.26 to 53.89 | 68.07 to 68.80 | reported |
 | Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 39.98, 2.35, 2.08 | 39.08, 2.86, 1.93 | 39.18, 2.34, 1.89 | met |
 | Wake-up from EN at 0.1 nA | at most 250 us | 208 | 208 | 208 | met |
-| Active power | at most 360 uW at tt | 276.3 | | | met |
+| Active power | at most 360 uW at tt | 276.1 | | | met |
 | Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 5.7 | 4.8 | 44.3 | met |
-| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 | at least 60 deg | 64, 66 / 75 / 125 | 65, 67 / 76 / 128 | 62, 64 / 73 / 121 | met |
+| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 / cascode booster | at least 60 deg | 65, 66 / 75 / 125 / 87 | 64, 66 / 76 / 128 / 88 | 66, 68 / 73 / 121 / 87 | met |
 | Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 39 / 66 | 54 / 68 | 36 / 63 | VGF loop missed |
 | .ac operating point against the channel woken from power-down | at most 5 mV | 1.18 | 0.61 | 0.72 | met |
-| Bias start-up | at most 25 us | 1.57 | 1.99 | 1.25 | met |
+| Bias start-up | at most 25 us | 1.59 | 2.02 | 1.27 | met |
 | Feedback unit against a branch copy | at most 1.5 % | 0.25 | 0.13 | 0.76 | met |
 | Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 0.99 | | | met |
-| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.14 | 2.39 | 1.74 | missed |
-| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 0.05; 60.06 | 0.03 | 0.28 | met (model fitted from block runs) |
+| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.14 | 2.33 | 1.69 | missed |
+| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 0.06; 60.06 | 0.04 | 0.25 | met (model fitted from block runs) |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The whole-circuit supply bench (`make supply`, outside CI) ran once at each corner on the same circuits: after the 2 ms ramp READY came in time at ss and ff (210 us to a settled pulse), but at tt it never rose, the step's recovery took 410 us at ss, READY stayed high for 0.056 to 0.11 us while CSAOUT was above 0.86 VDD, and CSAOUT oscillated while FRST held IN to it in the later restarts; `doc/design_notes.rst` ("Supply ramp and step") gives the runs, and the item is open. The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran at each corner on the same circuits: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD. Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
@@ -57,7 +57,7 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 
 ## Model
 
-`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the clean-clone run of the results above its peak at 10 fC is within 0.05, 0.03 and 0.28 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.06 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 224, 228 and 233 e against 233, 238 and 241 e from the same noise runs. A planted slip in C1's size moves the model's gain at tt to 65.8 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
+`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the clean-clone run of the results above its peak at 10 fC is within 0.06, 0.04 and 0.25 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.06 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 224, 228 and 233 e against 233, 238 and 241 e from the same noise runs. Mf's slope factor n is taken as CSAOUT's step over FB's (the follower's gain inverted), since the discharges alone leave n and the inner node undetermined as a pair. A planted slip in C1's size moves the model's gain at tt to 66.5 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
 
 `make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 431 e at 0.1 nA and 525 e at 1 nA, against 2.355 times the model's ENC (429 and 528 e); `doc/design_notes.rst` gives the source and the pile-up at 10^5 /s.
 
