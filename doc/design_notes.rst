@@ -399,7 +399,7 @@ Every Compton electron is taken to stop in the diode. The top of the continuum a
 
 OUT is the sum of the model's pulses, clipped at the ceiling. The model's pulse is tabled every 2 ns at 32 charges up to the train's largest, until every pulse has fallen below 10^-4 of its peak (about 160 us at 0.1 nA and 260 us at 1 nA, where Mf's return rings through the node between its halves and reaches OUT through epsilon; the table's search ran to 200 us at first, which the 1 nA pulse outlasted once the units had four segments, and now runs to 500 us), and a pulse of any charge is interpolated from the table. The digitiser samples OUT every 25 ns and reads, as a height above the idle baseline, each sample above 0.25 fC that is larger than the one before it and no smaller than the one after it. Pulses that overlap therefore give one reading of their sum, or a later pulse reads high on an earlier one's tail. The noise is added to each reading as a Gaussian with the model's ENC at that leakage, because the model gives the noise at the peak and no noise waveform. Noise triggers and the correlation of the noise between close readings are left out.
 
-The FWHM comes from a Gaussian on a straight background fitted to the readings around the Am-241 line, with the bins' own width taken out. ``make spectrum`` (``python3 -m citrel.spectrum --parameters build/model/tt/parameters.json --output build/spectrum``, with the parameters that ``make model CORNER=tt`` fitted on the extracted core with the four-segment units, whose gain is 60.06 mV/fC and ENC at 1 nA 224 e) gives these figures, all from the model:
+The FWHM comes from a Gaussian on a straight background fitted to the readings around the Am-241 line, with the bins' own width taken out. ``make spectrum`` (``python3 -m citrel.spectrum --parameters build/model/tt/parameters.json --output build/spectrum``, with the parameters that ``make model CORNER=tt`` fitted in the clone of the clean-clone run that the README names, whose gain is 60.06 mV/fC and ENC at 1 nA 224 e, with n from the follower) gives these figures, all from the model:
 
 .. list-table::
    :header-rows: 1
@@ -412,24 +412,24 @@ The FWHM comes from a Gaussian on a straight background fitted to the readings a
    * - 10 /s
      - 0.1 nA
      - 96,424
-     - 431.0
-     - 428.6
+     - 430.3
+     - 427.9
    * - 10 /s
      - 1 nA
      - 96,422
-     - 525.4
-     - 527.8
+     - 524.8
+     - 527.2
    * - 10^5 /s
      - 0.1 nA
-     - 85,934
-     - 493.5
-     - 428.6
+     - 85,996
+     - 549.4
+     - 427.9
    * - 10^5 /s
      - 1 nA
-     - 85,556
-     - 633.9
-     - 527.8
+     - 85,487
+     - 661.7
+     - 527.2
 
-At 10 /s only one pulse in 10^5 arrives within a rise of the one before, and the FWHM agrees with 2.355 times the ENC within 0.6 % at 0.1 nA and 0.5 % at 1 nA. That is within the statistical spread of a fit to about 10^4 counts, since the same run with ``--seed 2`` and ``--seed 3`` gave 428.4 and 420.8 e at 0.1 nA and 526.0 and 527.8 e at 1 nA.
+At 10 /s at most 17 pulses in 10^5 arrive within a rise of the one before, and the FWHM agrees with 2.355 times the ENC within 0.6 % at 0.1 nA and 0.5 % at 1 nA. That is within the statistical spread of a fit to about 10^4 counts: with the earlier fitted n and inner node the same run with ``--seed 2`` and ``--seed 3`` gave 428.4 and 420.8 e at 0.1 nA and 526.0 and 527.8 e at 1 nA.
 
-At 10^5 /s, 9.2 % of the pulses arrive within 0.96 us (the pulse's rise) of the one before, and you will see the pile-up in the spectrum. Sums fill the range from the Compton edge up to the ceiling, and small pulses are lost on the tails of larger ones (11 % fewer readings than at 10 /s). The Am-241 line moves up by 1.1 % at 0.1 nA and down by 0.3 % at 1 nA, where later pulses sit on the small undershoot of Mf's ringing return, and its FWHM grows by 15 to 21 % at both leakages over the three seeds. The run took 100 s of CPU, of which the two pulse tables took 30 and 47 s and each train 1 to 10 s.
+At 10^5 /s, 9.2 % of the pulses arrive within 0.96 us (the pulse's rise at 0.1 nA) of the one before, and you will see the pile-up in the spectrum. Sums fill the range from the Compton edge up to the ceiling, and small pulses are lost on the tails of larger ones (11 % fewer readings than at 10 /s). At 1 nA the model's pulse rises again, on the ringing of Mf's return, above a thousandth of its peak until 14.3 us, so 76 % of the arrivals fall within that span. The Am-241 line moves up by 1.5 % at 0.1 nA and down by 0.6 % at 1 nA, and its FWHM grows by 28 and 26 %. These high-rate figures hang on the tails that Mf's return leaves on OUT after the fit's window (the first 2.2 us at 1 nA): with the earlier pair fitted from the discharges alone (an inner node of 6.8 Cf at tt) the same runs gave 493.5 and 633.9 e, growths of 15 and 21 %, while the 10 /s figures moved by under 0.2 %. The tails are the model's extrapolation, and no transistor run at 10^5 /s checks them. The run took 153 s of CPU, of which the two pulse tables took 24 and 45 s and the train at 10^5 /s and 1 nA 68 s.
