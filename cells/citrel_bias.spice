@@ -81,8 +81,9 @@ XSO7 saturated csa_clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 a
 * slow detector 60 to 110 ns more. The charge's own polarity moves IN up and FOLD down, so no
 * pulse comes near this threshold.
 * XSF1 is the booster (w=8 l=2, 2 uA, which sets FOLD) scaled by 1/16, so it carries 0.125 uA
-* at FOLD's working level, and the 1 uA pull-up (one XCP4 unit) trips it about 0.15 V above.
-* Both stay small, so that fold_sense falls within about 2 ns once FOLD is 0.4 V up.
+* at FOLD's working level, and the 1 uA pull-up (one XCP4 unit) holds fold_sense up until FOLD
+* is, by estimate, 0.15 V above it. Both stay small, so that the node is quick: in the supply
+* runs fold_sense fell once FOLD was 0.2 to 0.4 V up, 8 to 11 ns after a step began.
 XSF1 fold_sense FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.15 ad=0.15 ps=1.6 pd=1.6
 XSF2 fold_sense bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * held low in power-down, where FOLD floats and the pull-up is off

@@ -264,7 +264,7 @@ def fit_discharge(runs, temperature, slopes=np.linspace(1.0, 2.5, 31), ratios=RA
 
     Each run is (times from the charge, drop, starting drop, Cf / IL), so that tau = Cf n UT / IL.
     The discharges alone set n and the ratio only as a pair at some corners (at ff the error
-    stays within 1 % from n = 1.0 to 2.0), so the model bench gives a single n, from the
+    stays within 1 % from n = 1.0 to 1.5), so the model bench gives a single n, from the
     follower, and the ratio alone is searched. An end of a search with more than one value fails.
     The ratios step by (10 / 0.03)^(1/30) from 0.03 to about 100: with the 64 um2 lower half the
     fit gives 7 to 15 Cf on the inner node.
