@@ -321,7 +321,9 @@ Supply runs with the fixes
 
 The post script first counted 7.6e-55 and 1.0e-53 us of it at tt and ss: at the run's first sample VDD is 0, READY 1.9e-58 V and CSAOUT 0.11 V, so READY's residue counted as above half of no supply. The count now starts 1 us in, as the deck's crossing lists do, which the post script's tests cover with such a first sample.
 
-At ff the sequencer ran its restart after the step at twice the clock's rate: FRST for 49 us and SETTLE for 10 us, against 96 and 20 cycles. A copy of the shortened bench with the sequencer's nodes written out (``signoff sim`` at ff, extracted core) shows the count and the synchroniser flops changing at the falling edges of the gated clock as well as at the rising ones once VDD is at 2.0 V (1.9 V and the 100 mV step, at 70 C): the second synchroniser flop rose at 251.5004 us, half a cycle after its data, while its clock was still high. The restarts during the ramp at ff (at up to 1.9 V), those after the steps at tt and ss (1.9 and 1.8 V) and the wakeup bench at ff count one edge a cycle. 2.0 V is above the specification's supply range, and the step's figures still meet their limits there, but the cause inside the flops is not found and stays open (design review S2). A deck of the sequencer's netlist alone, run at ff without the benches' Gear integration and tolerance, miscounted at 1.9 V as well, so it says nothing about the channel and is not used.
+At ff the sequencer ran its restart after the step at twice the clock's rate: FRST for 49 us and SETTLE for 10 us, against 96 and 20 cycles. A copy of the shortened bench with the sequencer's nodes written out (``signoff sim`` at ff, extracted core) shows the count and the synchroniser flops changing at the falling edges of the gated clock as well as at the rising ones once VDD is at 2.0 V (1.9 V and the 100 mV step, at 70 C): the second synchroniser flop rose at 251.5004 us, half a cycle after its data, while its clock was still high. The restarts during the ramp at ff (at up to 1.9 V), those after the steps at tt and ss (1.9 and 1.8 V) and the wakeup bench at ff count one edge a cycle. 2.0 V is above the specification's supply range, and the step's figures still meet their limits there, but the cause inside the flops is not found and stays open (design review S2). Two more copies at ff narrow it: with Sparse in place of KLU the flops change at both edges just the same, and with a 50 mV step (VDD at 1.95 V) they count one edge a cycle. A deck of the sequencer's netlist alone, run at ff without the benches' Gear integration and tolerance, miscounted at 1.9 V as well, so it says nothing about the channel and is not used.
+
+The 50 mV step also shows the fast sense's reach. FOLD rose by only 0.13 V and came back within 20 ns while CSAOUT still ran up to 1.86 V, so fold_sense did not fall, the slow detector cleared READY 85 ns after the step began, and READY was high for 66 ns over 0.86 VDD. The project's row is set by the 100 mV step, where it is 0; a smaller step at ff is not covered, and stays open (design review C2).
 
 
 Error-and-noise model

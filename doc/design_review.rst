@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2, and the model's runs after the fixes for S1 and C1 added M3. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, and the model's runs after the fixes for S1 and C1 added M3. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - At ff, after the 100 mV step takes VDD to 2.0 V, the sequencer's flops change at both edges of the gated clock, so the restart's FRST and SETTLE last 49 and 10 us instead of 96 and 20 cycles.
      - minor
-     - Not fixed: 2.0 V is above the specification's supply range, and the step's figures meet their limits there. The cause inside the flops is open.
-     - supply bench at ff and a shortened copy with the sequencer's nodes written out, run (design notes, supply runs with the fixes).
+     - Not fixed: 2.0 V is above the specification's supply range, and the step's figures meet their limits there. The cause inside the flops is open; it is not the KLU solver, and at 1.95 V the flops count one edge a cycle.
+     - supply bench at ff and shortened copies with the sequencer's nodes written out (100 mV with KLU and with Sparse, 50 mV with KLU), run (design notes, supply runs with the fixes).
+   * - C2
+     - A 50 mV upward step at ff moves FOLD by only 0.13 V, below the fast sense's trip, while CSAOUT still rails: READY stays high for 66 ns over 0.86 VDD, the slow detector's delay.
+     - minor
+     - Not fixed. The project's row uses the 100 mV step of design review case C1, where READY's time over the threshold is 0; a step between the two is not covered.
+     - shortened copy of the supply bench at ff with a 50 mV step, run (design notes, supply runs with the fixes).
    * - M1
      - A model fitted only to the channel's own output would agree with the transistors by construction, and a slip in a block could leave it agreeing with a wrong circuit.
      - major

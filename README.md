@@ -45,7 +45,7 @@ All figures are from the channel with the drawn core extracted (capacitance only
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran at each corner on the same circuits: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD. Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran at each corner on the same circuits: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD (a 50 mV step at ff, outside the bench, leaves 66 ns; design review C2). Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
