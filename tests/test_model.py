@@ -30,9 +30,8 @@ def test_exponential_tail_rejects_a_rising_signal():
         model.exponential_tail(times, np.exp(times / 1e-6))
 
 
-@pytest.mark.parametrize("slope, ratio", [(1.3, 0.5), (1.7, 2.0), (1.3, 7.0)])
-def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
-    scale = slope * model.thermal_voltage(27.0)
+def discharge_runs(scale, ratio):
+    """Drops of 0.1 V through Mf at 0.1 and 1 nA with a 100 fF Cf, as the model bench hands them on."""
     runs = []
     for leakage, stop in ((1e-10, 19e-6), (1e-9, 4e-6)):
         tau_per_volt = 100e-15 / leakage
@@ -40,6 +39,13 @@ def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
         drop, _ = model.discharge(grid, 0.1, scale, ratio, tau_per_volt * scale)
         samples = np.linspace(0.3e-6, stop - 0.1e-6, 60)
         runs.append((samples, np.interp(samples, grid, drop), 0.1, tau_per_volt))
+    return runs
+
+
+@pytest.mark.parametrize("slope, ratio", [(1.3, 0.5), (1.7, 2.0), (1.3, 7.0)])
+def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
+    scale = slope * model.thermal_voltage(27.0)
+    runs = discharge_runs(scale, ratio)
     found_slope, found_ratio, _ = model.fit_discharge(runs, 27.0)
     assert found_slope == pytest.approx(slope, abs=0.06)
     assert found_ratio == pytest.approx(ratio, rel=0.3)
@@ -49,13 +55,7 @@ def test_discharge_fit_finds_n_and_the_inner_ratio(slope, ratio):
 def test_discharge_fit_at_a_given_n_finds_the_inner_ratio(ratio):
     # one n, as the model bench gives it from the follower, leaves the ratio alone to search
     scale = 1.2 * model.thermal_voltage(27.0)
-    runs = []
-    for leakage, stop in ((1e-10, 19e-6), (1e-9, 4e-6)):
-        tau_per_volt = 100e-15 / leakage
-        grid = np.arange(0.0, stop, 5e-9)
-        drop, _ = model.discharge(grid, 0.1, scale, ratio, tau_per_volt * scale)
-        samples = np.linspace(0.3e-6, stop - 0.1e-6, 60)
-        runs.append((samples, np.interp(samples, grid, drop), 0.1, tau_per_volt))
+    runs = discharge_runs(scale, ratio)
     found_slope, found_ratio, residual = model.fit_discharge(runs, 27.0, slopes=np.array([1.2]))
     assert found_slope == 1.2
     assert found_ratio == pytest.approx(ratio, rel=0.15)
