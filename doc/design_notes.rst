@@ -317,7 +317,7 @@ Fix: a fast sense on FOLD in ``cells/citrel_bias.spice``, which now takes FOLD a
 Supply runs with the fixes
 --------------------------
 
-``make supply`` at tt, ss and ff on the circuit with the booster's capacitor and the fast sense (extracted core) took 3806, 3415 and 3843 s of CPU, against 7644, 5916 and 7724 s when the amplifier oscillated in its restarts. Every restart's reset is steady. During the ramp the detector restarted the sequencer several times while VDD rose (FRST rising at 1355, 1498, 1634, 1770 and 1910 us at tt), and READY came 101, 122 and 133 us after the ramp's end at tt, ss and ff. The step cleared READY 10 ns after it began, before CSAOUT reached 0.86 VDD, and READY came back 192, 193 and 96 us after the step. The pulses 210 and 410 us after the ramp agree within 0.02 % (606.78 and 606.88 mV at tt), as do those after the step, so supply_ramp and supply_step are 210.01 us at each corner against 250, and READY's time high over a railed CSAOUT is 0 at each corner.
+``make supply`` at tt, ss and ff on the circuit with the booster's capacitor and the fast sense (extracted core) took 3806, 3415 and 3843 s of CPU, against 7644, 5916 and 7724 s when the amplifier oscillated in its restarts; its second run, after the post script's change below and the one in ``build/supply`` that the datasheet reads, took 3675, 3364 and 3678 s with the same figures. Every restart's reset is steady. During the ramp the detector restarted the sequencer several times while VDD rose (FRST rising at 1355, 1498, 1634, 1770 and 1910 us at tt), and READY came 101, 122 and 133 us after the ramp's end at tt, ss and ff. The step cleared READY 10 ns after it began, before CSAOUT reached 0.86 VDD, and READY came back 192, 193 and 96 us after the step. The pulses 210 and 410 us after the ramp agree within 0.02 % (606.78 and 606.88 mV at tt), as do those after the step, so supply_ramp and supply_step are 210.01 us at each corner against 250, and READY's time high over a railed CSAOUT is 0 at each corner.
 
 The post script first counted 7.6e-55 and 1.0e-53 us of it at tt and ss: at the run's first sample VDD is 0, READY 1.9e-58 V and CSAOUT 0.11 V, so READY's residue counted as above half of no supply. The count now starts 1 us in, as the deck's crossing lists do, which the post script's tests cover with such a first sample.
 
