@@ -19,7 +19,7 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 25 December 2026 on the commit that builds the model tests' synthetic discharges in one helper, with the four-segment feedback units, the compensated cascode booster and the fast saturation sense. That run took 2140 s (36 minutes), with its rows in 1686 s and its three faults in 405 s, while the three supply runs shared the machine; an earlier run on the same circuits (the commit that counts READY's time over a railed CSAOUT from 1 us in) gave the same figures in 1994 s with three single-thread runs beside it, and the last run alone, on the circuits before the booster's capacitor, took 1720 s. No run of these circuits alone on the machine was made. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 25 December 2026 on the commit that regenerates the datasheet with the met supply rows, with the four-segment feedback units, the compensated cascode booster and the fast saturation sense. That run took 1637 s (27 minutes) alone on the machine, with its rows in 1262 s and its three faults in 330 s; two earlier runs on the same circuits, made while other simulations shared the machine, gave the same figures in 1994 and 2140 s, and the datasheet was generated from the second of them. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
