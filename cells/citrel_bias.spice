@@ -34,6 +34,9 @@ XSU2 kick EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.
 * low, at any supply, including the start of a ramp below the PMOS threshold.
 XDT1 good_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XDT2 VDD good_n VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
+* off PMOS drain on good_n, which otherwise meets only the poly and NMOS junctions toward VSS
+* In an ss mismatch sample it sat at 3.4e5 V from the power-down operating point on.
+XDT3 good_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * bias good output
 * Wide pull-downs hold BIASOK low against the ramp coupled through the n-well below 0.5 V.
