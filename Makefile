@@ -12,7 +12,7 @@ BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability
 
 all: build
 
-build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp build/benches/train.sp \
+build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/poly_bodies.sp build/benches/clock.sp build/benches/train.sp \
   build/benches/supply_clock.sp build/gds/citrel_core.gds build/cells/citrel_core_extracted.spice
 
 # sequencer netlist
@@ -35,10 +35,12 @@ build/cells/citrel_core.spice: scripts/make_core.py
 	mkdir -p build/cells
 	$(PYTHON) scripts/make_core.py $@
 
-# noise companions of the poly resistors, compared with the committed ones by signoff
-build/benches/enc_companions.sp: scripts/make_companions.py $(wildcard cells/*.spice)
+# noise companions and body list of the poly resistors, compared with the committed ones by signoff
+# The drawn core's body is named in its extracted netlist.
+build/benches/enc_companions.sp build/benches/poly_bodies.sp &: scripts/make_companions.py $(wildcard cells/*.spice) \
+  build/cells/citrel_core_extracted.spice
 	mkdir -p build/benches
-	$(PYTHON) scripts/make_companions.py $@
+	$(PYTHON) scripts/make_companions.py --bodies build/benches/poly_bodies.sp build/benches/enc_companions.sp
 
 # bench clock with every edge written out, compared with the committed one by signoff
 build/benches/clock.sp: scripts/clock_pwl.py

@@ -56,7 +56,13 @@ xroutes CSAOUT SUM VGF 0 citrel_routes
 .options method=gear
 .nodeset v(OUT)=0 v(xshaper.neg2)=0 v(xshaper.cp)=0 v(S1OUT)=0 v(SUM)=0
 
+.include benches/poly_bodies.sp
+
 .control
+* poly bodies at the run's temperature
+set poly_channel = b
+source benches/poly_channel.ctl
+
 save i(vbranch) v(out) v(in) v(sum)
 
 * one wake-up from power-down for each leakage

@@ -47,3 +47,13 @@ xdut VDD 0 IN OUT EN FRST SETTLE BIASOK T0 T1 T2 T3 citrel_analog
 + v(xdut.S1OUT)=0 v(xdut.SUM)=0
 + v(xdut.xbias.divider_top)=0 v(xdut.xbias.trip_ref)=0 v(xdut.xbias.tap_ra)=0
 + v(xdut.xbias.tap_r1)=0 v(xdut.xbias.tap_csa)=0
+
+* poly bodies at the run's temperature
+* The kit's body drops its temperature coefficients in ngspice, so they are set here before
+* any analysis. A bench that resets the circuit, which restores the netlist's own, sources
+* poly_channel.ctl again.
+.include benches/poly_bodies.sp
+.control
+set poly_channel = b.xdut
+source benches/poly_channel.ctl
+.endc

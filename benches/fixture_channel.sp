@@ -44,3 +44,13 @@ xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 + v(xdut.xanalog.S1OUT)=0 v(xdut.xanalog.SUM)=0
 + v(xdut.xanalog.xbias.divider_top)=0 v(xdut.xanalog.xbias.trip_ref)=0 v(xdut.xanalog.xbias.tap_ra)=0
 + v(xdut.xanalog.xbias.tap_r1)=0 v(xdut.xanalog.xbias.tap_csa)=0
+
+* poly bodies at the run's temperature
+* The kit's body drops its temperature coefficients in ngspice, so they are set here before
+* any analysis. A bench that resets the circuit, which restores the netlist's own, sources
+* poly_channel.ctl again.
+.include benches/poly_bodies.sp
+.control
+set poly_channel = b.xdut.xanalog
+source benches/poly_channel.ctl
+.endc

@@ -22,6 +22,7 @@ alterparam charge6 = 10
 alterparam charge7 = 12
 alterparam charge8 = 15
 reset
+source benches/poly_channel.ctl
 tran 0.2u 465u
 
 let pulse = 0

@@ -67,7 +67,13 @@ Ipbst 0 BSTDRIVE dc 0 ac 0
 + v(xshaper.xra.t1)={0.575*vdd} v(xshaper.xra.t2)={0.638*vdd}
 + v(xshaper.xrb.t1)={0.575*vdd} v(xshaper.xrb.t2)={0.17*vdd}
 
+.include benches/poly_bodies.sp
+
 .control
+* poly bodies at the run's temperature
+set poly_channel = b
+source benches/poly_channel.ctl
+
 * operating point of the working channel at 1 nA, from the node sets
 alter ileak dc = 1e-9
 op

@@ -42,7 +42,16 @@ Rs1_b S1OUT_b s1_b 10k
 Vs1_b s1_b 0 {0.444*vdd}
 Xbias_b EN_b FRST_b 0 IN_b CSAOUT_b 0 SUM_b S1OUT_b VGF_b VGF_b VRA_b VRA_b VR1_b IBCSA_b IBSH_b BIASOK_b vdd_b 0 citrel_bias
 
+.include benches/poly_bodies.sp
+
 .control
+* poly bodies at the run's temperature
+set poly_bodies = ( $poly_citrel_bias )
+set poly_top = b.xbias_a
+source benches/poly_temperature.ctl
+set poly_top = b.xbias_b
+source benches/poly_temperature.ctl
+
 save vdd_a vdd_b BIASOK_a BIASOK_b EN_b i(Vmeter_a) i(Vmeter_b)
 tran 20n 110u
 

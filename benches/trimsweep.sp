@@ -16,6 +16,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code$code = $code
 end
 reset
+source benches/poly_channel.ctl
 tran 0.2u 605u
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -11,13 +11,20 @@ Vgf VGF 0 1.1
 Vfold FOLD 0 0.2
 Vdd VDD 0 {vdd}
 xcore IN CSAOUT SUM VGF FOLD VDD 0 citrel_core
+.include benches/poly_bodies.sp
 
 .control
+* poly bodies at the run's temperature, again after each reset
+set poly_top = b.xcore
+set poly_bodies = ( $poly_citrel_core )
+source benches/poly_temperature.ctl
+
 * find the IN level at which M1 carries its 40 uA
 dc vin 0.5 1.7 1m
 meas dc level when i(vfold)=40u
 alterparam vin = $&level
 reset
+source benches/poly_temperature.ctl
 
 * copy error at each leakage end
 dc vgf 0.7 1.5 1m

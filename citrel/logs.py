@@ -86,3 +86,55 @@ def read_contributions(path):
         if not any(name[:k] in values for k in cuts):
             devices[name] = value
     return total, devices
+
+
+INITIAL_SOLUTION = "Initial Transient Solution"
+RAIL_MARGIN_V = 0.3
+
+
+def initial_solutions(lines, where):
+    """Node voltages of every initial transient solution table that ngspice printed.
+
+    Branch currents (NAME#branch) are left out. A row that is not a name and a number fails.
+    """
+    tables, state = [], None
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if text == INITIAL_SOLUTION:
+            tables.append({})
+            state = "title"
+        elif state == "title" and text.split()[:2] == ["Node", "Voltage"]:
+            state = "rule"
+        elif state == "rule":
+            state = "rows"
+        elif state == "rows":
+            if not text:
+                state = None
+                continue
+            fields = text.split()
+            if len(fields) != 2:
+                raise LogError(f"{where}:{number}: unreadable initial solution row '{text}'")
+            if "#branch" not in fields[0]:
+                tables[-1][fields[0]] = _number(fields[1], f"{where}:{number}")
+    if state is not None:
+        raise LogError(f"{where}: the log ends inside an initial transient solution")
+    return tables
+
+
+def check_initial_solutions(lines, vdd, where, margin=RAIL_MARGIN_V):
+    """Fail a run whose initial transient solution puts a node more than margin outside the rails.
+
+    Such a node is a false solution of the kit's poly resistors, which the transient keeps.
+    Returns the number of tables read; a log with none fails.
+    """
+    tables = initial_solutions(lines, where)
+    if not tables:
+        raise LogError(f"{where}: no '{INITIAL_SOLUTION}' in the log")
+    for table in tables:
+        if not table:
+            raise LogError(f"{where}: an initial transient solution lists no node")
+        node, value = max(table.items(), key=lambda item: max(-margin - item[1], item[1] - vdd - margin))
+        if value < -margin or value > vdd + margin:
+            raise LogError(f"{where}: the initial transient solution puts {node} at {value:.4g} V, "
+                           f"more than {margin} V outside the rails 0 and {vdd} V")
+    return len(tables)

@@ -6,7 +6,7 @@ import os
 import sys
 
 from citrel import figures
-from citrel.logs import LogError, read_columns, read_contributions, read_points
+from citrel.logs import LogError, check_initial_solutions, read_columns, read_contributions, read_points
 
 FEMTO = 1e-15
 INL_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12, 15)
@@ -17,6 +17,24 @@ def run_dir():
     if not folder:
         raise LogError("SIGNOFF_DIR is not set")
     return folder
+
+
+def run_supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise LogError("SIGNOFF_VDD is not set to a number") from None
+
+
+def initial_check(folder, vdd):
+    """Fail a run that started any transient from a false solution of the poly resistors."""
+    log = os.path.join(folder, "run.log")
+    try:
+        with open(log) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LogError(f"{log}: {error.strerror}") from None
+    return check_initial_solutions(lines, vdd, log)
 
 
 def inl(folder):
@@ -130,16 +148,23 @@ def supply(folder):
 MEASURES = {"inl": inl, "leakage": leakage, "trimsweep": trimsweep, "enc": enc, "wakeup": wakeup,
             "supply": supply}
 
+# transient benches whose figures the deck prints itself
+CHECKED = ("pulse", "power", "powerdown", "branch", "startup", "stability")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(MEASURES))
+    parser.add_argument("bench", choices=sorted(set(MEASURES) | set(CHECKED)))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply of the run (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
         folder = args.dir or run_dir()
+        vdd = args.vdd if args.vdd is not None else run_supply()
         print(f"post {args.bench}: reading {folder}", file=sys.stderr)
-        results = MEASURES[args.bench](folder)
+        tables = initial_check(folder, vdd)
+        print(f"post {args.bench}: {tables} initial transient solutions within the rails", file=sys.stderr)
+        results = MEASURES[args.bench](folder) if args.bench in MEASURES else {}
     except (LogError, figures.FigureError) as error:
         print(f"post {args.bench}: {error}", file=sys.stderr)
         return 1

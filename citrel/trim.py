@@ -1,8 +1,8 @@
 """Production gain trim: bisection at 27 C and 1.8 V, then the gain where the part runs.
 
-The channel is woken once at 27 C and 1.8 V and charged at every code in turn, and the
-bisection reads its gains from that train. It is then woken at the run's own supply and
-temperature for the trimmed code, with the nominal code's charge 20 us later.
+The channel is woken once at 27 C and 1.8 V, and the bisection picks each charge's code from
+the gains of the charges before it. It is then woken at the run's own supply and temperature
+for the trimmed code, with the nominal code's charge 20 us later.
 """
 
 import os
@@ -10,6 +10,8 @@ import re
 import resource
 import subprocess
 import sys
+
+from citrel.logs import INITIAL_SOLUTION, LogError, check_initial_solutions
 
 TARGET_MV_FC = 60.0
 NOMINAL_CODE = 7
@@ -25,7 +27,11 @@ CELL_LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 
 
 class SimulationError(RuntimeError):
-    """ngspice reported an error or a measure failed."""
+    """ngspice reported an error, a run stopped short, or a measure failed."""
+
+
+# ngspice's words for a transient that gave up, none of which says "error"
+ABORTS = ("timestep too small", "simulation(s) aborted", "interrupted due to error", "singular matrix")
 
 
 def nearest(target, candidates):
@@ -53,6 +59,23 @@ def bisect(gain_of, target=TARGET_MV_FC, codes=CODES):
             high = middle
     code = nearest(target, [(low, gain(low)), (high, gain(high))])
     return code, measured
+
+
+def check_transient(lines, last_time, stop, vdd, where):
+    """Fail a transient that aborted, ended before its stop time, or started on a false solution.
+
+    A resumed run prints no initial solution, so the check of the start is left to the first part.
+    """
+    aborted = [line for line in lines if any(word in line.lower() for word in ABORTS)]
+    if aborted:
+        raise SimulationError(f"{where}: {aborted[0].strip()}")
+    if last_time < stop * (1 - 1e-9):
+        raise SimulationError(f"{where}: the run ended at {last_time * 1e6:.4g} us, before {stop * 1e6:.4g} us")
+    if any(line.strip() == INITIAL_SOLUTION for line in lines):
+        try:
+            check_initial_solutions(lines, vdd, where)
+        except LogError as error:
+            raise SimulationError(str(error)) from None
 
 
 class Session:
@@ -90,6 +113,19 @@ class Session:
                 return float(match.group(1))
         raise SimulationError(f"measure {name} gave no value")
 
+    def transient(self, text, stop, vdd):
+        """Run or resume a transient that must reach `stop` seconds, and check it."""
+        lines = self.command(text)
+        check_transient(lines, self.last_time(), stop, vdd, f"'{text}'")
+
+    def last_time(self):
+        self.command("let last_time = time[length(time)-1]")
+        for line in self.command("print last_time"):
+            match = re.match(r"^\s*last_time\s*=\s*(\S+)", line)
+            if match:
+                return float(match.group(1))
+        raise SimulationError("the run has no time points")
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -98,32 +134,77 @@ class Session:
         self.log.close()
 
 
-def run_train(session, codes, vdd, temp):
-    """Gains in mV/fC of one charge at each code in turn, from one wake-up at one supply and temperature.
+def wake(session, vdd, temp, codes=()):
+    """Set the supply and the train's codes, reset, and set the temperature and the poly bodies.
 
     Parameters are altered and the circuit reset rather than reloaded, which keeps the mismatch
-    sample. The temperature is set after the reset, which would restore the deck's own. A baseline
-    outside 0.1 to 0.8 V is one of the poly resistors' false solutions and fails the run.
+    sample. The reset restores the deck's temperature and the poly bodies' own coefficients,
+    so both are set after it.
     """
     session.command(f"alterparam vdd = {vdd}")
     for pulse, code in enumerate(codes):
         session.command(f"alterparam code{pulse} = {code}")
     session.command("reset")
+    session.command("source benches/poly_channel.ctl")
     session.command(f"option temp = {temp}")
-    stop = TRAIN_START + (len(codes) - 1) * TRAIN_PERIOD + 6e-6
-    session.command(f"tran 0.2u {stop:.6g}")
 
-    gains = []
-    for pulse, code in enumerate(codes):
-        start = TRAIN_START + pulse * TRAIN_PERIOD
-        base = session.measure(f"meas tran base{pulse} find v(out) at={start - 0.1e-6:.6g}")
-        peak = session.measure(f"meas tran peak{pulse} max v(out) from={start:.6g} to={start + 5e-6:.6g}")
-        if not 0.1 < base < 0.8:
-            raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
-        gain = (peak - base) / CHARGE_FC * 1e3
-        print(f"trim: code {code:2d} at {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
-        gains.append(gain)
-    return gains
+
+def pulse_gain(session, pulse, code, vdd, temp):
+    """Gain in mV/fC of the train's charge number `pulse`. A baseline outside 0.1 to 0.8 V is
+    one of the poly resistors' false solutions and fails the run."""
+    start = TRAIN_START + pulse * TRAIN_PERIOD
+    base = session.measure(f"meas tran base{pulse} find v(out) at={start - 0.1e-6:.6g}")
+    peak = session.measure(f"meas tran peak{pulse} max v(out) from={start:.6g} to={start + 5e-6:.6g}")
+    if not 0.1 < base < 0.8:
+        raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
+    gain = (peak - base) / CHARGE_FC * 1e3
+    print(f"trim: code {code:2d} at {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
+    return gain
+
+
+def run_train(session, codes, vdd, temp):
+    """Gains in mV/fC of one charge at each code in turn, from one wake-up at one supply and temperature."""
+    wake(session, vdd, temp, codes)
+    stop = TRAIN_START + (len(codes) - 1) * TRAIN_PERIOD + 6e-6
+    session.transient(f"tran 0.2u {stop:.6g}", stop, vdd)
+    return [pulse_gain(session, pulse, code, vdd, temp) for pulse, code in enumerate(codes)]
+
+
+def search(session, vdd=TRIM_VDD, temp=TRIM_TEMP):
+    """Bisect the codes on one wake-up, choosing each charge's code from the gains before it.
+
+    The transient stops 6 us after each charge, its peak is read, and the trim bits are set to
+    the next code 2 us later, 12 us before the next charge.
+    """
+    first = (CODES - 1) // 2
+    wake(session, vdd, temp, [first])
+    pulses = []
+
+    def gain_of(code):
+        pulse = len(pulses)
+        if pulse == 0 and code != first:
+            raise SimulationError(f"the search must start at code {first}, not {code}")
+        if pulse:
+            now = TRAIN_START + (pulse - 1) * TRAIN_PERIOD + 6e-6
+            old = pulses[-1]
+            for bit in range(4):
+                level_old = vdd * ((old >> bit) & 1)
+                level_new = vdd * ((code >> bit) & 1)
+                session.command(f"alter @vt{bit}[pwl] = [ 0 {level_old} {now + 2e-6:.6g} {level_old} "
+                                f"{now + 2.01e-6:.6g} {level_new} ]")
+        stop = TRAIN_START + pulse * TRAIN_PERIOD + 6e-6
+        session.command("delete all")
+        session.command(f"stop when time > {stop:.6g}")
+        if pulse == 0:
+            session.transient(f"tran 0.2u {TRAIN_START + CODES * TRAIN_PERIOD:.6g}", stop, vdd)
+        else:
+            session.transient("resume", stop, vdd)
+        pulses.append(code)
+        return pulse_gain(session, pulse, code, vdd, temp)
+
+    code, measured = bisect(gain_of)
+    session.command("delete all")
+    return code, measured
 
 
 def write_deck(folder, root, leakage):
@@ -158,8 +239,8 @@ def main():
     session = Session(deck, folder)
     try:
         session.command("option noopiter")
-        search = run_train(session, range(CODES), TRIM_VDD, TRIM_TEMP)
-        code, _ = bisect(lambda c: search[c])
+        code, measured = search(session)
+        print(f"trim: code {code} after {len(measured)} charges", file=sys.stderr)
         # the trimmed charge first, from a settled channel, then the nominal code
         codes = [code] if code == NOMINAL_CODE else [code, NOMINAL_CODE]
         gains = run_train(session, codes, vdd, temp)

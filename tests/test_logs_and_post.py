@@ -5,7 +5,8 @@ import math
 import pytest
 
 from citrel import post
-from citrel.logs import LogError, read_columns, read_points
+from citrel.logs import LogError, check_initial_solutions, read_columns, read_points
+from conftest import clean_start
 
 CASES = "tests/cases"
 
@@ -53,13 +54,13 @@ def test_enc_fails_on_a_garbled_spectrum(capsys):
 def test_leakage_takes_the_low_leakage_point_as_reference_in_either_order(tmp_path, capsys):
     for lines in (["leakage_point 1e-10 60", "leakage_point 1e-9 58.5"],
                   ["leakage_point 1e-9 58.5", "leakage_point 1e-10 60"]):
-        (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        (tmp_path / "run.log").write_text(clean_start() + "\n".join(lines) + "\n")
         assert post.main(["leakage", "--dir", str(tmp_path)]) == 0
         assert capsys.readouterr().out.strip() == "gain_change_pct = 2.5"
 
 
 def test_trimsweep_needs_every_code(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("".join(f"trim_point {code} {70 - code}\n" for code in range(15)))
+    (tmp_path / "run.log").write_text(clean_start() + "".join(f"trim_point {code} {70 - code}\n" for code in range(15)))
     assert post.main(["trimsweep", "--dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -70,7 +71,7 @@ def test_post_fails_without_a_run_folder(monkeypatch, capsys):
 
 
 def test_leakage_fails_when_a_run_gave_no_figure(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("leakage_point 1e-10 60\nleakage_no_figure 1e-9 1.95\n")
+    (tmp_path / "run.log").write_text(clean_start() + "leakage_point 1e-10 60\nleakage_no_figure 1e-9 1.95\n")
     assert post.main(["leakage", "--dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -84,7 +85,7 @@ def _write_wakeup(folder, log_lines, step=50e-9):
         v = 0.3 + sum(0.6 * (t - p) / 1e-6 * math.exp(1 - (t - p) / 1e-6) for p in pulses if t > p)
         rows.append(f"{t:.6e} {v:.6e}\n")
     (folder / "wake_out.txt").write_text("".join(rows))
-    (folder / "run.log").write_text("".join(line + "\n" for line in log_lines))
+    (folder / "run.log").write_text(clean_start() + "".join(line + "\n" for line in log_lines))
 
 
 def test_wakeup_of_a_settled_channel(tmp_path, capsys):
@@ -107,7 +108,7 @@ def test_wakeup_fails_on_a_garbled_log(tmp_path, capsys, lines):
 
 
 def test_wakeup_fails_without_its_waveform(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("wake_enable 1e-05\nwake_pulse 1e-4\nwake_pulse 3e-4\n")
+    (tmp_path / "run.log").write_text(clean_start() + "wake_enable 1e-05\nwake_pulse 1e-4\nwake_pulse 3e-4\n")
     assert post.main(["wakeup", "--dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -133,7 +134,7 @@ def _write_supply(folder, log_lines, ready_at=(150e-6, 700e-6), small=(), railed
             supply, ready, csaout = 0.0, 1.8584e-58, 0.111
         rows.append(f"{t:.6e} {out:.6e} {t:.6e} {ready:.6e} {t:.6e} {csaout:.6e} {t:.6e} {supply:.6e}\n")
     (folder / "supply_out.txt").write_text("".join(rows))
-    (folder / "run.log").write_text("".join(line + "\n" for line in log_lines))
+    (folder / "run.log").write_text(clean_start() + "".join(line + "\n" for line in log_lines))
 
 
 SUPPLY_LOG = ["supply_ramp_end 0", "supply_step 5e-4"] + [
@@ -202,8 +203,71 @@ def test_supply_fails_on_a_garbled_log(tmp_path, capsys, lines):
 
 
 def test_supply_fails_on_a_missing_or_short_waveform(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("".join(line + "\n" for line in SUPPLY_LOG))
+    (tmp_path / "run.log").write_text(clean_start() + "".join(line + "\n" for line in SUPPLY_LOG))
     assert post.main(["supply", "--dir", str(tmp_path)]) == 1
     (tmp_path / "supply_out.txt").write_text("0 0.3 0 0\n1e-6 0.3 1e-6 0\n")
     assert post.main(["supply", "--dir", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+# initial transient solution
+
+SOLUTIONS = "tests/cases/initial_solution"
+
+
+def log_lines(name):
+    with open(f"{SOLUTIONS}/{name}.log") as handle:
+        return handle.read().splitlines()
+
+
+def test_a_clean_initial_solution_passes():
+    print("initial solution within the rails")
+    assert check_initial_solutions(log_lines("clean"), 1.9, "clean") == 1
+
+
+def test_a_false_solution_of_the_poly_fails():
+    print("good_n at 3.4e5 V")
+    with pytest.raises(LogError, match="good_n at 3.402e"):
+        check_initial_solutions(log_lines("false_solution"), 1.9, "false")
+
+
+@pytest.mark.parametrize("name", ["no_table", "cut_table"])
+def test_a_log_without_a_whole_initial_solution_fails(name):
+    with pytest.raises(LogError):
+        check_initial_solutions(log_lines(name), 1.9, name)
+
+
+@pytest.mark.parametrize("value, fails", [("-0.29", False), ("-0.31", True), ("2.19", False), ("2.21", True)])
+def test_the_rail_margin_on_both_sides(value, fails):
+    lines = [line.replace("xdut.xshaper.neg2                  1.25578e-07", f"xdut.xshaper.neg2 {value}")
+             for line in log_lines("clean")]
+    assert any(value in line for line in lines)
+    if fails:
+        with pytest.raises(LogError, match="neg2"):
+            check_initial_solutions(lines, 1.9, "margin")
+    else:
+        assert check_initial_solutions(lines, 1.9, "margin") == 1
+
+
+@pytest.mark.parametrize("first, second", [("-5", "40"), ("40", "-5")])
+def test_the_farthest_node_is_named_in_either_order(first, second):
+    lines = [line.replace("xdut.xshaper.cp                    3.49995e-07", f"xdut.xshaper.cp {first}")
+             .replace("xdut.xshaper.neg2                  1.25578e-07", f"xdut.xshaper.neg2 {second}")
+             for line in log_lines("clean")]
+    farthest = "cp" if first == "40" else "neg2"
+    with pytest.raises(LogError, match=rf"xshaper\.{farthest} at 40 V"):
+        check_initial_solutions(lines, 1.9, "order")
+
+
+def test_every_table_of_a_log_is_read():
+    lines = log_lines("clean") + log_lines("false_solution")
+    with pytest.raises(LogError, match="good_n"):
+        check_initial_solutions(lines, 1.9, "two runs")
+    assert check_initial_solutions(log_lines("clean") * 2, 1.9, "two runs") == 2
+
+
+@pytest.mark.parametrize("name, status", [("clean", 0), ("false_solution", 1), ("no_table", 1)])
+def test_post_of_a_bench_without_figures_checks_the_start(tmp_path, capsys, name, status):
+    (tmp_path / "run.log").write_text("\n".join(log_lines(name)) + "\n")
+    assert post.main(["pulse", "--dir", str(tmp_path), "--vdd", "1.9"]) == status
+    assert capsys.readouterr().out == ""

@@ -66,6 +66,9 @@ class FakeSession:
         self.commands.append(text)
         return []
 
+    def transient(self, text, stop, vdd):
+        self.commands.append(text)
+
     def measure(self, text):
         self.commands.append(text)
         name = text.split()[2]
@@ -79,8 +82,10 @@ def test_train_sets_each_pulse_code_and_reads_each_gain():
     assert gains == pytest.approx([60.0, 58.0])
     assert "alterparam code0 = 11" in session.commands
     assert "alterparam code1 = 7" in session.commands
-    # the temperature follows the reset, which would restore the deck's own
-    assert session.commands.index("option temp = 70.0") > session.commands.index("reset")
+    # the temperature and the poly bodies follow the reset, which would restore the deck's own
+    reset = session.commands.index("reset")
+    assert session.commands.index("option temp = 70.0") > reset
+    assert session.commands.index("source benches/poly_channel.ctl") > reset
     assert any(text.startswith("tran") and text.endswith("0.000326") for text in session.commands)
     assert any("at=0.0003199" in text for text in session.commands)
 
@@ -89,3 +94,88 @@ def test_train_fails_on_a_false_operating_point():
     session = FakeSession([0.33, 1.2], [0.93, 1.8])
     with pytest.raises(trim.SimulationError, match="code 7"):
         trim.run_train(session, [11, 7], 1.7, 70.0)
+
+
+class SearchSession(FakeSession):
+    """A channel whose gain follows the code that the trim bits carry at each charge."""
+
+    def __init__(self, gains, vdd=1.8):
+        super().__init__([], [])
+        self.gains, self.vdd = gains, vdd
+        self.codes, self.next_code = [], None
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alterparam code0 = "):
+            self.next_code = int(text.split()[-1])
+        elif text.startswith("alter @vt"):
+            bit = int(text[len("alter @vt")])
+            level = float(text.split()[-2])
+            if bit == 0:
+                self.next_code = 0
+            self.next_code |= (level > self.vdd / 2) << bit
+        return []
+
+    def transient(self, text, stop, vdd):
+        self.commands.append(text)
+        self.codes.append(self.next_code)
+
+    def measure(self, text):
+        self.commands.append(text)
+        pulse = int(text.split()[2].lstrip("abcdefghijklmnopqrstuvwxyz"))
+        base = 0.3
+        return base if text.split()[2].startswith("base") else base + self.gains[self.codes[pulse]] * 10e-3
+
+
+def test_search_on_one_wake_up_agrees_with_a_full_scan():
+    generator = random.Random(11)
+    for _ in range(200):
+        gains = table(generator.uniform(48.0, 75.0), generator.uniform(0.015, 0.035))
+        session = SearchSession(gains)
+        code, measured = trim.search(session)
+        assert code == full_scan(gains, trim.TARGET_MV_FC)
+        # each charge ran at the code that the bisection asked for, and was read once
+        assert session.codes == list(measured)
+        assert sum(text.startswith("tran") for text in session.commands) == 1
+        assert len(measured) <= 6
+
+
+def test_search_sets_the_next_code_before_its_charge():
+    gains = table(71.5, 0.02)
+    session = SearchSession(gains)
+    trim.search(session)
+    alters = [text for text in session.commands if text.startswith("alter @vt")]
+    # the bits change 2 us after the stop that follows the first charge, 12 us before the next
+    assert alters[0].split()[6:9:2] == ["0.000308", "0.00030801"]
+    stops = [text for text in session.commands if text.startswith("stop when")]
+    assert stops[:2] == ["stop when time > 0.000306", "stop when time > 0.000326"]
+
+
+# failed runs
+
+TRUNCATED = """
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Warning: v(xdut.xshaper.a2): timestep too small; time = 0.000142317, timestep = 1.25e-20: trouble with node
+tran simulation(s) aborted
+""".splitlines()
+
+
+def test_a_run_that_aborts_fails_although_no_line_says_error():
+    assert not any("error" in line.lower() for line in TRUNCATED)
+    with pytest.raises(trim.SimulationError, match="timestep too small"):
+        trim.check_transient(TRUNCATED, 142.3e-6, 326e-6, 1.8, "truncated")
+
+
+def test_a_run_that_ends_before_its_stop_time_fails():
+    with pytest.raises(trim.SimulationError, match="ended at 142.3 us"):
+        trim.check_transient(["No. of Data Rows : 1200"], 142.3e-6, 326e-6, 1.8, "short")
+    trim.check_transient(["No. of Data Rows : 1200"], 326.01e-6, 326e-6, 1.8, "whole")
+
+
+def test_a_run_that_starts_on_a_false_solution_fails():
+    with open("tests/cases/initial_solution/false_solution.log") as handle:
+        lines = handle.read().splitlines()
+    with pytest.raises(trim.SimulationError, match="good_n"):
+        trim.check_transient(lines, 326.01e-6, 326e-6, 1.8, "false")
+    with open("tests/cases/initial_solution/clean.log") as handle:
+        trim.check_transient(handle.read().splitlines(), 326.01e-6, 326e-6, 1.9, "clean")
