@@ -20,6 +20,8 @@ XCN2D bias_p bias_n degen VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps
 XCP3 bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XCP4 bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XCR degen VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9.2
+* off PMOS drain on degen, which hangs on the poly alone in power-down
+XCR2 degen VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * core power-down
 XCPDN bias_n enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -110,6 +112,8 @@ XBS2 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58
 * VR1 sits at 0.575 VDD so that the branch copies keep about 0.3 V from CSAOUT to SUM,
 * and VRA moves with it to hold the OUT baseline near 0.3 V.
 XDVS divider_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* off NMOS drain on the divider's top, which hangs on the poly alone once the switch opens
+XDCN2 divider_top VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XDV5 divider_top trip_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=17.06
 XDV4 trip_ref tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.04
 XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.7
@@ -228,6 +232,9 @@ XAS3 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=
 XAS4 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XAS5 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XARZ vra_gate vra_zero VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.38
+* vra_zero sees only the capacitor and the poly, so it carries an off junction to each rail
+XAK1 vra_zero VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAK2 vra_zero VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XACC vra_zero VRA sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XAPD1 vra_gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XAPD2 VRA enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -58,6 +58,9 @@ XS1M6 S1DRIVE X1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.5
 XS1M7 S1DRIVE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XS1CC X1 Z1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS1RZ Z1 S1DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.74
+* Z1 sees only the capacitor and the poly, so it carries an off junction to each rail
+XS1K1 Z1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS1K2 Z1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * C1 fixed part
 * Each trim bit adds 22 fF units to C1 and shorts 19.4 kohm of R1 per unit.
@@ -164,8 +167,13 @@ XS2MN15 S2DRIVE B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 as=0.3045 ad=0.3
 XCAB B2 A2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * CAB holds VDD in power-down, and RAB at 1 Mohm lets B2 recover within 15 us of EN rising.
 XRAB B2 VBO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
+* B2 and Z2 see only capacitors, gates and poly, so each carries an off junction to each rail
+XS2K5 B2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS2K6 B2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS2CC A2 Z2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS2RZ Z2 S2DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
+XS2K7 Z2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS2K8 Z2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * S2 feedback
 * Ra at l=4.268 makes g = 7.39, which centres the channel at 60 mV/fC with the output follower

@@ -108,7 +108,7 @@ def companion(instance, name, width, length, top="xdut", ends=None):
     else:
         first, second = f"{prefix}.{name}.t1", f"{prefix}.{name}.t2"
     return [
-        f"Rc_{label} cn_{label} 0 {{xhigh_body({width:g}, {length:g})}} xhigh_companion",
+        f"Rc_{label} cn_{label} 0 xhigh_companion r={{xhigh_body({width:g}, {length:g})}}",
         f"Vc_{label} cn_{label} 0 0",
         f"Fc_{label} {first} {second} Vc_{label} 1",
     ]
