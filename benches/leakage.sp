@@ -23,6 +23,7 @@ foreach leak 1e-10 1e-9
   let gain = (peak - base) / 10e-3
   if base > 0.1 and base < 0.8
     echo "leakage_point $leak $&gain"
+    echo "leakage_baseline $leak $&base"
   else
     echo "leakage_no_figure $leak $&base"
   end

@@ -9,7 +9,6 @@ from citrel import figures
 from citrel.logs import LogError, check_initial_solutions, read_columns, read_contributions, read_points
 
 FEMTO = 1e-15
-INL_CHARGES_FC = (0.5, 1, 2, 4, 6, 8, 10, 12, 15)
 
 
 def run_dir():
@@ -37,15 +36,6 @@ def initial_check(folder, vdd):
     return check_initial_solutions(lines, vdd, log)
 
 
-def inl(folder):
-    rows = read_points(os.path.join(folder, "run.log"), "inl_point", 2)
-    if len(rows) != len(INL_CHARGES_FC) or any(q != c for (q, _), c in zip(rows, INL_CHARGES_FC)):
-        raise LogError(f"expected INL points at {INL_CHARGES_FC} fC, found {[q for q, _ in rows]}")
-    charges = [q for q, _ in rows]
-    amplitudes = [a for _, a in rows]
-    return {"inl_pct": figures.inl_pct(charges, amplitudes)}
-
-
 def leakage(folder):
     rows = read_points(os.path.join(folder, "run.log"), "leakage_point", 2)
     if len(rows) != 2:
@@ -53,7 +43,11 @@ def leakage(folder):
     (low_leak, low_gain), (high_leak, high_gain) = sorted(rows)
     if low_leak == high_leak:
         raise LogError("both leakage points have the same leakage")
-    return {"gain_change_pct": figures.gain_change_pct(low_gain, high_gain)}
+    baselines = dict(read_points(os.path.join(folder, "run.log"), "leakage_baseline", 2))
+    if low_leak not in baselines:
+        raise LogError(f"no baseline at {low_leak:g} A")
+    return {"gain_change_pct": figures.gain_change_pct(low_gain, high_gain),
+            "baseline_mv": 1e3 * baselines[low_leak]}
 
 
 def trimsweep(folder):
@@ -145,7 +139,7 @@ def supply(folder):
     return {**figures_by_phase, "railed_ready_us": railed * 1e6}
 
 
-MEASURES = {"inl": inl, "leakage": leakage, "trimsweep": trimsweep, "enc": enc, "wakeup": wakeup,
+MEASURES = {"leakage": leakage, "trimsweep": trimsweep, "enc": enc, "wakeup": wakeup,
             "supply": supply}
 
 # transient benches whose figures the deck prints itself

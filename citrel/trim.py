@@ -134,7 +134,7 @@ class Session:
         self.log.close()
 
 
-def wake(session, vdd, temp, codes=()):
+def wake(session, vdd, temp, codes=(), charges=()):
     """Set the supply and the train's codes, reset, and set the temperature and the poly bodies.
 
     Parameters are altered and the circuit reset rather than reloaded, which keeps the mismatch
@@ -144,12 +144,14 @@ def wake(session, vdd, temp, codes=()):
     session.command(f"alterparam vdd = {vdd}")
     for pulse, code in enumerate(codes):
         session.command(f"alterparam code{pulse} = {code}")
+    for pulse, charge in enumerate(charges):
+        session.command(f"alterparam charge{pulse} = {charge:g}")
     session.command("reset")
     session.command("source benches/poly_channel.ctl")
     session.command(f"option temp = {temp}")
 
 
-def pulse_gain(session, pulse, code, vdd, temp):
+def pulse_gain(session, pulse, code, vdd, temp, charge=CHARGE_FC):
     """Gain in mV/fC of the train's charge number `pulse`. A baseline outside 0.1 to 0.8 V is
     one of the poly resistors' false solutions and fails the run."""
     start = TRAIN_START + pulse * TRAIN_PERIOD
@@ -157,17 +159,24 @@ def pulse_gain(session, pulse, code, vdd, temp):
     peak = session.measure(f"meas tran peak{pulse} max v(out) from={start:.6g} to={start + 5e-6:.6g}")
     if not 0.1 < base < 0.8:
         raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
-    gain = (peak - base) / CHARGE_FC * 1e3
-    print(f"trim: code {code:2d} at {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
+    gain = (peak - base) / charge * 1e3
+    print(f"trim: {charge:g} fC at code {code:2d}, {vdd} V and {temp} C gives {gain:.3f} mV/fC", file=sys.stderr)
     return gain
 
 
-def run_train(session, codes, vdd, temp):
-    """Gains in mV/fC of one charge at each code in turn, from one wake-up at one supply and temperature."""
-    wake(session, vdd, temp, codes)
+def run_train(session, codes, vdd, temp, charges=None):
+    """Gains in mV/fC of one charge at each code in turn, from one wake-up at one supply and temperature.
+
+    The charges are 10 fC each unless given.
+    """
+    charges = list(charges) if charges is not None else [CHARGE_FC] * len(codes)
+    if len(charges) != len(codes):
+        raise ValueError("a charge is needed for each code")
+    wake(session, vdd, temp, codes, charges)
     stop = TRAIN_START + (len(codes) - 1) * TRAIN_PERIOD + 6e-6
     session.transient(f"tran 0.2u {stop:.6g}", stop, vdd)
-    return [pulse_gain(session, pulse, code, vdd, temp) for pulse, code in enumerate(codes)]
+    return [pulse_gain(session, pulse, code, vdd, temp, charge)
+            for pulse, (code, charge) in enumerate(zip(codes, charges))]
 
 
 def search(session, vdd=TRIM_VDD, temp=TRIM_TEMP):
@@ -225,14 +234,19 @@ def write_deck(folder, root, leakage):
     return deck
 
 
-def main():
+def run(measure, name):
+    """Open one session on the run's sample, trim it, and print the figures that `measure` returns.
+
+    `measure(session, code, vdd, temp)` runs at the run's own supply and temperature after the
+    search at 27 C and 1.8 V has picked the code.
+    """
     root = os.getcwd()
     try:
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
-        print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
+        print(f"{name}: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     leakage = float(os.environ.get("SIGNOFF_ILEAK", "1e-10"))
     deck = write_deck(folder, root, leakage)
@@ -240,22 +254,30 @@ def main():
     try:
         session.command("option noopiter")
         code, measured = search(session)
-        print(f"trim: code {code} after {len(measured)} charges", file=sys.stderr)
-        # the trimmed charge first, from a settled channel, then the nominal code
-        codes = [code] if code == NOMINAL_CODE else [code, NOMINAL_CODE]
-        gains = run_train(session, codes, vdd, temp)
-        trimmed, untrimmed = gains[0], gains[-1]
+        print(f"{name}: code {code} after {len(measured)} charges", file=sys.stderr)
+        results = measure(session, code, vdd, temp)
     except SimulationError as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     finally:
         session.close()
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"diag cpu_s {used.ru_utime + used.ru_stime:.1f}")
     print(f"code = {code}")
-    print(f"untrimmed_mv_fc = {untrimmed:.6g}")
-    print(f"trimmed_mv_fc = {trimmed:.6g}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def trimmed_gains(session, code, vdd, temp):
+    # the trimmed charge first, from a settled channel, then the nominal code
+    codes = [code] if code == NOMINAL_CODE else [code, NOMINAL_CODE]
+    gains = run_train(session, codes, vdd, temp)
+    return {"untrimmed_mv_fc": gains[-1], "trimmed_mv_fc": gains[0]}
+
+
+def main():
+    return run(trimmed_gains, "trim")
 
 
 if __name__ == "__main__":

@@ -443,7 +443,7 @@ def inl_points(folder, corners):
             match = re.search(r"ileak_([0-9.e+-]+)$", os.path.basename(path))
             if not match:
                 raise DatasheetError(f"{path}: no leakage in the folder's name")
-            rows = logs.read_points(os.path.join(path, "run.log"), "inl_point", 2)
+            rows = logs.read_points(os.path.join(path, "command.log"), "inl_point", 2)
             points[(corner, float(match.group(1)))] = ([q for q, _ in rows], [a for _, a in rows])
     if not points:
         raise DatasheetError(f"{folder}: no inl runs")

@@ -52,11 +52,19 @@ def test_enc_fails_on_a_garbled_spectrum(capsys):
 
 
 def test_leakage_takes_the_low_leakage_point_as_reference_in_either_order(tmp_path, capsys):
-    for lines in (["leakage_point 1e-10 60", "leakage_point 1e-9 58.5"],
-                  ["leakage_point 1e-9 58.5", "leakage_point 1e-10 60"]):
+    low = ["leakage_point 1e-10 60", "leakage_baseline 1e-10 0.31"]
+    high = ["leakage_point 1e-9 58.5", "leakage_baseline 1e-9 0.45"]
+    for lines in (low + high, high + low):
         (tmp_path / "run.log").write_text(clean_start() + "\n".join(lines) + "\n")
         assert post.main(["leakage", "--dir", str(tmp_path)]) == 0
-        assert capsys.readouterr().out.strip() == "gain_change_pct = 2.5"
+        assert capsys.readouterr().out.strip().splitlines() == ["gain_change_pct = 2.5", "baseline_mv = 310"]
+
+
+def test_leakage_fails_without_the_low_leakage_baseline(tmp_path, capsys):
+    lines = ["leakage_point 1e-10 60", "leakage_point 1e-9 58.5", "leakage_baseline 1e-9 0.45"]
+    (tmp_path / "run.log").write_text(clean_start() + "\n".join(lines) + "\n")
+    assert post.main(["leakage", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_trimsweep_needs_every_code(tmp_path, capsys):
@@ -67,7 +75,7 @@ def test_trimsweep_needs_every_code(tmp_path, capsys):
 
 def test_post_fails_without_a_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main(["inl"]) == 1
+    assert post.main(["leakage"]) == 1
 
 
 def test_leakage_fails_when_a_run_gave_no_figure(tmp_path, capsys):

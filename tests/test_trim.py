@@ -4,7 +4,7 @@ import random
 
 import pytest
 
-from citrel import trim
+from citrel import figures, inl, trim
 
 
 def full_scan(gains, target):
@@ -179,3 +179,27 @@ def test_a_run_that_starts_on_a_false_solution_fails():
         trim.check_transient(lines, 326.01e-6, 326e-6, 1.8, "false")
     with open("tests/cases/initial_solution/clean.log") as handle:
         trim.check_transient(handle.read().splitlines(), 326.01e-6, 326e-6, 1.9, "clean")
+
+
+# INL of a trimmed part
+
+def test_inl_train_sets_each_charge_at_the_trimmed_code(capsys):
+    charges = inl.CHARGES_FC
+    # 60 mV/fC with the 15 fC charge 0.5 % short, on a 0.3 V baseline
+    peaks = [0.3 + 0.06 * q * (0.995 if q == 15 else 1.0) for q in charges]
+    session = FakeSession([0.3] * len(charges), peaks)
+    results = inl.trimmed_inl(session, 9, 1.7, 0.0)
+    amplitudes = [p - 0.3 for p in peaks]
+    assert results["inl_pct"] == pytest.approx(figures.inl_pct(list(charges), amplitudes), rel=1e-9)
+    assert results["inl_pct"] > 0.2
+    for pulse, charge in enumerate(charges):
+        assert f"alterparam code{pulse} = 9" in session.commands
+        assert f"alterparam charge{pulse} = {charge:g}" in session.commands
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("inl_point")]
+    assert [float(line.split()[1]) for line in printed] == list(charges)
+
+
+def test_a_straight_train_has_no_inl():
+    charges = inl.CHARGES_FC
+    session = FakeSession([0.3] * len(charges), [0.3 + 0.06 * q for q in charges])
+    assert inl.trimmed_inl(session, 2, 1.7, 0.0)["inl_pct"] == pytest.approx(0.0, abs=1e-6)
