@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from citrel import figures, model
+from citrel.logs import LogError, check_initial_solutions
 from citrel.model import FEMTO, FitError, Parameters
 
 CELL_LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -118,7 +119,8 @@ def write_decks(folder, root):
     return paths
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, vdd):
+    """Run one deck, failing on an ngspice error or a start on a false solution of the poly."""
     log = os.path.join(folder, os.path.basename(deck).replace(".cir", ".log"))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -128,6 +130,10 @@ def simulate(folder, deck):
     if result.returncode != 0 or errors:
         raise FitError(f"ngspice failed on {os.path.basename(deck)} ({result.returncode}): "
                        f"{errors[0] if errors else 'see its log'}")
+    try:
+        check_initial_solutions(text.splitlines(), vdd, log)
+    except LogError as error:
+        raise FitError(str(error)) from None
     return text
 
 
@@ -337,7 +343,7 @@ def main():
         text = ""
         for deck in write_decks(folder, root):
             print(f"model: running {os.path.basename(deck)} in {folder}", file=sys.stderr)
-            text += simulate(folder, deck)
+            text += simulate(folder, deck, vdd)
         parameters, sources, measured, checks = fit(folder, temperature, vdd, text)
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)
