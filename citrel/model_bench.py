@@ -90,6 +90,7 @@ alterparam charge4 = {ceiling}
 alterparam code2 = 0
 alterparam code3 = 15
 reset
+source benches/poly_channel.ctl
 save {waves}
 option noopiter
 tran 0.2u 386u
