@@ -12,7 +12,7 @@ BENCHES := pulse inl leakage enc trim trimsweep wakeup power powerdown stability
 
 all: build
 
-build: build/seq/citrel_seq.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp build/benches/train.sp \
+build: build/seq/citrel_seq.spice build/seq/citrel_seq_gates.spice build/cells/citrel_core.spice build/benches/enc_companions.sp build/benches/clock.sp build/benches/train.sp \
   build/benches/supply_clock.sp build/gds/citrel_core.gds build/cells/citrel_core_extracted.spice
 
 # sequencer netlist
@@ -29,6 +29,10 @@ build/seq/citrel_seq.json: rtl/citrel_seq.sv
 
 build/seq/citrel_seq.spice: build/seq/citrel_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py --cells $(CELLS_SPICE) $< $@
+
+# gate-level sequencer in XSPICE primitives for the pulse and wake-up benches
+build/seq/citrel_seq_gates.spice: build/seq/citrel_seq.json scripts/seq_xspice.py scripts/seq_spice.py
+	$(PYTHON) scripts/seq_xspice.py --liberty $(LIBERTY) --cells $(CELLS_SPICE) $< $@
 
 # core netlist, compared with the committed one by signoff
 build/cells/citrel_core.spice: scripts/make_core.py
