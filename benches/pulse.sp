@@ -1,7 +1,7 @@
 citrel pulse bench
 .param ileak=1e-10
 .include cells/citrel_analog.spice
-.include cells/citrel.spice
+.include cells/citrel_gates.spice
 .include benches/fixture_inputs.sp
 .include benches/fixture_channel.sp
 
@@ -22,6 +22,9 @@ Rtick TICK 0 1k
 
 .control
 set num_threads=1
+* Keep trtol at its default of 7, as in the transistor-level benches. ngspice lowers it
+* to 1 once the circuit holds an XSPICE device, here the gate-level sequencer.
+set xtrtol=7
 * KLU: 18 to 28 % faster than Sparse in the clocked benches; see the design notes
 option klu
 save v(out) v(ready) v(en) v(xdut.xanalog.csaout) v(xdut.xanalog.s1out)

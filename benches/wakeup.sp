@@ -1,7 +1,7 @@
 citrel wake-up bench
 .param ileak=1e-10
 .include cells/citrel_analog.spice
-.include cells/citrel.spice
+.include cells/citrel_gates.spice
 .include benches/fixture_inputs.sp
 .include benches/fixture_channel.sp
 
@@ -19,6 +19,9 @@ Cq QR IN {cinj}
 
 .control
 set num_threads=1
+* Keep trtol at its default of 7, as in the transistor-level benches. ngspice lowers it
+* to 1 once the circuit holds an XSPICE device, here the gate-level sequencer.
+set xtrtol=7
 * KLU: 18 to 28 % faster than Sparse in the clocked benches; see the design notes
 option klu
 save v(out) v(ready) v(en) v(xdut.frst) v(xdut.settle) v(xdut.xanalog.csaout) v(xdut.xanalog.vgf)

@@ -224,6 +224,53 @@ The sequencer's clock after READY
 
 The counter holds once READY is high, but its 13 flops went on switching their clock buffers at every edge. In a 60 us whole-circuit run at tt the transient took 47.2 s with the sequencer clocked, 20.8 s with only the clock buffer switching and 15.1 s with no clock edges at all (ngspice ``rusage``, schematic), so the flops cost about two thirds of the run. They also put 1 MHz edges on the supply and the substrate beside a charge amplifier of 60 mV/fC while the channel measures. The sequencer now gates its own clock with a latch that is open while CLK is low and an AND gate, enabled while READY is low, so after READY only the latch and the gate see the clock. A restart clears READY without a clock and opens the gate again. The self-checking bench (Icarus RTL and gates, Verilator) and the flow pass; the flow's setup slack is now 497 ns, since the latch takes READY half a cycle after the flop launches it.
 
+Gate-level sequencer in the pulse and wake-up benches
+-----------------------------------------------------
+
+The pulse and wake-up benches run the sequencer as its synthesised gates in ngspice's XSPICE event simulation, since they need its logic and not its transistors. ``scripts/seq_xspice.py`` reads the Yosys netlist that ``seq_spice.py`` reads and writes ``build/seq/citrel_seq_gates.spice``, with one model for each kit cell type: a d_lut for each combinational cell, a d_dff or d_dlatch for each flop and latch, all from the function, ff and latch groups of the kit's tt Liberty file, and delays from its tables at 0.1 ns input slew and the type's mean load. The inputs are adc_bridges at VDD/2, and each output is a dac_bridge at the bench's vdd into a kit buf_2. ``cells/citrel_gates.spice`` wires it to the channel and keeps the name ``citrel``, because the channel fixture instantiates that name. The power, power-down and supply benches keep the transistor-level sequencer.
+
+ngspice lowers trtol from 7 to 1 for any circuit with an XSPICE device, so the two benches set ``xtrtol=7`` to keep the step control of the transistor-level runs. Note that signoff includes a [[cell]] given by ``netlist`` as it is and supplies no kit cell for it, so the gate netlist is declared by ``schematic``.
+
+Both versions were run at the same commit (``signoff sim signoff/citrel.toml pulse wakeup --corner tt`` and at ss and ff, extracted core). Every edge of FRST, SETTLE and READY agrees within 0.3 ns, and READY comes 198.996, 200.996 and 196.996 cycles after EN at tt, ss and ff in both. The CPU seconds are those that each run printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, transistors / gates
+     - ss, transistors / gates
+     - ff, transistors / gates
+   * - gain_mv_fc
+     - 59.9973 / 59.9957
+     - 53.7755 / 53.776
+     - 67.9314 / 67.942
+   * - peak_time_us
+     - 0.975 / 0.9745
+     - 1.2767 / 1.2769
+     - 0.725 / 0.725
+   * - wake_us
+     - 208 / 208
+     - 208 / 208
+     - 208 / 208
+   * - VGF error at FRST's fall, mV
+     - -2.821 / -2.79
+     - -4.103 / -4.089
+     - -0.663 / -0.675
+   * - CSAOUT's least value during SETTLE, V
+     - 0.9921 / 0.9921
+     - 0.9141 / 0.9074
+     - 0.8975 / 0.8977
+   * - pulse, CPU seconds
+     - 481.7 / 124.3
+     - 392.8 / 105.4
+     - 452.6 / 124.7
+   * - wakeup, CPU seconds
+     - 818.4 / 242.5
+     - 689.0 / 182.8
+     - 819.8 / 211.8
+
+The ss difference in CSAOUT's least value is a sampling effect. The dip lasts about 30 ns after FRST's release, the two waveforms agree point for point, and both runs take their minimum between time points 17 ns apart. At ff, VGF settles 0.5 to 0.6 mV higher with the gates from before FRST's release onwards, which moves CSAOUT 12 mV lower 210 us after EN and OUT's baseline 0.7 mV higher, while the power-down operating points agree within 20 uV. A buf_1 in place of each buf_2 gave the same ff figures, so the output drivers are not the cause.
+
 Drawing the core
 ----------------
 

@@ -253,6 +253,11 @@ class Cell:
         self.storage = subgroups(group, "ff") + subgroups(group, "latch")
         if len(self.storage) > 1:
             fail(f"{name} holds more than one ff or latch group")
+        if subgroups(group, "statetable") or subgroups(group, "ff_bank") or subgroups(group, "latch_bank"):
+            fail(f"{name} has a state table or a bank, which is not mapped")
+        for pin, body in self.pins.items():
+            if "three_state" in body["attributes"] or "state_function" in body["attributes"]:
+                fail(f"{name}: output {pin} is three-state or internal, which is not mapped")
         self.models = []
         self.build()
 

@@ -111,7 +111,7 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: `citrel_core` (written by `scripts/make_core.py`), `citrel_csa`, `citrel_shaper`, `citrel_bias`, and the wiring cells `citrel_analog` and `citrel` |
-| rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` |
+| rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` and as XSPICE gates for the pulse and wake-up benches by `scripts/seq_xspice.py` |
 | benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`), the analog benches' charge train (written by `scripts/train_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
 | scripts/ | the writers named above; `draw_core.py` draws the core's layout with `core_devices.py` (transistors, taps, the poly resistor) and `core_caps.py` (the MIM array and XCX), and `plot_core.py` draws its picture |
 | citrel/ | the error-and-noise model, its bench and the pulse-height spectrum, the noise integration, the figures computed after each deck, and the trim search |
