@@ -8,7 +8,8 @@
 
 * logic inputs through kit buffers
 * The bench drives VDD and the buffers' inputs (CLKS, ENS, TS0 to TS3): fixture_inputs.sp at
-* a steady supply, the supply bench from its ramp.
+* a steady supply, the supply bench from its ramp. The bench also places the channel, xdut,
+* as citrel or as citrel_gates.
 xbclk CLKS 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_2
 xben ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
 xbt0 TS0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_2
@@ -18,8 +19,6 @@ xbt3 TS3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
 
 * ADC load
 Cload OUT 0 2p
-
-xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 
 * 1 Tohm from every node to ground
 * The kit's cells carry no junction areas, and at ff and 70 C a stacked node left floating stalls the

@@ -4,6 +4,7 @@ citrel active power bench
 .include cells/citrel.spice
 .include benches/fixture_inputs.sp
 .include benches/fixture_channel.sp
+xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 
 * detector
 Cdet IN 0 1p

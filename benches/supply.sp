@@ -3,6 +3,7 @@ citrel supply ramp and step bench
 .include cells/citrel_analog.spice
 .include cells/citrel.spice
 .include benches/fixture_channel.sp
+xdut VDD 0 IN OUT EN CLK T0 T1 T2 T3 READY citrel
 
 * supply ramp from 0 with EN high, then a 100 mV step once the channel has settled
 .param tramp=2m
