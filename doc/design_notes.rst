@@ -482,3 +482,96 @@ The FWHM comes from a Gaussian on a straight background fitted to the readings a
 At 10 /s at most 17 pulses in 10^5 arrive within a rise of the one before, and the FWHM agrees with 2.355 times the ENC within 0.6 % at 0.1 nA and 0.5 % at 1 nA. That is within the statistical spread of a fit to about 10^4 counts: with the earlier fitted n and inner node the same run with ``--seed 2`` and ``--seed 3`` gave 428.4 and 420.8 e at 0.1 nA and 526.0 and 527.8 e at 1 nA.
 
 At 10^5 /s, 9.2 % of the pulses arrive within 0.96 us (the pulse's rise at 0.1 nA) of the one before, and you will see the pile-up in the spectrum. Sums fill the range from the Compton edge up to the ceiling, and small pulses are lost on the tails of larger ones (11 % fewer readings than at 10 /s). At 1 nA the model's pulse rises again, on the ringing of Mf's return, above a thousandth of its peak until 14.3 us, so 76 % of the arrivals fall within that span. The Am-241 line moves up by 1.5 % at 0.1 nA and down by 0.6 % at 1 nA, and its FWHM grows by 28 and 26 %. These high-rate figures hang on the tails that Mf's return leaves on OUT after the fit's window (the first 2.2 us at 1 nA): with the earlier pair fitted from the discharges alone (an inner node of 6.8 Cf at tt) the same runs gave 493.5 and 633.9 e, growths of 15 and 21 %, while the 10 /s figures moved by under 0.2 %. The tails are the model's extrapolation, and no transistor run at 10^5 /s checks them. The run took 153 s of CPU, of which the two pulse tables took 24 and 45 s and the train at 10^5 /s and 1 nA 68 s.
+
+Poly resistors at temperature
+-----------------------------
+
+In ngspice the kit's res_xhigh_po body becomes a behavioural source that ignores the tc1 and tc2 of the kit's resbody model, so every poly resistor kept its 27 C value at 0 and 70 C: a w=0.35 l=100 resistor read 737.4 kohm at 0, 27 and 70 C. The kit gives tc1 = -1.47e-3 - 5e-7 rs per K (rs is 2000, 2300 and 1700 ohm per square at res nominal, high and low), tc2 = 2.7e-6 and tnom = 25 C, so the real resistor is 6 % higher at 0 C and 11 % lower at 70 C.
+
+``scripts/make_companions.py`` now also writes ``benches/poly_bodies.sp``, which holds the coefficients as ``.csparam`` values at the run's res corner and the list of every body, one list a cell, with the drawn core's body named from its extracted netlist. ``benches/poly_temperature.ctl`` sets tc1, tc2 and dtemp = 2 (the kit's tnom is 25 C, ngspice's 27 C) on every body of a list, and ``benches/poly_channel.ctl`` on every body of a channel. Both fixtures source it before any analysis, and every bench, the trim and the model bench source it again after each ``reset``, which restores the netlist's own values. The core's list stays apart from the channel's, because signoff rewrites a path below a drawn cell (``xcore.x63.x0``) into its flattened form (``xcore.x63_x0``), which names no device. The noise companions take the same coefficients through a resistor model with the kit's tnom. ``tests/test_poly_temperature.py`` runs one kit resistor through the same script at 0, 27 and 70 C at each res corner and holds its ratios to the coefficients read from the kit's model file within 0.1 %, and its companion's noise to 4kTR at each temperature.
+
+The model bench first missed the reset in its charge train, so its 0.1 nA run kept the 27 C values while its 1 nA run had the 70 C ones, and at ff the branch's fitted ratio fell from 20.03 to 19.44 and the model's peak moved 3.07 % from the transistors'. With the coefficients set after the reset the ratio is 20.04 and the peak is within 1.70 % at ff (``signoff sim signoff/citrel.toml model --corner ff``), against 0.21 % with the resistors at 27 C. The shaping is 10 % faster at ff with the coefficients, and the model's S1 and S2 shapes follow it less closely.
+
+Every row was then run at ss and ff on the commit that fails a run on a false start (``signoff sim signoff/citrel.toml pulse wakeup leakage enc trimsweep stability startup branch powerdown inl trim model --corner ss,ff``, extracted core, the other blocks as schematics, no mismatch samples), against the figures of the clean-clone run before the change. The INL now runs at the trimmed code (below), so its two columns differ in code as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 27 C values
+     - ss, at 0 C
+     - ff, 27 C values
+     - ff, at 70 C
+   * - Gain at code 7, mV/fC
+     - 53.78
+     - 53.74
+     - 67.93
+     - 67.86
+   * - Peaking time, us
+     - 1.277
+     - 1.365
+     - 0.725
+     - 0.649
+   * - ENC at 1 nA, e
+     - 237.8
+     - 242.0
+     - 240.9
+     - 235.7
+   * - Gain change 0.1 to 1 nA, %
+     - 0.35
+     - 0.31
+     - 0.25
+     - 0.29
+   * - Gain after trim, mV/fC
+     - 59.78 to 60.12
+     - 59.73 to 60.10
+     - 59.76 to 60.33
+     - 59.71 to 60.27
+   * - Trim span, largest and smallest step, %
+     - 39.08, 2.86, 1.93
+     - 39.16, 2.83, 1.94
+     - 39.18, 2.34, 1.89
+     - 39.12, 2.39, 1.92
+   * - Wake-up, us
+     - 208
+     - 237.3
+     - 208
+     - 208
+   * - Phase margin, S1 / S2 / VGF loop / VRA buffer, deg
+     - 76 / 128 / 54 / 68
+     - 76.3 / 128.1 / 51.0 / 68.4
+     - 73 / 121 / 36 / 63
+     - 72.1 / 120.6 / 35.5 / 62.1
+   * - Bias start-up, us
+     - 2.02
+     - 2.14
+     - 1.27
+     - 1.16
+   * - Charge into SUM against 20 times the input, %
+     - 2.33
+     - 2.42
+     - 1.69
+     - 1.47
+
+The peaking time moves most, by 7 % at ss and 10 % at ff, since R1 and Rp set both time constants. The wake-up at ss rises from 208 to 237.3 us, within the 250 us row but with little margin. OUT's baseline approaches its final value with a time constant of about 43 us at ss after SETTLE ends (Mf's return at 0.1 nA), and at 0 C its distance is about 1.3 times larger, 9.4 against 6.9 mV when the first pulse arrives at 210 us. It falls under 5 mV only at 239 us, past the 20 us that the figure leaves out after each pulse. The gains, the trim and the noise move by under 2 %.
+
+False solutions found from the netlists
+---------------------------------------
+
+At ss with mismatch 4 of 8 trim samples never woke: the bias detector's pull-up node good_n sat at 3.4e5 V from the power-down operating point on, bias_n at 0, and OUT at VSS, so the trim read a baseline of -5 mV. good_n meets the 4 Mohm poly pull-up, gates and one NMOS drain, whose junction faces VSS only. It now carries an off PMOS drain toward VDD (XDT3), and all 8 samples at ss give a figure (``signoff sim signoff/citrel.toml trim --corner ss --samples 8 --at temp=27 --at vdd=1.8``: 58.97 to 60.44 mV/fC after trim).
+
+Rather than wait for the next sample to find the next node, ``citrel.netlist.unclamped_poly_nets`` flattens the channel's cells and lists every net at a poly terminal that lacks a diffusion toward either rail (an NMOS diffusion whose body is VSS, a PMOS diffusion whose body is VDD). On the channel it found six more: S1's and S2's compensation nodes Z1 and Z2 and the VRA buffer's vra_zero, which see only a capacitor and the poly, S2's class-AB gate B2, the constant-gm degeneration node degen, which hangs on its poly alone in power-down, and the divider's top, which does once its switch opens. Each now carries an off transistor's drain toward the missing rail. FB, the output follower's source, lacks a PMOS diffusion but is driven in every state, since CSAOUT is pulled to VDD in power-down. ``tests/test_poly_nodes.py`` holds the channel to no such net but FB, and finds good_n on a copy without XDT3.
+
+Every transient bench also reads each "Initial Transient Solution" table that ngspice prints and fails the run when any node lies more than 0.3 V outside 0 V and the run's supply (``citrel.logs.check_initial_solutions``, through the post script of every deck, and in the trim, the INL and the model bench). A log without the table fails as well. A sample with no figure is then a failed item rather than a quiet zero.
+
+Failed runs in the trim
+-----------------------
+
+The trim took a run as failed only on a line with "error", while ngspice's "timestep too small" and "tran simulation(s) aborted" carry no such word, and a ``meas max`` over a window that a truncated run never reached still returns a value. Each transient of the trim now fails on those words, on a start outside the rails, and when its last time point falls short of the time that it was run to (``citrel.trim.check_transient``, tested on a truncated log).
+
+The search used to charge the channel once at each of the 16 codes in one wake-up and bisect the table afterwards. It now bisects on one wake-up: the transient stops 6 us after each charge, the peak is read, and the trim bits are set to the next code 2 us later, 12 us before the next charge (``alter`` of the trim sources' pwl and ``resume``). Four to six charges replace sixteen, and a trim run at ff took 37.8 s of CPU against 45 to 74 s. ``tests/test_trim.py`` checks on a model channel that the codes so chosen agree with a full scan over 200 random gain tables.
+
+INL at the trimmed code
+-----------------------
+
+A part runs at the code that the trim picks at 27 C and 1.8 V, which is 2 at ss and 13 at ff, and at code 2 the pulses are 11 % larger than at code 7. The INL bench is now a command, ``python3 -m citrel.inl``, that trims the sample as the trim bench does and then runs the nine charges at the run's own supply and temperature at that code. At ss and 1 nA it gives 0.39 % at code 2, against 0.22 % at code 7 before, and 0.07, 0.04 and 0.05 % at ss and 0.1 nA and at ff (``signoff sim signoff/citrel.toml inl --corner ss,ff``). The run took 57 s of CPU at ss and 1 nA, search included, where the deck had taken 98 s; the cause of the difference was not looked into.
