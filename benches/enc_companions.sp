@@ -24,36 +24,144 @@ Fc_xcsa_xrfl xdut.xcsa.xrfl.t1 xdut.xcsa.xrfl.t2 Vc_xcsa_xrfl 1
 Rc_xshaper_xs1rz cn_xshaper_xs1rz 0 {xhigh_body(0.35, 2.74)}
 Vc_xshaper_xs1rz cn_xshaper_xs1rz 0 0
 Fc_xshaper_xs1rz xdut.xshaper.xs1rz.t1 xdut.xshaper.xs1rz.t2 Vc_xshaper_xs1rz 1
-Rc_xshaper_xr1 cn_xshaper_xr1 0 {xhigh_body(0.35, 102.66)}
-Vc_xshaper_xr1 cn_xshaper_xr1 0 0
-Fc_xshaper_xr1 xdut.xshaper.xr1.t1 xdut.xshaper.xr1.t2 Vc_xshaper_xr1 1
-Rc_xshaper_xr1b3 cn_xshaper_xr1b3 0 {xhigh_body(0.35, 21.08)}
-Vc_xshaper_xr1b3 cn_xshaper_xr1b3 0 0
-Fc_xshaper_xr1b3 xdut.xshaper.xr1b3.t1 xdut.xshaper.xr1b3.t2 Vc_xshaper_xr1b3 1
-Rc_xshaper_xr1b2 cn_xshaper_xr1b2 0 {xhigh_body(0.35, 10.55)}
-Vc_xshaper_xr1b2 cn_xshaper_xr1b2 0 0
-Fc_xshaper_xr1b2 xdut.xshaper.xr1b2.t1 xdut.xshaper.xr1b2.t2 Vc_xshaper_xr1b2 1
-Rc_xshaper_xr1b1 cn_xshaper_xr1b1 0 {xhigh_body(0.35, 5.29)}
+Rc_xshaper_xr1f1 cn_xshaper_xr1f1 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f1 cn_xshaper_xr1f1 0 0
+Fc_xshaper_xr1f1 xdut.xshaper.xr1f1.t1 xdut.xshaper.xr1f1.t2 Vc_xshaper_xr1f1 1
+Rc_xshaper_xr1f2 cn_xshaper_xr1f2 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f2 cn_xshaper_xr1f2 0 0
+Fc_xshaper_xr1f2 xdut.xshaper.xr1f2.t1 xdut.xshaper.xr1f2.t2 Vc_xshaper_xr1f2 1
+Rc_xshaper_xr1f3 cn_xshaper_xr1f3 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f3 cn_xshaper_xr1f3 0 0
+Fc_xshaper_xr1f3 xdut.xshaper.xr1f3.t1 xdut.xshaper.xr1f3.t2 Vc_xshaper_xr1f3 1
+Rc_xshaper_xr1f4 cn_xshaper_xr1f4 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f4 cn_xshaper_xr1f4 0 0
+Fc_xshaper_xr1f4 xdut.xshaper.xr1f4.t1 xdut.xshaper.xr1f4.t2 Vc_xshaper_xr1f4 1
+Rc_xshaper_xr1f5 cn_xshaper_xr1f5 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f5 cn_xshaper_xr1f5 0 0
+Fc_xshaper_xr1f5 xdut.xshaper.xr1f5.t1 xdut.xshaper.xr1f5.t2 Vc_xshaper_xr1f5 1
+Rc_xshaper_xr1f6 cn_xshaper_xr1f6 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f6 cn_xshaper_xr1f6 0 0
+Fc_xshaper_xr1f6 xdut.xshaper.xr1f6.t1 xdut.xshaper.xr1f6.t2 Vc_xshaper_xr1f6 1
+Rc_xshaper_xr1f7 cn_xshaper_xr1f7 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f7 cn_xshaper_xr1f7 0 0
+Fc_xshaper_xr1f7 xdut.xshaper.xr1f7.t1 xdut.xshaper.xr1f7.t2 Vc_xshaper_xr1f7 1
+Rc_xshaper_xr1f8 cn_xshaper_xr1f8 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f8 cn_xshaper_xr1f8 0 0
+Fc_xshaper_xr1f8 xdut.xshaper.xr1f8.t1 xdut.xshaper.xr1f8.t2 Vc_xshaper_xr1f8 1
+Rc_xshaper_xr1f9 cn_xshaper_xr1f9 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f9 cn_xshaper_xr1f9 0 0
+Fc_xshaper_xr1f9 xdut.xshaper.xr1f9.t1 xdut.xshaper.xr1f9.t2 Vc_xshaper_xr1f9 1
+Rc_xshaper_xr1f10 cn_xshaper_xr1f10 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f10 cn_xshaper_xr1f10 0 0
+Fc_xshaper_xr1f10 xdut.xshaper.xr1f10.t1 xdut.xshaper.xr1f10.t2 Vc_xshaper_xr1f10 1
+Rc_xshaper_xr1f11 cn_xshaper_xr1f11 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f11 cn_xshaper_xr1f11 0 0
+Fc_xshaper_xr1f11 xdut.xshaper.xr1f11.t1 xdut.xshaper.xr1f11.t2 Vc_xshaper_xr1f11 1
+Rc_xshaper_xr1f12 cn_xshaper_xr1f12 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f12 cn_xshaper_xr1f12 0 0
+Fc_xshaper_xr1f12 xdut.xshaper.xr1f12.t1 xdut.xshaper.xr1f12.t2 Vc_xshaper_xr1f12 1
+Rc_xshaper_xr1f13 cn_xshaper_xr1f13 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f13 cn_xshaper_xr1f13 0 0
+Fc_xshaper_xr1f13 xdut.xshaper.xr1f13.t1 xdut.xshaper.xr1f13.t2 Vc_xshaper_xr1f13 1
+Rc_xshaper_xr1f14 cn_xshaper_xr1f14 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f14 cn_xshaper_xr1f14 0 0
+Fc_xshaper_xr1f14 xdut.xshaper.xr1f14.t1 xdut.xshaper.xr1f14.t2 Vc_xshaper_xr1f14 1
+Rc_xshaper_xr1f15 cn_xshaper_xr1f15 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f15 cn_xshaper_xr1f15 0 0
+Fc_xshaper_xr1f15 xdut.xshaper.xr1f15.t1 xdut.xshaper.xr1f15.t2 Vc_xshaper_xr1f15 1
+Rc_xshaper_xr1f16 cn_xshaper_xr1f16 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f16 cn_xshaper_xr1f16 0 0
+Fc_xshaper_xr1f16 xdut.xshaper.xr1f16.t1 xdut.xshaper.xr1f16.t2 Vc_xshaper_xr1f16 1
+Rc_xshaper_xr1f17 cn_xshaper_xr1f17 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f17 cn_xshaper_xr1f17 0 0
+Fc_xshaper_xr1f17 xdut.xshaper.xr1f17.t1 xdut.xshaper.xr1f17.t2 Vc_xshaper_xr1f17 1
+Rc_xshaper_xr1f18 cn_xshaper_xr1f18 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f18 cn_xshaper_xr1f18 0 0
+Fc_xshaper_xr1f18 xdut.xshaper.xr1f18.t1 xdut.xshaper.xr1f18.t2 Vc_xshaper_xr1f18 1
+Rc_xshaper_xr1f19 cn_xshaper_xr1f19 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f19 cn_xshaper_xr1f19 0 0
+Fc_xshaper_xr1f19 xdut.xshaper.xr1f19.t1 xdut.xshaper.xr1f19.t2 Vc_xshaper_xr1f19 1
+Rc_xshaper_xr1f20 cn_xshaper_xr1f20 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f20 cn_xshaper_xr1f20 0 0
+Fc_xshaper_xr1f20 xdut.xshaper.xr1f20.t1 xdut.xshaper.xr1f20.t2 Vc_xshaper_xr1f20 1
+Rc_xshaper_xr1f21 cn_xshaper_xr1f21 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1f21 cn_xshaper_xr1f21 0 0
+Fc_xshaper_xr1f21 xdut.xshaper.xr1f21.t1 xdut.xshaper.xr1f21.t2 Vc_xshaper_xr1f21 1
+Rc_xshaper_xr1b3a cn_xshaper_xr1b3a 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b3a cn_xshaper_xr1b3a 0 0
+Fc_xshaper_xr1b3a xdut.xshaper.xr1b3a.t1 xdut.xshaper.xr1b3a.t2 Vc_xshaper_xr1b3a 1
+Rc_xshaper_xr1b3b cn_xshaper_xr1b3b 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b3b cn_xshaper_xr1b3b 0 0
+Fc_xshaper_xr1b3b xdut.xshaper.xr1b3b.t1 xdut.xshaper.xr1b3b.t2 Vc_xshaper_xr1b3b 1
+Rc_xshaper_xr1b3c cn_xshaper_xr1b3c 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b3c cn_xshaper_xr1b3c 0 0
+Fc_xshaper_xr1b3c xdut.xshaper.xr1b3c.t1 xdut.xshaper.xr1b3c.t2 Vc_xshaper_xr1b3c 1
+Rc_xshaper_xr1b3d cn_xshaper_xr1b3d 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b3d cn_xshaper_xr1b3d 0 0
+Fc_xshaper_xr1b3d xdut.xshaper.xr1b3d.t1 xdut.xshaper.xr1b3d.t2 Vc_xshaper_xr1b3d 1
+Rc_xshaper_xr1b2a cn_xshaper_xr1b2a 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b2a cn_xshaper_xr1b2a 0 0
+Fc_xshaper_xr1b2a xdut.xshaper.xr1b2a.t1 xdut.xshaper.xr1b2a.t2 Vc_xshaper_xr1b2a 1
+Rc_xshaper_xr1b2b cn_xshaper_xr1b2b 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b2b cn_xshaper_xr1b2b 0 0
+Fc_xshaper_xr1b2b xdut.xshaper.xr1b2b.t1 xdut.xshaper.xr1b2b.t2 Vc_xshaper_xr1b2b 1
+Rc_xshaper_xr1b1 cn_xshaper_xr1b1 0 {xhigh_body(1.41, 25.93)}
 Vc_xshaper_xr1b1 cn_xshaper_xr1b1 0 0
 Fc_xshaper_xr1b1 xdut.xshaper.xr1b1.t1 xdut.xshaper.xr1b1.t2 Vc_xshaper_xr1b1 1
-Rc_xshaper_xr1b0 cn_xshaper_xr1b0 0 {xhigh_body(0.35, 2.66)}
-Vc_xshaper_xr1b0 cn_xshaper_xr1b0 0 0
-Fc_xshaper_xr1b0 xdut.xshaper.xr1b0.t1 xdut.xshaper.xr1b0.t2 Vc_xshaper_xr1b0 1
-Rc_xshaper_xrp cn_xshaper_xrp 0 {xhigh_body(0.35, 20.64)}
-Vc_xshaper_xrp cn_xshaper_xrp 0 0
-Fc_xshaper_xrp xdut.xshaper.xrp.t1 xdut.xshaper.xrp.t2 Vc_xshaper_xrp 1
+Rc_xshaper_xr1b0a cn_xshaper_xr1b0a 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b0a cn_xshaper_xr1b0a 0 0
+Fc_xshaper_xr1b0a xdut.xshaper.xr1b0a.t1 xdut.xshaper.xr1b0a.t2 Vc_xshaper_xr1b0a 1
+Rc_xshaper_xr1b0b cn_xshaper_xr1b0b 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xr1b0b cn_xshaper_xr1b0b 0 0
+Fc_xshaper_xr1b0b xdut.xshaper.xr1b0b.t1 xdut.xshaper.xr1b0b.t2 Vc_xshaper_xr1b0b 1
+Rc_xshaper_xrp1 cn_xshaper_xrp1 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xrp1 cn_xshaper_xrp1 0 0
+Fc_xshaper_xrp1 xdut.xshaper.xrp1.t1 xdut.xshaper.xrp1.t2 Vc_xshaper_xrp1 1
+Rc_xshaper_xrp2 cn_xshaper_xrp2 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xrp2 cn_xshaper_xrp2 0 0
+Fc_xshaper_xrp2 xdut.xshaper.xrp2.t1 xdut.xshaper.xrp2.t2 Vc_xshaper_xrp2 1
+Rc_xshaper_xrp3 cn_xshaper_xrp3 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xrp3 cn_xshaper_xrp3 0 0
+Fc_xshaper_xrp3 xdut.xshaper.xrp3.t1 xdut.xshaper.xrp3.t2 Vc_xshaper_xrp3 1
+Rc_xshaper_xrp4 cn_xshaper_xrp4 0 {xhigh_body(1.41, 25.93)}
+Vc_xshaper_xrp4 cn_xshaper_xrp4 0 0
+Fc_xshaper_xrp4 xdut.xshaper.xrp4.t1 xdut.xshaper.xrp4.t2 Vc_xshaper_xrp4 1
 Rc_xshaper_xrab cn_xshaper_xrab 0 {xhigh_body(0.35, 135.6)}
 Vc_xshaper_xrab cn_xshaper_xrab 0 0
 Fc_xshaper_xrab xdut.xshaper.xrab.t1 xdut.xshaper.xrab.t2 Vc_xshaper_xrab 1
 Rc_xshaper_xs2rz cn_xshaper_xs2rz 0 {xhigh_body(0.35, 1.385)}
 Vc_xshaper_xs2rz cn_xshaper_xs2rz 0 0
 Fc_xshaper_xs2rz xdut.xshaper.xs2rz.t1 xdut.xshaper.xs2rz.t2 Vc_xshaper_xs2rz 1
-Rc_xshaper_xra cn_xshaper_xra 0 {xhigh_body(0.35, 4.268)}
+Rc_xshaper_xra cn_xshaper_xra 0 {xhigh_body(2.85, 87.3)}
 Vc_xshaper_xra cn_xshaper_xra 0 0
 Fc_xshaper_xra xdut.xshaper.xra.t1 xdut.xshaper.xra.t2 Vc_xshaper_xra 1
-Rc_xshaper_xrb cn_xshaper_xrb 0 {xhigh_body(0.35, 27.14)}
+Rc_xshaper_xra2 cn_xshaper_xra2 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xra2 cn_xshaper_xra2 0 0
+Fc_xshaper_xra2 xdut.xshaper.xra2.t1 xdut.xshaper.xra2.t2 Vc_xshaper_xra2 1
+Rc_xshaper_xrb cn_xshaper_xrb 0 {xhigh_body(2.85, 87.3)}
 Vc_xshaper_xrb cn_xshaper_xrb 0 0
 Fc_xshaper_xrb xdut.xshaper.xrb.t1 xdut.xshaper.xrb.t2 Vc_xshaper_xrb 1
+Rc_xshaper_xrb2 cn_xshaper_xrb2 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb2 cn_xshaper_xrb2 0 0
+Fc_xshaper_xrb2 xdut.xshaper.xrb2.t1 xdut.xshaper.xrb2.t2 Vc_xshaper_xrb2 1
+Rc_xshaper_xrb3 cn_xshaper_xrb3 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb3 cn_xshaper_xrb3 0 0
+Fc_xshaper_xrb3 xdut.xshaper.xrb3.t1 xdut.xshaper.xrb3.t2 Vc_xshaper_xrb3 1
+Rc_xshaper_xrb4 cn_xshaper_xrb4 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb4 cn_xshaper_xrb4 0 0
+Fc_xshaper_xrb4 xdut.xshaper.xrb4.t1 xdut.xshaper.xrb4.t2 Vc_xshaper_xrb4 1
+Rc_xshaper_xrb5 cn_xshaper_xrb5 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb5 cn_xshaper_xrb5 0 0
+Fc_xshaper_xrb5 xdut.xshaper.xrb5.t1 xdut.xshaper.xrb5.t2 Vc_xshaper_xrb5 1
+Rc_xshaper_xrb6 cn_xshaper_xrb6 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb6 cn_xshaper_xrb6 0 0
+Fc_xshaper_xrb6 xdut.xshaper.xrb6.t1 xdut.xshaper.xrb6.t2 Vc_xshaper_xrb6 1
+Rc_xshaper_xrb7 cn_xshaper_xrb7 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb7 cn_xshaper_xrb7 0 0
+Fc_xshaper_xrb7 xdut.xshaper.xrb7.t1 xdut.xshaper.xrb7.t2 Vc_xshaper_xrb7 1
+Rc_xshaper_xrb8 cn_xshaper_xrb8 0 {xhigh_body(2.85, 87.3)}
+Vc_xshaper_xrb8 cn_xshaper_xrb8 0 0
+Fc_xshaper_xrb8 xdut.xshaper.xrb8.t1 xdut.xshaper.xrb8.t2 Vc_xshaper_xrb8 1
 
 * citrel_bias
 Rc_xbias_xcr cn_xbias_xcr 0 {xhigh_body(0.35, 9.2)}

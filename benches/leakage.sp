@@ -11,6 +11,7 @@ Ileak 0 IN {ileak}
 * wake each run by source stepping from zero, away from the last working state
 option noopiter
 save v(out) v(in) v(xdut.csaout) v(xdut.xcore.fb) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
++ v(xdut.xshaper.cp) v(xdut.xshaper.neg2) v(xdut.vr1) v(xdut.vra)
 
 * one wake-up from power-down for each leakage
 * A run whose baseline is out of range prints no point, so the post script fails on it.
@@ -44,6 +45,26 @@ foreach leak 1e-10 1e-9
   let copyup = vsum - vnb
   echo "diag leak $leak in $&vin csaout $&vcsa fb $&vfb sum $&vsum vgf $&vgf csaout_min $&csamin fb_min $&fbmin s1out_max $&s1max"
   echo "diag leak $leak mf_lower_vds $&mflow mf_upper_vds $&mfup copy_lower_vds $&copylow copy_upper_vds $&copyup"
+
+  * steps of each stage and S2's gain, to split the gain's spread by stage
+  meas tran vs1 find v(xdut.s1out) at=299.9u
+  meas tran vcp find v(xdut.xshaper.cp) at=299.9u
+  meas tran cpmax max v(xdut.xshaper.cp) from=300u to=306u
+  meas tran vneg find v(xdut.xshaper.neg2) at=299.9u
+  meas tran vr1 find v(xdut.vr1) at=299.9u
+  meas tran vra find v(xdut.vra) at=299.9u
+  meas tran tpeak max_at v(out) from=300u to=305u
+  let csastep = vcsa - csamin
+  let s1step = s1max - vs1
+  let cpstep = cpmax - vcp
+  let outstep = peak - base
+  let gpulse = outstep / cpstep
+  let gdc = (base - vra) / (vneg - vra)
+  let s1offset = vsum - vr1
+  let s2offset = vneg - vcp
+  let peakdelay = tpeak - 300u
+  echo "diag leak $leak csaout_step $&csastep s1out_step $&s1step cp_step $&cpstep out_step $&outstep g_pulse $&gpulse g_dc $&gdc peak_delay $&peakdelay"
+  echo "diag leak $leak vr1 $&vr1 vra $&vra cp $&vcp neg2 $&vneg out $&base s1_offset $&s1offset s2_offset $&s2offset"
   destroy all
 end
 

@@ -46,12 +46,13 @@ XPD5 S1OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 XPD6 OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * S1 input stage
-* w=20 keeps TL1 about 80 mV above the tail's saturation voltage at ss
-XS1M1 D1 SUM TL1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XS1M2 X1 VR1 TL1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* The pair (64 um2 each) and the mirror (18 um2 each, W/L kept at 2 for its headroom) are sized
+* for about 0.9 mV sigma of input offset. W/L = 25 keeps TL1 above the tail's saturation voltage at ss.
+XS1M1 D1 SUM TL1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XS1M2 X1 VR1 TL1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XS1M3 TL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XS1M4 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XS1M5 X1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XS1M4 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XS1M5 X1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * S1 output stage
 XS1M6 S1DRIVE X1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -60,8 +61,10 @@ XS1CC X1 Z1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS1RZ Z1 S1DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.74
 
 * C1 fixed part
-* Each trim bit adds 22 fF units to C1 and shorts 19.4 kohm of R1 per unit.
-XC1 SUM S1OUT sky130_fd_pr__cap_mim_m3_1 w=20.42 l=20.42
+* Each trim bit adds 22 fF units to C1 and shorts 19.2 kohm of R1 per unit.
+* C1 and R1 sit 1.2 % above and below their first sizes, which recentres the gain at 60 mV/fC
+* after the larger input pairs sped up S1 and S2.
+XC1 SUM S1OUT sky130_fd_pr__cap_mim_m3_1 w=20.57 l=20.57
 
 * C1 bit 0
 XC1B0A SUM CS0 sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
@@ -103,43 +106,130 @@ XC1Z3N CS3 T3B VR1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.5
 XC1Z3P CS3 T3 VR1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * R1 fixed part
-* The switched segments sit at the SUM end, where the nodes stay within 0.1 V of VR1 and the switches keep a low on-resistance.
-XR1 S1OUT RN3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.66
+* R1, its trim bits and Rp are built from one w=1.41 unit of 38.3 kohm (two trim LSBs), so that
+* the trim steps and tau1 against tau2 match by area. The switched segments sit at the SUM end,
+* where the nodes stay within 0.1 V of VR1 and the switches keep a low on-resistance.
+* The fixed part is 19.5 units, the half unit two in parallel.
+XR1F1 S1OUT R1N1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F2 R1N1 R1N2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F3 R1N2 R1N3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F4 R1N3 R1N4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F5 R1N4 R1N5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F6 R1N5 R1N6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F7 R1N6 R1N7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F8 R1N7 R1N8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F9 R1N8 R1N9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F10 R1N9 R1N10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F11 R1N10 R1N11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F12 R1N11 R1N12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F13 R1N12 R1N13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F14 R1N13 R1N14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F15 R1N14 R1N15 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F16 R1N15 R1N16 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F17 R1N16 R1N17 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F18 R1N17 R1N18 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F19 R1N18 R1N19 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F20 R1N19 RN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1F21 R1N19 RN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+
+* off junctions to both rails on the fixed part's inner nodes
+* A node between two poly units with nothing else on it admits the kit resistor's false
+* solutions of hundreds of volts.
+XR1K1P R1N1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K1N R1N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K2P R1N2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K2N R1N2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K3P R1N3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K3N R1N3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K4P R1N4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K4N R1N4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K5P R1N5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K5N R1N5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K6P R1N6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K6N R1N6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K7P R1N7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K7N R1N7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K8P R1N8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K8N R1N8 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K9P R1N9 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K9N R1N9 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K10P R1N10 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K10N R1N10 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K11P R1N11 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K11N R1N11 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K12P R1N12 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K12N R1N12 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K13P R1N13 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K13N R1N13 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K14P R1N14 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K14N R1N14 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K15P R1N15 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K15N R1N15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K16P R1N16 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K16N R1N16 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K17P R1N17 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K17N R1N17 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K18P R1N18 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K18N R1N18 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K19P R1N19 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR1K19N R1N19 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * R1 bit 3
-* one resistor of the same value as eight 19.4 kohm units, since the kit resistor admits
-* false solutions at nodes between two poly segments with nothing else on them
-XR1B3 RN3 RN2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=21.08
+XR1B3A RN3 R3N1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1B3B R3N1 R3N2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1B3C R3N2 R3N3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1B3D R3N3 RN2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR3K1P R3N1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR3K1N R3N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR3K2P R3N2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR3K2N R3N2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR3K3P R3N3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR3K3N R3N3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XR1S3N RN3 T3 RN2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S3P RN3 T3B RN2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * R1 bit 2
-XR1B2 RN2 RN1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.55
+XR1B2A RN2 R2N1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1B2B R2N1 RN1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR2K1P R2N1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XR2K1N R2N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XR1S2N RN2 T2 RN1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S2P RN2 T2B RN1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * R1 bit 1
-XR1B1 RN1 RN0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.29
+XR1B1 RN1 RN0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
 XR1S1N RN1 T1 RN0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S1P RN1 T1B RN0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * R1 bit 0
-XR1B0 RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.66
+XR1B0A RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XR1B0B RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
 XR1S0N RN0 T0 SUM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S0P RN0 T0B SUM VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * second pole
-* Rp is 152 kohm rather than 180 kohm, so that OUT peaks 0.94 us after the charge with the stage delays.
-XRP S1OUT CP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.64
-XCP CP VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* Rp is four R1 units (153 kohm) and Cp is trimmed to keep tau2 at 0.76 us, so that OUT peaks
+* about 0.97 us after the charge with the stage delays.
+XRP1 S1OUT PN1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XRP2 PN1 PN2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XRP3 PN2 PN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XRP4 PN3 CP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+XRPK1P PN1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRPK1N PN1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRPK2P PN2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRPK2N PN2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRPK3P PN3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRPK3N PN3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCP CP VSS sky130_fd_pr__cap_mim_m3_1 w=49.62 l=49.62
 
 * S2 input stage
-* w=20 keeps TL2 about 70 mV above the tail's saturation voltage at ss
-XS2M1 D2 NEG2 TL2 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XS2M2 A2 CP TL2 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* The pair (64 um2 each) and the mirror (25 um2 each, W/L kept at 4) are sized for about
+* 0.9 mV sigma of input offset. W/L = 25 keeps TL2 above the tail's saturation voltage at ss.
+XS2M1 D2 NEG2 TL2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XS2M2 A2 CP TL2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XS2M3 TL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XS2M4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XS2M5 A2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XS2M4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XS2M5 A2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * S2 class-AB output
 * The NMOS gate is driven from A2 through CAB and held at the VBO bias through RAB,
@@ -168,9 +258,25 @@ XS2CC A2 Z2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS2RZ Z2 S2DRIVE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
 
 * S2 feedback
-* Ra at l=4.268 makes g = 7.39, which centres the channel at 60 mV/fC with the output follower
-XRA NEG2 VRA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.268
-XRB NEG2 OUT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
+* Ra and Rb come from one w=2.85 unit of 62.5 kohm, for a 0.2 % sigma of Rb/Ra: Ra is two units
+* in parallel and Rb three in series with five in parallel, which makes g = 7.4. The units at NEG2
+* keep the names XRA and XRB, whose inner nodes the stability bench's node sets reach.
+XRA NEG2 VRA VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRA2 NEG2 VRA VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB NEG2 RBN1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB2 RBN1 RBN2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB3 RBN2 RBN3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB4 RBN3 OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB5 RBN3 OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB6 RBN3 OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB7 RBN3 OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRB8 RBN3 OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=87.3
+XRBK1P RBN1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRBK1N RBN1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRBK2P RBN2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRBK2N RBN2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRBK3P RBN3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRBK3N RBN3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCB NEG2 OUT sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * S2 input clamps, off in operation
