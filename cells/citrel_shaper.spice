@@ -223,13 +223,15 @@ XRPK3N PN3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 
 XCP CP VSS sky130_fd_pr__cap_mim_m3_1 w=49.62 l=49.62
 
 * S2 input stage
-* The pair (64 um2 each) and the mirror (25 um2 each, W/L kept at 4) are sized for about
-* 0.9 mV sigma of input offset. W/L = 25 keeps TL2 above the tail's saturation voltage at ss.
+* The pair (64 um2 each) and the mirror (50 um2 each) are sized for under 1 mV sigma of input
+* offset. W/L = 25 keeps TL2 above the tail's saturation voltage at ss. The mirror's W/L of 8
+* keeps its Vsg low enough that the pair stays saturated at ss: at W/L 4 the pair ran out of
+* drain room, and S2's pulse gain rose with the baseline (2.2 % from 0.1 to 1 nA at ss).
 XS2M1 D2 NEG2 TL2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XS2M2 A2 CP TL2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XS2M3 TL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XS2M4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XS2M5 A2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XS2M4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XS2M5 A2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * S2 class-AB output
 * The NMOS gate is driven from A2 through CAB and held at the VBO bias through RAB,
