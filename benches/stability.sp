@@ -60,12 +60,14 @@ Ipbst 0 BSTDRIVE dc 0 ac 0
 * working-point node sets
 * Ra is short enough for a false solution at tens of volts, and with the extracted core
 * Newton reached one (NEG2 at 230 V, OUT at -2.9 V) from Ra's and Rb's inner nodes at zero.
+* Rb's units divide NEG2 to OUT in steps of 1, 1, 1 and 0.2 units.
 * At 0.1 nA and ss it reached another with IN at 1.91 V and CSAOUT at 10 mV, where
 * the wake-up ends at 0.92 V and 1.28 V; IN and CSAOUT start near the latter.
 .nodeset v(OUT)={0.17*vdd} v(xshaper.neg2)={0.575*vdd} v(xshaper.cp)={0.575*vdd}
 + v(S1OUT)={0.575*vdd} v(SUM)={0.575*vdd} v(IN)={0.52*vdd} v(CSAOUT)={0.72*vdd}
 + v(xshaper.xra.t1)={0.575*vdd} v(xshaper.xra.t2)={0.638*vdd}
-+ v(xshaper.xrb.t1)={0.575*vdd} v(xshaper.xrb.t2)={0.17*vdd}
++ v(xshaper.xrb.t1)={0.575*vdd} v(xshaper.xrb.t2)={0.448*vdd}
++ v(xshaper.rbn1)={0.448*vdd} v(xshaper.rbn2)={0.322*vdd} v(xshaper.rbn3)={0.195*vdd}
 
 .include benches/poly_bodies.sp
 
