@@ -220,9 +220,9 @@ def railed_ready_time(times, ready, csaout, supply, share=0.86):
 # with its own kind.
 NOISE_GROUPS = (
     ("detector", ("rshot",)),
-    ("res_r1", ("xdut.xshaper.xr1", "xdut.xshaper.xr1b*")),
-    ("res_rp", ("xdut.xshaper.xrp",)),
-    ("res_ra_rb", ("xdut.xshaper.xra", "xdut.xshaper.xrb")),
+    ("res_r1", ("xdut.xshaper.xr1", "xdut.xshaper.xr1b*", "xdut.xshaper.xr1f*")),
+    ("res_rp", ("xdut.xshaper.xrp", "xdut.xshaper.xrp[0-9]*")),
+    ("res_ra_rb", ("xdut.xshaper.xra", "xdut.xshaper.xra[0-9]*", "xdut.xshaper.xrb", "xdut.xshaper.xrb[0-9]*")),
     ("res_rab", ("xdut.xshaper.xrab",)),
     ("res_zero", ("xdut.xshaper.xs1rz", "xdut.xshaper.xs2rz", "xdut.xbias.xarz")),
     ("res_divider", ("xdut.xbias.xdv*", "xdut.xbias.xcr", "xdut.xbias.xdt2")),

@@ -97,6 +97,10 @@ def test_contributions_keep_whole_devices_only():
 def test_device_paths_and_groups():
     assert figures.noise_group(figures.device_path("rc_xshaper_xrab")) == "res_rab"
     assert figures.noise_group(figures.device_path("rc_xshaper_xra")) == "res_ra_rb"
+    assert figures.noise_group(figures.device_path("rc_xshaper_xrb7")) == "res_ra_rb"
+    assert figures.noise_group(figures.device_path("rc_xshaper_xrp3")) == "res_rp"
+    assert figures.noise_group(figures.device_path("rc_xshaper_xr1f12")) == "res_r1"
+    assert figures.noise_group(figures.device_path("m.xdut.xshaper.xrbk1p.msky130_fd_pr__pfet_01v8")) == "bias_filters"
     assert figures.noise_group(figures.device_path("m.xdut.xshaper.xr1s3n.msky130_fd_pr__nfet_01v8")) == "s1"
     assert figures.noise_group(figures.device_path("r.xdut.xshaper.xr1b3a.rend1")) == "res_r1"
     assert figures.noise_group(figures.device_path("m.xdut.xcsa.xnref.msky130_fd_pr__nfet_01v8")) == "csa_reference"
