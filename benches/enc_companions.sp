@@ -62,21 +62,126 @@ Fc_xbias_xcr xdut.xbias.xcr.t1 xdut.xbias.xcr.t2 Vc_xbias_xcr 1
 Rc_xbias_xdt2 cn_xbias_xdt2 0 {xhigh_body(0.35, 542)}
 Vc_xbias_xdt2 cn_xbias_xdt2 0 0
 Fc_xbias_xdt2 xdut.xbias.xdt2.t1 xdut.xbias.xdt2.t2 Vc_xbias_xdt2 1
-Rc_xbias_xdv5 cn_xbias_xdv5 0 {xhigh_body(0.35, 17.06)}
-Vc_xbias_xdv5 cn_xbias_xdv5 0 0
-Fc_xbias_xdv5 xdut.xbias.xdv5.t1 xdut.xbias.xdv5.t2 Vc_xbias_xdv5 1
-Rc_xbias_xdv4 cn_xbias_xdv4 0 {xhigh_body(0.35, 27.04)}
-Vc_xbias_xdv4 cn_xbias_xdv4 0 0
-Fc_xbias_xdv4 xdut.xbias.xdv4.t1 xdut.xbias.xdv4.t2 Vc_xbias_xdv4 1
-Rc_xbias_xdv3 cn_xbias_xdv3 0 {xhigh_body(0.35, 7.7)}
-Vc_xbias_xdv3 cn_xbias_xdv3 0 0
-Fc_xbias_xdv3 xdut.xbias.xdv3.t1 xdut.xbias.xdv3.t2 Vc_xbias_xdv3 1
-Rc_xbias_xdv2 cn_xbias_xdv2 0 {xhigh_body(0.35, 25.96)}
-Vc_xbias_xdv2 cn_xbias_xdv2 0 0
-Fc_xbias_xdv2 xdut.xbias.xdv2.t1 xdut.xbias.xdv2.t2 Vc_xbias_xdv2 1
-Rc_xbias_xdv1 cn_xbias_xdv1 0 {xhigh_body(0.35, 44.12)}
-Vc_xbias_xdv1 cn_xbias_xdv1 0 0
-Fc_xbias_xdv1 xdut.xbias.xdv1.t1 xdut.xbias.xdv1.t2 Vc_xbias_xdv1 1
+Rc_xbias_xdv5_1 cn_xbias_xdv5_1 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv5_1 cn_xbias_xdv5_1 0 0
+Fc_xbias_xdv5_1 xdut.xbias.xdv5_1.t1 xdut.xbias.xdv5_1.t2 Vc_xbias_xdv5_1 1
+Rc_xbias_xdv5_2 cn_xbias_xdv5_2 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv5_2 cn_xbias_xdv5_2 0 0
+Fc_xbias_xdv5_2 xdut.xbias.xdv5_2.t1 xdut.xbias.xdv5_2.t2 Vc_xbias_xdv5_2 1
+Rc_xbias_xdv5_3 cn_xbias_xdv5_3 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv5_3 cn_xbias_xdv5_3 0 0
+Fc_xbias_xdv5_3 xdut.xbias.xdv5_3.t1 xdut.xbias.xdv5_3.t2 Vc_xbias_xdv5_3 1
+Rc_xbias_xdv5_4 cn_xbias_xdv5_4 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv5_4 cn_xbias_xdv5_4 0 0
+Fc_xbias_xdv5_4 xdut.xbias.xdv5_4.t1 xdut.xbias.xdv5_4.t2 Vc_xbias_xdv5_4 1
+Rc_xbias_xdv5_5a cn_xbias_xdv5_5a 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv5_5a cn_xbias_xdv5_5a 0 0
+Fc_xbias_xdv5_5a xdut.xbias.xdv5_5a.t1 xdut.xbias.xdv5_5a.t2 Vc_xbias_xdv5_5a 1
+Rc_xbias_xdv5_5b cn_xbias_xdv5_5b 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv5_5b cn_xbias_xdv5_5b 0 0
+Fc_xbias_xdv5_5b xdut.xbias.xdv5_5b.t1 xdut.xbias.xdv5_5b.t2 Vc_xbias_xdv5_5b 1
+Rc_xbias_xdv4_1 cn_xbias_xdv4_1 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_1 cn_xbias_xdv4_1 0 0
+Fc_xbias_xdv4_1 xdut.xbias.xdv4_1.t1 xdut.xbias.xdv4_1.t2 Vc_xbias_xdv4_1 1
+Rc_xbias_xdv4_2 cn_xbias_xdv4_2 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_2 cn_xbias_xdv4_2 0 0
+Fc_xbias_xdv4_2 xdut.xbias.xdv4_2.t1 xdut.xbias.xdv4_2.t2 Vc_xbias_xdv4_2 1
+Rc_xbias_xdv4_3 cn_xbias_xdv4_3 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_3 cn_xbias_xdv4_3 0 0
+Fc_xbias_xdv4_3 xdut.xbias.xdv4_3.t1 xdut.xbias.xdv4_3.t2 Vc_xbias_xdv4_3 1
+Rc_xbias_xdv4_4 cn_xbias_xdv4_4 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_4 cn_xbias_xdv4_4 0 0
+Fc_xbias_xdv4_4 xdut.xbias.xdv4_4.t1 xdut.xbias.xdv4_4.t2 Vc_xbias_xdv4_4 1
+Rc_xbias_xdv4_5 cn_xbias_xdv4_5 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_5 cn_xbias_xdv4_5 0 0
+Fc_xbias_xdv4_5 xdut.xbias.xdv4_5.t1 xdut.xbias.xdv4_5.t2 Vc_xbias_xdv4_5 1
+Rc_xbias_xdv4_6 cn_xbias_xdv4_6 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_6 cn_xbias_xdv4_6 0 0
+Fc_xbias_xdv4_6 xdut.xbias.xdv4_6.t1 xdut.xbias.xdv4_6.t2 Vc_xbias_xdv4_6 1
+Rc_xbias_xdv4_7 cn_xbias_xdv4_7 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv4_7 cn_xbias_xdv4_7 0 0
+Fc_xbias_xdv4_7 xdut.xbias.xdv4_7.t1 xdut.xbias.xdv4_7.t2 Vc_xbias_xdv4_7 1
+Rc_xbias_xdv3_1 cn_xbias_xdv3_1 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv3_1 cn_xbias_xdv3_1 0 0
+Fc_xbias_xdv3_1 xdut.xbias.xdv3_1.t1 xdut.xbias.xdv3_1.t2 Vc_xbias_xdv3_1 1
+Rc_xbias_xdv3_2 cn_xbias_xdv3_2 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv3_2 cn_xbias_xdv3_2 0 0
+Fc_xbias_xdv3_2 xdut.xbias.xdv3_2.t1 xdut.xbias.xdv3_2.t2 Vc_xbias_xdv3_2 1
+Rc_xbias_xdv2_1 cn_xbias_xdv2_1 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_1 cn_xbias_xdv2_1 0 0
+Fc_xbias_xdv2_1 xdut.xbias.xdv2_1.t1 xdut.xbias.xdv2_1.t2 Vc_xbias_xdv2_1 1
+Rc_xbias_xdv2_2 cn_xbias_xdv2_2 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_2 cn_xbias_xdv2_2 0 0
+Fc_xbias_xdv2_2 xdut.xbias.xdv2_2.t1 xdut.xbias.xdv2_2.t2 Vc_xbias_xdv2_2 1
+Rc_xbias_xdv2_3 cn_xbias_xdv2_3 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_3 cn_xbias_xdv2_3 0 0
+Fc_xbias_xdv2_3 xdut.xbias.xdv2_3.t1 xdut.xbias.xdv2_3.t2 Vc_xbias_xdv2_3 1
+Rc_xbias_xdv2_4 cn_xbias_xdv2_4 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_4 cn_xbias_xdv2_4 0 0
+Fc_xbias_xdv2_4 xdut.xbias.xdv2_4.t1 xdut.xbias.xdv2_4.t2 Vc_xbias_xdv2_4 1
+Rc_xbias_xdv2_5 cn_xbias_xdv2_5 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_5 cn_xbias_xdv2_5 0 0
+Fc_xbias_xdv2_5 xdut.xbias.xdv2_5.t1 xdut.xbias.xdv2_5.t2 Vc_xbias_xdv2_5 1
+Rc_xbias_xdv2_6 cn_xbias_xdv2_6 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_6 cn_xbias_xdv2_6 0 0
+Fc_xbias_xdv2_6 xdut.xbias.xdv2_6.t1 xdut.xbias.xdv2_6.t2 Vc_xbias_xdv2_6 1
+Rc_xbias_xdv2_7a cn_xbias_xdv2_7a 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_7a cn_xbias_xdv2_7a 0 0
+Fc_xbias_xdv2_7a xdut.xbias.xdv2_7a.t1 xdut.xbias.xdv2_7a.t2 Vc_xbias_xdv2_7a 1
+Rc_xbias_xdv2_7b cn_xbias_xdv2_7b 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_7b cn_xbias_xdv2_7b 0 0
+Fc_xbias_xdv2_7b xdut.xbias.xdv2_7b.t1 xdut.xbias.xdv2_7b.t2 Vc_xbias_xdv2_7b 1
+Rc_xbias_xdv2_8a cn_xbias_xdv2_8a 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_8a cn_xbias_xdv2_8a 0 0
+Fc_xbias_xdv2_8a xdut.xbias.xdv2_8a.t1 xdut.xbias.xdv2_8a.t2 Vc_xbias_xdv2_8a 1
+Rc_xbias_xdv2_8b cn_xbias_xdv2_8b 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_8b cn_xbias_xdv2_8b 0 0
+Fc_xbias_xdv2_8b xdut.xbias.xdv2_8b.t1 xdut.xbias.xdv2_8b.t2 Vc_xbias_xdv2_8b 1
+Rc_xbias_xdv2_8c cn_xbias_xdv2_8c 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_8c cn_xbias_xdv2_8c 0 0
+Fc_xbias_xdv2_8c xdut.xbias.xdv2_8c.t1 xdut.xbias.xdv2_8c.t2 Vc_xbias_xdv2_8c 1
+Rc_xbias_xdv2_8d cn_xbias_xdv2_8d 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv2_8d cn_xbias_xdv2_8d 0 0
+Fc_xbias_xdv2_8d xdut.xbias.xdv2_8d.t1 xdut.xbias.xdv2_8d.t2 Vc_xbias_xdv2_8d 1
+Rc_xbias_xdv1_1 cn_xbias_xdv1_1 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_1 cn_xbias_xdv1_1 0 0
+Fc_xbias_xdv1_1 xdut.xbias.xdv1_1.t1 xdut.xbias.xdv1_1.t2 Vc_xbias_xdv1_1 1
+Rc_xbias_xdv1_2 cn_xbias_xdv1_2 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_2 cn_xbias_xdv1_2 0 0
+Fc_xbias_xdv1_2 xdut.xbias.xdv1_2.t1 xdut.xbias.xdv1_2.t2 Vc_xbias_xdv1_2 1
+Rc_xbias_xdv1_3 cn_xbias_xdv1_3 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_3 cn_xbias_xdv1_3 0 0
+Fc_xbias_xdv1_3 xdut.xbias.xdv1_3.t1 xdut.xbias.xdv1_3.t2 Vc_xbias_xdv1_3 1
+Rc_xbias_xdv1_4 cn_xbias_xdv1_4 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_4 cn_xbias_xdv1_4 0 0
+Fc_xbias_xdv1_4 xdut.xbias.xdv1_4.t1 xdut.xbias.xdv1_4.t2 Vc_xbias_xdv1_4 1
+Rc_xbias_xdv1_5 cn_xbias_xdv1_5 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_5 cn_xbias_xdv1_5 0 0
+Fc_xbias_xdv1_5 xdut.xbias.xdv1_5.t1 xdut.xbias.xdv1_5.t2 Vc_xbias_xdv1_5 1
+Rc_xbias_xdv1_6 cn_xbias_xdv1_6 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_6 cn_xbias_xdv1_6 0 0
+Fc_xbias_xdv1_6 xdut.xbias.xdv1_6.t1 xdut.xbias.xdv1_6.t2 Vc_xbias_xdv1_6 1
+Rc_xbias_xdv1_7 cn_xbias_xdv1_7 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_7 cn_xbias_xdv1_7 0 0
+Fc_xbias_xdv1_7 xdut.xbias.xdv1_7.t1 xdut.xbias.xdv1_7.t2 Vc_xbias_xdv1_7 1
+Rc_xbias_xdv1_8 cn_xbias_xdv1_8 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_8 cn_xbias_xdv1_8 0 0
+Fc_xbias_xdv1_8 xdut.xbias.xdv1_8.t1 xdut.xbias.xdv1_8.t2 Vc_xbias_xdv1_8 1
+Rc_xbias_xdv1_9 cn_xbias_xdv1_9 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_9 cn_xbias_xdv1_9 0 0
+Fc_xbias_xdv1_9 xdut.xbias.xdv1_9.t1 xdut.xbias.xdv1_9.t2 Vc_xbias_xdv1_9 1
+Rc_xbias_xdv1_10 cn_xbias_xdv1_10 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_10 cn_xbias_xdv1_10 0 0
+Fc_xbias_xdv1_10 xdut.xbias.xdv1_10.t1 xdut.xbias.xdv1_10.t2 Vc_xbias_xdv1_10 1
+Rc_xbias_xdv1_11 cn_xbias_xdv1_11 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_11 cn_xbias_xdv1_11 0 0
+Fc_xbias_xdv1_11 xdut.xbias.xdv1_11.t1 xdut.xbias.xdv1_11.t2 Vc_xbias_xdv1_11 1
+Rc_xbias_xdv1_12a cn_xbias_xdv1_12a 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_12a cn_xbias_xdv1_12a 0 0
+Fc_xbias_xdv1_12a xdut.xbias.xdv1_12a.t1 xdut.xbias.xdv1_12a.t2 Vc_xbias_xdv1_12a 1
+Rc_xbias_xdv1_12b cn_xbias_xdv1_12b 0 {xhigh_body(2.85, 39.44)}
+Vc_xbias_xdv1_12b cn_xbias_xdv1_12b 0 0
+Fc_xbias_xdv1_12b xdut.xbias.xdv1_12b.t1 xdut.xbias.xdv1_12b.t2 Vc_xbias_xdv1_12b 1
 Rc_xbias_xfc1 cn_xbias_xfc1 0 {xhigh_body(0.35, 27.14)}
 Vc_xbias_xfc1 cn_xbias_xfc1 0 0
 Fc_xbias_xfc1 xdut.xbias.xfc1.t1 xdut.xbias.xfc1.t2 Vc_xbias_xfc1 1

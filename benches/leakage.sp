@@ -11,6 +11,8 @@ Ileak 0 IN {ileak}
 * wake each run by source stepping from zero, away from the last working state
 option noopiter
 save v(out) v(in) v(xdut.csaout) v(xdut.xcore.fb) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
++ v(xdut.vr1) v(xdut.vra) v(xdut.xshaper.neg2) v(xdut.xshaper.cp) v(xdut.xbias.ra_ref)
++ v(xdut.xbias.tap_ra) v(xdut.xbias.tap_r1)
 
 * one wake-up from power-down for each leakage
 * A run whose baseline is out of range prints no point, so the post script fails on it.
@@ -44,6 +46,21 @@ foreach leak 1e-10 1e-9
   let copyup = vsum - vnb
   echo "diag leak $leak in $&vin csaout $&vcsa fb $&vfb sum $&vsum vgf $&vgf csaout_min $&csamin fb_min $&fbmin s1out_max $&s1max"
   echo "diag leak $leak mf_lower_vds $&mflow mf_upper_vds $&mfup copy_lower_vds $&copylow copy_upper_vds $&copyup"
+
+  * baseline split into the offsets of S1, S2, the VRA buffer and the divider
+  meas tran vr1 find v(xdut.vr1) at=299.9u
+  meas tran vra find v(xdut.vra) at=299.9u
+  meas tran vraref find v(xdut.xbias.ra_ref) at=299.9u
+  meas tran vneg2 find v(xdut.xshaper.neg2) at=299.9u
+  meas tran vcp find v(xdut.xshaper.cp) at=299.9u
+  meas tran vtapra find v(xdut.xbias.tap_ra) at=299.9u
+  meas tran vtapr1 find v(xdut.xbias.tap_r1) at=299.9u
+  let s1offset = vsum - vr1
+  let s2offset = vneg2 - vcp
+  let bufferoffset = vra - vraref
+  let taps = vtapra - vtapr1
+  let cpvra = vcp - vra
+  echo "diag leak $leak base $&base vr1 $&vr1 vra $&vra cp $&vcp sum_vr1 $&s1offset neg2_cp $&s2offset vra_ref $&bufferoffset taps $&taps cp_vra $&cpvra"
   destroy all
 end
 

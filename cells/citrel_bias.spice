@@ -109,12 +109,61 @@ XBS2 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58
 * divider, 900 kohm
 * VR1 sits at 0.575 VDD so that the branch copies keep about 0.3 V from CSAOUT to SUM,
 * and VRA moves with it to hold the OUT baseline near 0.3 V.
+* Every segment is built from one w=2.85 l=39.44 unit (28.3 kohm), with two or four units in
+* parallel for the half and quarter steps, so the taps' ratios hold by area at every corner.
+* VRA - VR1 spans 2 units (225 um2), which keeps its mismatch near 0.35 mV, against 3 mV
+* for the former w=0.35 segment.
 XDVS divider_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDV5 divider_top trip_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=17.06
-XDV4 trip_ref tap_ra VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.04
-XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.7
-XDV2 tap_r1 tap_csa VSS sky130_fd_pr__res_xhigh_po w=0.35 l=25.96
-XDV1 tap_csa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44.12
+
+* divider_top to trip_ref, 4.5 units
+XDV5_1 divider_top below_top_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV5_2 below_top_1 below_top_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV5_3 below_top_2 below_top_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV5_4 below_top_3 below_top_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV5_5A below_top_4 trip_ref VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV5_5B below_top_4 trip_ref VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+
+* trip_ref to tap_ra, 7 units
+XDV4_1 trip_ref below_trip_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV4_2 below_trip_1 below_trip_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV4_3 below_trip_2 below_trip_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV4_4 below_trip_3 below_trip_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV4_5 below_trip_4 below_trip_5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV4_6 below_trip_5 below_trip_6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV4_7 below_trip_6 tap_ra VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+
+* tap_ra to tap_r1, 2 units
+XDV3_1 tap_ra below_ra_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV3_2 below_ra_1 tap_r1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+
+* tap_r1 to tap_csa, 6.75 units
+XDV2_1 tap_r1 below_r1_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_2 below_r1_1 below_r1_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_3 below_r1_2 below_r1_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_4 below_r1_3 below_r1_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_5 below_r1_4 below_r1_5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_6 below_r1_5 below_r1_6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_7A below_r1_6 below_r1_7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_7B below_r1_6 below_r1_7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_8A below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_8B below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_8C below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV2_8D below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+
+* tap_csa to VSS, 11.5 units
+XDV1_1 tap_csa below_csa_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_2 below_csa_1 below_csa_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_3 below_csa_2 below_csa_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_4 below_csa_3 below_csa_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_5 below_csa_4 below_csa_5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_6 below_csa_5 below_csa_6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_7 below_csa_6 below_csa_7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_8 below_csa_7 below_csa_8 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_9 below_csa_8 below_csa_9 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_10 below_csa_9 below_csa_10 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_11 below_csa_10 below_csa_11 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_12A below_csa_11 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+XDV1_12B below_csa_11 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
 
 * divider clamps, off in operation
 * Drain junctions on the taps steer the operating point search away from the false
@@ -124,6 +173,69 @@ XDCP2 tap_ra VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1
 XDCP3 tap_r1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XDCP4 tap_csa VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XDCN1 trip_ref VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* divider_top hangs on poly alone once XDVS is off
+XDCN0 divider_top VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* unit clamps, off in operation
+* Every node between two units meets poly alone, so it carries a junction to each rail.
+XDUP5_1 below_top_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN5_1 below_top_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP5_2 below_top_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN5_2 below_top_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP5_3 below_top_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN5_3 below_top_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP5_4 below_top_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN5_4 below_top_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP4_1 below_trip_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN4_1 below_trip_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP4_2 below_trip_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN4_2 below_trip_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP4_3 below_trip_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN4_3 below_trip_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP4_4 below_trip_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN4_4 below_trip_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP4_5 below_trip_5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN4_5 below_trip_5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP4_6 below_trip_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN4_6 below_trip_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP3_1 below_ra_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN3_1 below_ra_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_1 below_r1_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_1 below_r1_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_2 below_r1_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_2 below_r1_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_3 below_r1_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_3 below_r1_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_4 below_r1_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_4 below_r1_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_5 below_r1_5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_5 below_r1_5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_6 below_r1_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_6 below_r1_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP2_7 below_r1_7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN2_7 below_r1_7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_1 below_csa_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_1 below_csa_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_2 below_csa_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_2 below_csa_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_3 below_csa_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_3 below_csa_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_4 below_csa_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_4 below_csa_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_5 below_csa_5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_5 below_csa_5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_6 below_csa_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_6 below_csa_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_7 below_csa_7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_7 below_csa_7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_8 below_csa_8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_8 below_csa_8 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_9 below_csa_9 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_9 below_csa_9 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_10 below_csa_10 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_10 below_csa_10 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUP1_11 below_csa_11 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDUN1_11 below_csa_11 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VCSA filter
 XFC1 tap_csa csa_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14
@@ -206,14 +318,19 @@ XGB6 replica VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XGB7 replica EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VRA buffer input stage, 2 uA
+* The pair and the mirror are sized for about 0.8 mV of offset sigma, since S2 multiplies it
+* by g - 1 at OUT's baseline. The mirror carried most of it: w=8 l=0.5 gave 3.2 mV.
 XAB0 vra_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XAB1 vra_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XAB2 vra_mirror VRA vra_tail VSS sky130_fd_pr__nfet_01v8 w=24 l=3 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XAB3 vra_gate ra_ref vra_tail VSS sky130_fd_pr__nfet_01v8 w=24 l=3 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XAB4 vra_mirror vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XAB5 vra_gate vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XAB2 vra_mirror VRA vra_tail VSS sky130_fd_pr__nfet_01v8 w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58
+XAB3 vra_gate ra_ref vra_tail VSS sky130_fd_pr__nfet_01v8 w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58
+* l=2 rather than longer leaves the pair 0.18 V of drain-source voltage at ss
+XAB4 vra_mirror vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XAB5 vra_gate vra_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
-* VRA output stage, 8 uA idle with the 3 uA load
+* VRA output stage, 10 uA idle with the 3 uA load
+* The sink is 7 uA rather than 5 uA, so that VRA's error under the pulse current stays below
+* its former value with the larger input stage.
 XAO1 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XAO2 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XAO3 VRADRIVE vra_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -227,6 +344,8 @@ XAS2 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=
 XAS3 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XAS4 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XAS5 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS6 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XAS7 VRADRIVE bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XARZ vra_gate vra_zero VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.38
 XACC vra_zero VRA sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XAPD1 vra_gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
