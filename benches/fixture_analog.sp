@@ -47,6 +47,10 @@ xdut VDD 0 IN OUT EN FRST SETTLE BIASOK T0 T1 T2 T3 citrel_analog
 + v(xdut.S1OUT)=0 v(xdut.SUM)=0
 + v(xdut.xbias.divider_top)=0 v(xdut.xbias.trip_ref)=0 v(xdut.xbias.tap_ra)=0
 + v(xdut.xbias.tap_r1)=0 v(xdut.xbias.tap_csa)=0
+* FB, the output follower's source in the drawn core, has no junction toward VDD. In one ss
+* mismatch sample source stepping left it at 14.9 V and FBSINK at -9 V, across the short poly
+* between them, so both start from their power-down level.
++ v(xdut.xcore.fb)={0.78*vdd} v(xdut.xcore.fbsink)={0.78*vdd}
 
 * poly bodies at the run's temperature
 * The kit's body drops its temperature coefficients in ngspice, so they are set here before

@@ -43,6 +43,7 @@ Cload OUT 0 2p
 + v(xdut.xanalog.S1OUT)=0 v(xdut.xanalog.SUM)=0
 + v(xdut.xanalog.xbias.divider_top)=0 v(xdut.xanalog.xbias.trip_ref)=0 v(xdut.xanalog.xbias.tap_ra)=0
 + v(xdut.xanalog.xbias.tap_r1)=0 v(xdut.xanalog.xbias.tap_csa)=0
++ v(xdut.xanalog.xcore.fb)={0.78*vdd} v(xdut.xanalog.xcore.fbsink)={0.78*vdd}
 
 * poly bodies at the run's temperature
 * The kit's body drops its temperature coefficients in ngspice, so they are set here before

@@ -11,7 +11,8 @@ Ileak 0 IN {ileak}
 * wake each run by source stepping from zero, away from the last working state
 option noopiter
 save v(out) v(in) v(xdut.csaout) v(xdut.xcore.fb) v(xdut.sum) v(xdut.s1out) v(xdut.vgf) v(xdut.xcore.nf) v(xdut.xcore.nb1)
-+ v(xdut.xshaper.cp) v(xdut.xshaper.neg2) v(xdut.vr1) v(xdut.vra)
++ v(xdut.xshaper.cp) v(xdut.xshaper.neg2) v(xdut.vr1) v(xdut.vra) v(xdut.xbias.ra_ref)
++ v(xdut.xbias.tap_ra) v(xdut.xbias.tap_r1)
 
 * one wake-up from power-down for each leakage
 * A run whose baseline is out of range prints no point, so the post script fails on it.
@@ -61,11 +62,19 @@ foreach leak 1e-10 1e-9
   let outstep = peak - base
   let gpulse = outstep / cpstep
   let gdc = (base - vra) / (vneg - vra)
-  let s1offset = vsum - vr1
-  let s2offset = vneg - vcp
   let peakdelay = tpeak - 300u
   echo "diag leak $leak csaout_step $&csastep s1out_step $&s1step cp_step $&cpstep out_step $&outstep g_pulse $&gpulse g_dc $&gdc peak_delay $&peakdelay"
-  echo "diag leak $leak vr1 $&vr1 vra $&vra cp $&vcp neg2 $&vneg out $&base s1_offset $&s1offset s2_offset $&s2offset"
+
+  * baseline split into the offsets of S1, S2, the VRA buffer and the divider
+  meas tran vraref find v(xdut.xbias.ra_ref) at=299.9u
+  meas tran vtapra find v(xdut.xbias.tap_ra) at=299.9u
+  meas tran vtapr1 find v(xdut.xbias.tap_r1) at=299.9u
+  let s1offset = vsum - vr1
+  let s2offset = vneg - vcp
+  let bufferoffset = vra - vraref
+  let taps = vtapra - vtapr1
+  let cpvra = vcp - vra
+  echo "diag leak $leak base $&base vr1 $&vr1 vra $&vra cp $&vcp sum_vr1 $&s1offset neg2_cp $&s2offset vra_ref $&bufferoffset taps $&taps cp_vra $&cpvra"
   destroy all
 end
 

@@ -7,9 +7,11 @@ from citrel.netlist import flatten, read_cells, unclamped_poly_nets
 CHANNEL = ["cells/citrel_analog.spice", "cells/citrel_core.spice", "cells/citrel_csa.spice",
            "cells/citrel_shaper.spice", "cells/citrel_bias.spice"]
 
-# nets that a conducting device holds in every state, with the reason
-DRIVEN = {
-    "xcore.fb": "the output follower's source, on in power-down too, where CSAOUT is pulled to VDD",
+# nets left open in the drawn core, with the reason
+# FB needs an off PMOS drain in the core's next drawing; until then the fixtures start it from
+# its power-down level with a node set.
+OPEN = {
+    "xcore.fb": "the output follower's source, in the drawn core, which has no PMOS drain on it",
 }
 
 
@@ -17,7 +19,7 @@ def test_every_poly_node_of_the_channel_has_a_junction_to_each_rail():
     print("poly nodes of citrel_analog")
     devices = flatten(read_cells(CHANNEL), "citrel_analog")
     assert sum(model.startswith("sky130_fd_pr__res_xhigh_po") for _, _, model in devices) >= 20
-    found = [(net, missing) for net, missing in unclamped_poly_nets(devices) if net not in DRIVEN]
+    found = [(net, missing) for net, missing in unclamped_poly_nets(devices) if net not in OPEN]
     assert found == []
 
 
