@@ -117,55 +117,16 @@ XBS2 IBSH bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58
 * for the former w=0.35 segment.
 XDVS divider_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* divider_top to trip_ref, 4.5 units
-XDV5_1 divider_top below_top_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV5_2 below_top_1 below_top_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV5_3 below_top_2 below_top_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV5_4 below_top_3 below_top_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV5_5A below_top_4 trip_ref VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV5_5B below_top_4 trip_ref VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-
-* trip_ref to tap_ra, 7 units
-XDV4_1 trip_ref below_trip_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV4_2 below_trip_1 below_trip_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV4_3 below_trip_2 below_trip_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV4_4 below_trip_3 below_trip_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV4_5 below_trip_4 below_trip_5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV4_6 below_trip_5 below_trip_6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV4_7 below_trip_6 tap_ra VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-
-* tap_ra to tap_r1, 2 units
-XDV3_1 tap_ra below_ra_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV3_2 below_ra_1 tap_r1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-
-* tap_r1 to tap_csa, 6.75 units
-XDV2_1 tap_r1 below_r1_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_2 below_r1_1 below_r1_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_3 below_r1_2 below_r1_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_4 below_r1_3 below_r1_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_5 below_r1_4 below_r1_5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_6 below_r1_5 below_r1_6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_7A below_r1_6 below_r1_7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_7B below_r1_6 below_r1_7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_8A below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_8B below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_8C below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV2_8D below_r1_7 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-
-* tap_csa to VSS, 11.5 units
-XDV1_1 tap_csa below_csa_1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_2 below_csa_1 below_csa_2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_3 below_csa_2 below_csa_3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_4 below_csa_3 below_csa_4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_5 below_csa_4 below_csa_5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_6 below_csa_5 below_csa_6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_7 below_csa_6 below_csa_7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_8 below_csa_7 below_csa_8 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_9 below_csa_8 below_csa_9 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_10 below_csa_9 below_csa_10 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_11 below_csa_10 below_csa_11 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_12A below_csa_11 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
-XDV1_12B below_csa_11 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=39.44
+* The segments are 4.5, 7, 2, 6.75 and 11.5 units from the top. Each is drawn as units in
+* series, with parallel units for the fractions, and given here as one resistor of the same
+* width and resistance, which keeps the simulation's cost down. Its mismatch by area is that of
+* the units in series, a little more where the drawing has parallel units. Its length adds
+* 0.125 um for each pair of heads that the series would have.
+XDV5 divider_top trip_ref VSS sky130_fd_pr__res_xhigh_po w=2.85 l=177.71
+XDV4 trip_ref tap_ra VSS sky130_fd_pr__res_xhigh_po w=2.85 l=276.48
+XDV3 tap_ra tap_r1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=78.94
+XDV2 tap_r1 tap_csa VSS sky130_fd_pr__res_xhigh_po w=2.85 l=266.60
+XDV1 tap_csa VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=454.25
 
 * divider clamps, off in operation
 * Drain junctions on the taps steer the operating point search away from the false
@@ -177,67 +138,6 @@ XDCP4 tap_csa VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=
 XDCN1 trip_ref VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * divider_top hangs on poly alone once XDVS is off
 XDCN0 divider_top VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* unit clamps, off in operation
-* Every node between two units meets poly alone, so it carries a junction to each rail.
-XDUP5_1 below_top_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN5_1 below_top_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP5_2 below_top_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN5_2 below_top_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP5_3 below_top_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN5_3 below_top_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP5_4 below_top_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN5_4 below_top_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP4_1 below_trip_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN4_1 below_trip_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP4_2 below_trip_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN4_2 below_trip_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP4_3 below_trip_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN4_3 below_trip_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP4_4 below_trip_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN4_4 below_trip_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP4_5 below_trip_5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN4_5 below_trip_5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP4_6 below_trip_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN4_6 below_trip_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP3_1 below_ra_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN3_1 below_ra_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_1 below_r1_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_1 below_r1_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_2 below_r1_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_2 below_r1_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_3 below_r1_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_3 below_r1_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_4 below_r1_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_4 below_r1_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_5 below_r1_5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_5 below_r1_5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_6 below_r1_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_6 below_r1_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP2_7 below_r1_7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN2_7 below_r1_7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_1 below_csa_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_1 below_csa_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_2 below_csa_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_2 below_csa_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_3 below_csa_3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_3 below_csa_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_4 below_csa_4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_4 below_csa_4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_5 below_csa_5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_5 below_csa_5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_6 below_csa_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_6 below_csa_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_7 below_csa_7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_7 below_csa_7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_8 below_csa_8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_8 below_csa_8 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_9 below_csa_9 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_9 below_csa_9 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_10 below_csa_10 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_10 below_csa_10 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUP1_11 below_csa_11 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XDUN1_11 below_csa_11 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VCSA filter
 XFC1 tap_csa csa_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.14

@@ -109,102 +109,31 @@ XC1Z3N CS3 T3B VR1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.5
 XC1Z3P CS3 T3 VR1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * R1 fixed part
-* R1, its trim bits and Rp are built from one w=1.41 unit of 38.3 kohm (two trim LSBs), so that
-* the trim steps and tau1 against tau2 match by area. The switched segments sit at the SUM end,
-* where the nodes stay within 0.1 V of VR1 and the switches keep a low on-resistance.
-* The fixed part is 19.5 units, the half unit two in parallel.
-XR1F1 S1OUT R1N1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F2 R1N1 R1N2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F3 R1N2 R1N3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F4 R1N3 R1N4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F5 R1N4 R1N5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F6 R1N5 R1N6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F7 R1N6 R1N7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F8 R1N7 R1N8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F9 R1N8 R1N9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F10 R1N9 R1N10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F11 R1N10 R1N11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F12 R1N11 R1N12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F13 R1N12 R1N13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F14 R1N13 R1N14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F15 R1N14 R1N15 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F16 R1N15 R1N16 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F17 R1N16 R1N17 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F18 R1N17 R1N18 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F19 R1N18 R1N19 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F20 R1N19 RN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1F21 R1N19 RN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
+* R1, its trim bits and Rp are lengths of one w=1.41 unit of 38.3 kohm (25.93 um, two trim
+* LSBs), so that the trim steps and tau1 against tau2 match by area. Each is drawn as units in
+* series and given here as one resistor of the same width and resistance, which keeps the
+* simulation's cost down, with the mismatch by area of the units in series. Its length adds
+* 0.092 um for each pair of heads that the series would have. The switched segments sit at the
+* SUM end, where the nodes stay within 0.1 V of VR1 and the switches keep a low on-resistance.
+* The fixed part is 19.5 units.
+XR1 S1OUT RN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=506.24
 
-* off junctions to both rails on the fixed part's inner nodes
-* A node between two poly units with nothing else on it admits the kit resistor's false
-* solutions of hundreds of volts.
-XR1K1P R1N1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K1N R1N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K2P R1N2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K2N R1N2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K3P R1N3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K3N R1N3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K4P R1N4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K4N R1N4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K5P R1N5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K5N R1N5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K6P R1N6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K6N R1N6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K7P R1N7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K7N R1N7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K8P R1N8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K8N R1N8 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K9P R1N9 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K9N R1N9 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K10P R1N10 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K10N R1N10 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K11P R1N11 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K11N R1N11 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K12P R1N12 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K12N R1N12 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K13P R1N13 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K13N R1N13 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K14P R1N14 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K14N R1N14 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K15P R1N15 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K15N R1N15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K16P R1N16 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K16N R1N16 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K17P R1N17 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K17N R1N17 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K18P R1N18 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K18N R1N18 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K19P R1N19 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR1K19N R1N19 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* R1 bit 3
-XR1B3A RN3 R3N1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1B3B R3N1 R3N2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1B3C R3N2 R3N3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1B3D R3N3 RN2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR3K1P R3N1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR3K1N R3N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR3K2P R3N2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR3K2N R3N2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR3K3P R3N3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR3K3N R3N3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* R1 bit 3, four units
+XR1B3 RN3 RN2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=103.82
 XR1S3N RN3 T3 RN2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S3P RN3 T3B RN2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* R1 bit 2
-XR1B2A RN2 R2N1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR1B2B R2N1 RN1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XR2K1P R2N1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XR2K1N R2N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* R1 bit 2, two units
+XR1B2 RN2 RN1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=51.89
 XR1S2N RN2 T2 RN1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S2P RN2 T2B RN1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* R1 bit 1
+* R1 bit 1, one unit
 XR1B1 RN1 RN0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
 XR1S1N RN1 T1 RN0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XR1S1P RN1 T1B RN0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* R1 bit 0
+* R1 bit 0, two units in parallel
 XR1B0A RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
 XR1B0B RN0 SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
 XR1S0N RN0 T0 SUM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -213,16 +142,7 @@ XR1S0P RN0 T0B SUM VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.5
 * second pole
 * Rp is four R1 units (153 kohm) and Cp is trimmed to keep tau2 at 0.76 us, so that OUT peaks
 * about 0.97 us after the charge with the stage delays.
-XRP1 S1OUT PN1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XRP2 PN1 PN2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XRP3 PN2 PN3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XRP4 PN3 CP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=25.93
-XRPK1P PN1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRPK1N PN1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRPK2P PN2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRPK2N PN2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRPK3P PN3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRPK3N PN3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRP S1OUT CP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=103.82
 XCP CP VSS sky130_fd_pr__cap_mim_m3_1 w=49.62 l=49.62
 
 * S2 input stage
