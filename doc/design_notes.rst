@@ -575,3 +575,21 @@ INL at the trimmed code
 -----------------------
 
 A part runs at the code that the trim picks at 27 C and 1.8 V, which is 2 at ss and 13 at ff, and at code 2 the pulses are 11 % larger than at code 7. The INL bench is now a command, ``python3 -m citrel.inl``, that trims the sample as the trim bench does and then runs the nine charges at the run's own supply and temperature at that code. At ss and 1 nA it gives 0.39 % at code 2, against 0.22 % at code 7 before, and 0.07, 0.04 and 0.05 % at ss and 0.1 nA and at ff (``signoff sim signoff/citrel.toml inl --corner ss,ff``). The run took 57 s of CPU at ss and 1 nA, search included, where the deck had taken 98 s; the cause of the difference was not looked into.
+
+Untrimmed gain's spread
+-----------------------
+
+With mismatch the untrimmed gain (code 7, 0.1 nA, 10 fC) had a sigma of 2.9 % of its mean at every corner over 8 leakage samples (``signoff sim signoff/citrel.toml leakage --corner tt --samples 8``, and at ss and ff), and at ff one trim sample of eight already needed code 15. The trim reaches +16.7 % at ss and -16.0 % at ff, of which the process corners take +11.3 % and -11.8 %, so three sigma of mismatch must stay under about 3 %. The leakage bench now prints, for each sample, the steps of CSAOUT, S1OUT, CP and OUT and S2's gain at its working point, (OUT - VRA) / (NEG2 - VRA). S2's gain had a sigma of 2.36 % at every corner, S1OUT's step 0.79 % and CP's 1.04 %. CSAOUT's step varied by 2.0 to 2.6 %, but S1OUT's step did not follow it, since the charge into SUM is set by the branch and not by the amplifier's output swing. S2's Ra (w=0.35, l=4.27) and Rb (l=27.1), with 3.8 and 1.5 % of mismatch from the kit's 4.64 %/sqrt(W L), were the cause.
+
+Ra and Rb are now one w=2.85 l=87.3 unit (62.5 kohm): Ra two units in parallel, Rb three in series with five in parallel, so g = 1 + 3.2/0.5 = 7.4 holds by the units' ratio. R1, its trim bits and Rp are lengths of one w=1.41 unit (38.3 kohm), and every node between two units carries an off junction to each rail. S1's and S2's input pairs are w=40 l=1.6 and their mirrors w=6 l=3 and w=20 l=2.5, for about 1 mV of input offset each; C1 grew by 1.2 % to recentre the gain at 60 mV/fC, since the larger pairs speed S1 and S2 up.
+
+S2's mirror first had W/L 4 (w=10 l=2.5). Its Vsg then left the larger pair too little drain voltage at ss, and S2's pulse gain rose with its input level: 7.50 at 0.1 nA and 7.65 at 1 nA, against 7.40 at DC, so the gain changed by 2.2 % between the leakages at ss and by up to 5.98 % in the mismatch samples, against 3 %. With the resistors' new units and the old pair and mirror the change was 0.35 %, which placed the fault in S2's input stage. At W/L 8 (w=20 l=2.5) the change is 0.32 % at ss and 0.26 to 0.56 % in 8 samples, and S2's pulse gain is 7.36 at both leakages (``signoff sim signoff/citrel.toml leakage --corner ss --samples 8`` on the shaper alone changed). S2's phase margin is 101 deg at ss (128 before).
+
+The units at first stood in the netlist one instance each, 96 poly bodies in the channel, and a leakage run at ss took 90 s of CPU against 33 s with the 25 resistors before. Each resistor's behavioural body is costly, while the off clamps on the units' nodes cost almost nothing (85 s without them). R1's fixed part, its bits of two and four units, Rp and every segment of the bias divider are therefore given as one resistor of the same width and resistance. Such a resistor has the mismatch by area of its units in series, and its length adds the heads that the series would have, so the resistance is the units'. Ra and Rb keep their units, which set g. The channel has 34 poly bodies, and the same run takes 45 s.
+
+OUT's baseline spread
+---------------------
+
+OUT's baseline is g VR1 - (g - 1) VRA. The leakage bench also prints each sample's SUM - VR1 (S1's offset), NEG2 - CP (S2's), VRA against its filtered reference (the VRA buffer's), the divider's tap difference and CP - VRA, whose product with the sample's change of g is Rb and Ra's share. Over 8 samples at 0.1 nA the baseline's sigma was 43.3, 43.1 and 43.0 mV at ss, tt and ff, and at OUT S1 gave 23.3, 21.9 and 20.5 mV, S2 20.0, 19.0 and 17.8 mV, the VRA buffer 19.9, 20.0 and 20.3 mV, the divider's taps 13.6, 14.5 and 15.3 mV, Rb and Ra 17.5, 18.7 and 19.9 mV, and VR1 about 5 mV. The figure of 68 to 70 mV from the first samples at ss and ff was not reproduced with these draws.
+
+The VRA buffer was run alone with 100 to 200 mismatched copies (a hand deck, not a project bench). Its mirror (w=8 l=0.5) carried most of its 2.7 to 3.4 mV of offset, and the pair alone about 0.6 mV. The mirror is now w=32 l=2 and the pair w=48 l=3, which gives 0.75 to 0.80 mV, and two more sink units (7 uA) keep its error under the pulse current at +3.44, +2.96 and +4.22 mV at tt, ss and ff in the same deck (+3.93, +3.44 and +4.70 mV before). Its loop has 71.5, 73.0 and 69.9 deg (``signoff sim signoff/citrel.toml stability``). The divider is w=2.85 throughout, with VRA - VR1 two units of 28.3 kohm, and its taps' share at OUT fell to 2.0 mV.
