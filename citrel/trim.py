@@ -183,7 +183,9 @@ def search(session, vdd=TRIM_VDD, temp=TRIM_TEMP):
     """Bisect the codes on one wake-up, choosing each charge's code from the gains before it.
 
     The transient stops 6 us after each charge, its peak is read, and the trim bits are set to
-    the next code 2 us later, 12 us before the next charge.
+    the next code half-way to the next charge, where the train's own code sources change. With
+    the change 2 us after the stop, one ss sample's run ended with a time step of 1e-19 s just
+    before it.
     """
     first = (CODES - 1) // 2
     wake(session, vdd, temp, [first])
@@ -194,13 +196,13 @@ def search(session, vdd=TRIM_VDD, temp=TRIM_TEMP):
         if pulse == 0 and code != first:
             raise SimulationError(f"the search must start at code {first}, not {code}")
         if pulse:
-            now = TRAIN_START + (pulse - 1) * TRAIN_PERIOD + 6e-6
+            change = TRAIN_START + (pulse - 0.5) * TRAIN_PERIOD
             old = pulses[-1]
             for bit in range(4):
                 level_old = vdd * ((old >> bit) & 1)
                 level_new = vdd * ((code >> bit) & 1)
-                session.command(f"alter @vt{bit}[pwl] = [ 0 {level_old} {now + 2e-6:.6g} {level_old} "
-                                f"{now + 2.01e-6:.6g} {level_new} ]")
+                session.command(f"alter @vt{bit}[pwl] = [ 0 {level_old} {change:.6g} {level_old} "
+                                f"{change + 10e-9:.6g} {level_new} ]")
         stop = TRAIN_START + pulse * TRAIN_PERIOD + 6e-6
         session.command("delete all")
         session.command(f"stop when time > {stop:.6g}")

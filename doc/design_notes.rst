@@ -569,7 +569,7 @@ Failed runs in the trim
 
 The trim took a run as failed only on a line with "error", while ngspice's "timestep too small" and "tran simulation(s) aborted" carry no such word, and a ``meas max`` over a window that a truncated run never reached still returns a value. Each transient of the trim now fails on those words, on a start outside the rails, and when its last time point falls short of the time that it was run to (``citrel.trim.check_transient``, tested on a truncated log).
 
-The search used to charge the channel once at each of the 16 codes in one wake-up and bisect the table afterwards. It now bisects on one wake-up: the transient stops 6 us after each charge, the peak is read, and the trim bits are set to the next code 2 us later, 12 us before the next charge (``alter`` of the trim sources' pwl and ``resume``). Four to six charges replace sixteen, and a trim run at ff took 37.8 s of CPU against 45 to 74 s. ``tests/test_trim.py`` checks on a model channel that the codes so chosen agree with a full scan over 200 random gain tables.
+The search used to charge the channel once at each of the 16 codes in one wake-up and bisect the table afterwards. It now bisects on one wake-up: the transient stops 6 us after each charge, the peak is read, and the trim bits are set to the next code half-way to the next charge, where the train's own code sources change (``alter`` of the trim sources' pwl and ``resume``). With the change 2 us after the stop, one ss sample's search ended with "Timestep too small" and a step of 1.3e-19 s 0.1 us before the change, in every rerun; at the train's own times it trims (code 2, 59.95 mV/fC at 0 C and 1.7 V). Four to six charges replace sixteen, and a trim run at ff took 37.8 s of CPU against 45 to 74 s. ``tests/test_trim.py`` checks on a model channel that the codes so chosen agree with a full scan over 200 random gain tables.
 
 INL at the trimmed code
 -----------------------

@@ -145,8 +145,8 @@ def test_search_sets_the_next_code_before_its_charge():
     session = SearchSession(gains)
     trim.search(session)
     alters = [text for text in session.commands if text.startswith("alter @vt")]
-    # the bits change 2 us after the stop that follows the first charge, 12 us before the next
-    assert alters[0].split()[6:9:2] == ["0.000308", "0.00030801"]
+    # the bits change half-way between the first charge and the next, as the train's own do
+    assert alters[0].split()[6:9:2] == ["0.00031", "0.00031001"]
     stops = [text for text in session.commands if text.startswith("stop when")]
     assert stops[:2] == ["stop when time > 0.000306", "stop when time > 0.000326"]
 
