@@ -1,6 +1,7 @@
 """Trim search."""
 
 import random
+import re
 
 import pytest
 
@@ -56,10 +57,13 @@ def test_bisection_with_a_tie_between_bracketing_codes():
 
 
 class FakeSession:
-    """Answers the train's measures from given baselines and peaks."""
+    """Answers the train's measures from given baselines and peaks, and the INL's stage measures
+    from given steps of CSAOUT (downward from 1.2 V) and S1OUT (upward from 0.9 V)."""
 
-    def __init__(self, bases, peaks):
+    def __init__(self, bases, peaks, csa_steps=None, s1_steps=None):
         self.bases, self.peaks = bases, peaks
+        self.csa_steps = csa_steps or [0.01 * (pulse + 1) for pulse in range(len(peaks))]
+        self.s1_steps = s1_steps or [0.02 * (pulse + 1) for pulse in range(len(peaks))]
         self.commands = []
 
     def command(self, text):
@@ -71,9 +75,15 @@ class FakeSession:
 
     def measure(self, text):
         self.commands.append(text)
-        name = text.split()[2]
-        pulse = int(name.lstrip("abcdefghijklmnopqrstuvwxyz"))
-        return self.bases[pulse] if name.startswith("base") else self.peaks[pulse]
+        name, pulse = re.match(r"^(.*?)(\d+)$", text.split()[2]).groups()
+        pulse = int(pulse)
+        answers = {"base": self.bases, "outb": self.bases, "peak": self.peaks,
+                   "csab": [1.2] * len(self.peaks), "csam": [1.2 - step for step in self.csa_steps],
+                   "s1b": [0.9] * len(self.peaks), "s1m": [0.9 + step for step in self.s1_steps],
+                   "cpb": [0.9] * len(self.peaks), "cpm": [0.9 + step for step in self.s1_steps],
+                   "vrab": [0.6] * len(self.peaks), "vrah": [0.601] * len(self.peaks),
+                   "vral": [0.598] * len(self.peaks)}
+        return answers[name][pulse]
 
 
 def test_train_sets_each_pulse_code_and_reads_each_gain():
@@ -203,3 +213,37 @@ def test_a_straight_train_has_no_inl():
     charges = inl.CHARGES_FC
     session = FakeSession([0.3] * len(charges), [0.3 + 0.06 * q for q in charges])
     assert inl.trimmed_inl(session, 2, 1.7, 0.0)["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def stage_figures(output):
+    line = next(line for line in output.splitlines() if line.startswith("diag inl stages:"))
+    words = line.split()
+    return {name: float(words[words.index(name) + 1]) for name in ("csaout", "s1out", "cp", "out", "peak")}
+
+
+@pytest.mark.parametrize("bent, straight", [("csa_steps", "s1_steps"), ("s1_steps", "csa_steps")])
+def test_inl_stages_place_a_bend_at_its_stage(capsys, bent, straight):
+    charges = inl.CHARGES_FC
+    # one stage's 15 fC step 2 % short, the other stage and OUT straight
+    steps = {bent: [0.01 * q * (0.98 if q == 15 else 1.0) for q in charges],
+             straight: [0.01 * q for q in charges]}
+    session = FakeSession([0.3] * len(charges), [0.3 + 0.06 * q for q in charges], **steps)
+    inl.trimmed_inl(session, 2, 1.7, 0.0)
+    printed = stage_figures(capsys.readouterr().out)
+    expected = figures.inl_pct(list(charges), steps[bent])
+    assert expected > 0.5
+    name = {"csa_steps": "csaout", "s1_steps": "s1out"}
+    assert printed[name[bent]] == pytest.approx(expected, abs=1e-4)
+    assert printed[name[straight]] == pytest.approx(0.0, abs=1e-4)
+    assert printed["out"] == pytest.approx(0.0, abs=1e-4)
+    assert printed["cp"] == pytest.approx(printed["s1out"], abs=1e-4)
+    assert printed["peak"] == pytest.approx(0.3 + 0.9)
+
+
+def test_inl_prints_the_larger_excursion_of_vra_with_its_sign(capsys):
+    charges = inl.CHARGES_FC
+    session = FakeSession([0.3] * len(charges), [0.3 + 0.06 * q for q in charges])
+    inl.trimmed_inl(session, 2, 1.7, 0.0)
+    line = next(line for line in capsys.readouterr().out.splitlines() if "vra_error_mv" in line)
+    # 1 mV up and 2 mV down from 0.6 V: the larger is -2 mV
+    assert [float(word) for word in line.split()[3:]] == pytest.approx([-2.0] * len(charges))
