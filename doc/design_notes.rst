@@ -116,7 +116,7 @@ VRA buffer phase margin
 The stability bench now opens the VRA buffer's loop at its output. With a 200 fF compensation capacitor the loop crossed unity at 22 MHz with 38 degrees of margin at tt. The capacitor is now 1.35 pF (26 x 26 um), which gives 68, 68 and 63 degrees at tt, ss and ff.
 
 VRA buffer under the pulse current
----------------------------------
+----------------------------------
 
 After 15 fC, NEG2 follows S2's positive input up by about 118 mV, and Ra (24 kohm) draws up to 4.8 uA of pulse current from VRA. On the extracted core at ss and 1 nA VRA moved by +4.6 and -1.1 mV (a copy of the INL bench's run), against the plan's 1 mV line for the buffer, which with S2's gain of 7.6 keeps S2 flat within 0.5 % (design review R3). The error is largest on the pulse's rising edge, where the current changes fastest, and falls to about 0.3 mV at the peak. The buffer was run alone (its input pair, output stage and compensation from ``cells/citrel_bias.spice``, a 1 uA reference, VRA's reference at 0.95 V and Ra driven by the pulse's shape, ngspice by hand, not a project bench), where it gives +3.9 mV at ss, +4.5 mV at tt and +5.6 mV at ff. Three changes were tried:
 
@@ -593,3 +593,160 @@ OUT's baseline spread
 OUT's baseline is g VR1 - (g - 1) VRA. The leakage bench also prints each sample's SUM - VR1 (S1's offset), NEG2 - CP (S2's), VRA against its filtered reference (the VRA buffer's), the divider's tap difference and CP - VRA, whose product with the sample's change of g is Rb and Ra's share. Over 8 samples at 0.1 nA the baseline's sigma was 43.3, 43.1 and 43.0 mV at ss, tt and ff, and at OUT S1 gave 23.3, 21.9 and 20.5 mV, S2 20.0, 19.0 and 17.8 mV, the VRA buffer 19.9, 20.0 and 20.3 mV, the divider's taps 13.6, 14.5 and 15.3 mV, Rb and Ra 17.5, 18.7 and 19.9 mV, and VR1 about 5 mV. The figure of 68 to 70 mV from the first samples at ss and ff was not reproduced with these draws.
 
 The VRA buffer was run alone with 100 to 200 mismatched copies (a hand deck, not a project bench). Its mirror (w=8 l=0.5) carried most of its 2.7 to 3.4 mV of offset, and the pair alone about 0.6 mV. The mirror is now w=32 l=2 and the pair w=48 l=3, which gives 0.75 to 0.80 mV, and two more sink units (7 uA) keep its error under the pulse current at +3.44, +2.96 and +4.22 mV at tt, ss and ff in the same deck (+3.93, +3.44 and +4.70 mV before). Its loop has 71.5, 73.0 and 69.9 deg (``signoff sim signoff/citrel.toml stability``). The divider is w=2.85 throughout, with VRA - VR1 two units of 28.3 kohm, and its taps' share at OUT fell to 2.0 mV.
+
+Spreads with mismatch at every corner
+-------------------------------------
+
+The whole sign-off run of 25 December 2026 on the commit that changes the trim bits at the train's own times (``signoff run signoff/citrel.toml``, extracted core, poly resistors at the run's temperature) gives over 8 samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Untrimmed gain's sigma over mean, code 7, at the four supply and temperature ends, %
+     - 0.33 to 0.42
+     - 0.40 to 0.45
+     - 0.32 to 0.44
+   * - Untrimmed gain, mV/fC, samples at the four ends
+     - 58.99 to 60.22
+     - 52.42 to 53.71
+     - 66.88 to 68.35
+   * - Code that the trim picks, nominal; samples
+     - 7; 6 or 7
+     - 2; 1 or 2
+     - 12; 12 or 13
+   * - Trimmed gain, mV/fC, samples at the four ends
+     - 59.15 to 60.79
+     - 59.16 to 60.67
+     - 59.15 to 60.92
+   * - Gain change from 0.1 to 1 nA, %, samples
+     - 0.25 to 0.32
+     - 0.25 to 0.46
+     - 0.29 to 0.33
+   * - OUT's baseline at 0.1 nA: nominal, mV; sigma of the samples, mV
+     - 329.3; 11.20
+     - 317.3; 11.39
+     - 342.9; 11.16
+
+Every one of the 96 trim runs with mismatch and of the 24 leakage samples gave a figure. The samples pick the nominal code or its neighbour: three sigma of the untrimmed gain, 1.2 to 1.4 %, is about half of a 2.3 % step, where the process corners take five codes.
+
+In the same leakage samples the baseline's sigma at OUT splits into S1's offset times g (7.9, 8.5 and 7.2 mV at tt, ss and ff), S2's (8.7, 9.0 and 8.2 mV), the VRA buffer's times g - 1 (6.4 mV at each), the divider's taps times g - 1 (2.7 to 3.0 mV) and Rb and Ra's share, the change of g times CP - VRA (2.1 to 2.4 mV), each a sample sigma from the leakage bench's printed splits; S2's DC gain g has a sigma of 0.27 % of its mean at each corner. The three amplifiers' terms add in squares to more than the whole (13.3 against 11.2 mV at tt), so their offsets partly cancel at OUT in these draws. Three sigma of the baseline is 33.5 to 34.2 mV against the plan's 40 mV, and the project's row holds its sigma to 13.33 mV. Eight samples give each sigma to about a quarter of itself.
+
+INL in the mismatch samples
+---------------------------
+
+At ss and 1 nA the INL at the trimmed code runs from 0.07 to 0.81 % over 8 samples (nominal 0.40 % at code 2; samples at code 1 or 2) in the whole sign-off run of the section above. The INL command now prints, for each run, the INL of CSAOUT's, S1OUT's and CP's steps at their own peaks beside OUT's, the baselines and VRA's largest excursion after each charge (``signoff sim signoff/citrel.toml inl --corner ss --samples 8 --at ileak=1e-9``). CSAOUT's INL is 2.3 to 3.6 % (Mf's return), S1OUT's 0.26 to 0.33 % in every sample, CP's 0.06 to 0.22 % and OUT's 0.07 to 0.81 %. The baselines lie at 0.461 to 0.496 V and the 15 fC peaks at 1.37 to 1.40 V, and the sample with the largest INL (sample 7) has the lowest baseline, so clipping is not the cause. VRA's excursion grows with the charge at 0.29 mV/fC, nearly in proportion (4.37 mV at 15 fC without mismatch), so it moves the gain more than the INL.
+
+The waveforms of each run, written by a copy of the command that was not kept, place the cause. At 15 fC CSAOUT starts its return about 0.2 us earlier than at 12 fC, since Mf's subthreshold current grows exponentially with the step, and S1OUT, per fC, carries an extra bump between 0.9 and 1.8 us after the charge: after S1OUT's own peak at 0.24 us, which is why its peak stays linear, and before CP's and OUT's. The bump passes to CP and OUT, whose 15 fC peak in sample 7 comes later (1.45 against 1.34 us) and higher (60.89 against 60.03 mV/fC). Its size follows OUT's INL over the samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - S1OUT's bump, 15 against 12 fC, mV/fC
+     - OUT's INL, %
+   * - sample 1
+     - 0.12
+     - 0.07
+   * - sample 4
+     - 0.14
+     - 0.16
+   * - sample 5
+     - 0.17
+     - 0.44
+   * - sample 2
+     - 0.24
+     - 0.26
+   * - sample 3 (code 1)
+     - 0.30
+     - 0.63
+   * - nominal
+     - 0.33
+     - 0.40
+   * - sample 8
+     - 0.39
+     - 0.43
+   * - sample 6
+     - 0.53
+     - 0.55
+   * - sample 7
+     - 0.66
+     - 0.81
+
+So the INL's spread is the branch's residual while Mf returns the larger charges, which the copies cancel only as far as they match Mf: the cause that the design review proposed, not the baseline. The unit bench's copy error was not paired with these samples, since it simulates the core alone and whether a seed gives the same devices the same draws in both netlists was not checked; the bump is the measured stand-in.
+
+With a 10 ns limit on every time step of the train (a copy of the command, 256 s of CPU a run against 50 s), the INLs were 0.08 to 0.93 %: the 15 fC amplitude read 0.27 % higher in sample 7 and 0.07 % higher without mismatch, and CSAOUT 0.1 us before that charge lay 1.7 mV lower (1.1939 against 1.1956 V). CSAOUT is still returning from the 12 fC charge 20 us earlier, and the 0.2 us steps between the tick windows follow that tail less closely, which moves Mf's working point at the next charge. The row holds in both runs, but the command's figure in its worst sample is 0.12 % of full scale under the finer run's. The command keeps its steps, for CI's time.
+
+Cost of the benches with mismatch at every corner
+-------------------------------------------------
+
+The whole sign-off run of the section "Spreads with mismatch at every corner" took 1502 s (25 minutes) alone on the machine, 9510 s of user CPU (159 minutes) on 8 cores: the rows 1401 s and the three faults 100 s. Each bench printed its CPU seconds (ngspice's ``rusage`` of its runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU seconds a run
+     - CPU seconds in all
+   * - trim
+     - 108 (12 nominal, 96 samples)
+     - 28.3 to 54.6
+     - 4585
+   * - leakage
+     - 27 (3 nominal, 24 samples)
+     - 31.7 to 45.0
+     - 1052
+   * - wakeup
+     - 3
+     - 208.5 to 303.7
+     - 805
+   * - inl
+     - 14 (6 nominal, 8 samples)
+     - 46.1 to 61.1
+     - 752
+   * - power
+     - 1
+     - 559.6
+     - 560
+   * - pulse
+     - 3
+     - 121.8 to 162.4
+     - 433
+   * - stability
+     - 3
+     - 95.8 to 124.5
+     - 326
+   * - trimsweep
+     - 3
+     - 57.7 to 61.1
+     - 178
+   * - branch
+     - 3
+     - 49.0 to 56.5
+     - 160
+   * - unit
+     - 11 (3 nominal, 8 samples)
+     - 12.0 to 14.8
+     - 144
+   * - model
+     - 3
+     - 43.0 to 45.7
+     - 132
+   * - enc
+     - 3
+     - 23.6 to 29.2
+     - 80
+   * - powerdown
+     - 3
+     - 18.5 to 21.2
+     - 59
+   * - startup
+     - 3
+     - 9.2 to 9.8
+     - 29
+
+The sequencer's bench and flow print no CPU figure. The trim takes half of the whole; each of its runs bisects on one wake-up at 27 C and 1.8 V (four to six charges) and then wakes again at the run's own supply and temperature for the trimmed and the nominal code. The pulse and wake-up benches, with the gate-level sequencer, take a third and under a half of what they took in the clean-clone run before it (1381 and about 1800 s), and the power bench, which keeps it, is now the longest single run. ``signoff run signoff/citrel_core.toml`` took 34 s, and the unit tests 18 s.

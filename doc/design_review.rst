@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, and the model's runs after the fixes for S1 and C1 added M3. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, the model's runs after the fixes for S1 and C1 added M3, the runs of the signed-off channel at every corner with mismatch added G1 to G13, and a review of the revised plan (the trim's reach, the mismatch budgets, the poly-resistor rule, two channels on one bias) added H1 to H5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - VRA as a filtered tap feeds Ra's DC and pulse current through the filter resistor, which lifts and bends the baseline and steps OUT when the bypass opens.
      - blocking
      - VRA reaches Ra through a unity-gain buffer after the filter, and is pulled to VSS in power-down.
-     - wakeup bench, run at tt, ss and ff. The buffer's loop has 63 to 68 degrees of margin (vra_stability row, run). Its error under the pulse current is +4.6 mV at ss and 15 fC on the extracted core, against 1 mV; three larger buffers in its own run reached 0.6 to 1.0 mV but not the 60 deg margin at ff (design notes, VRA buffer under the pulse current), so it is open.
+     - wakeup bench, run at tt, ss and ff. The buffer's loop has 71 to 76 degrees of margin with the larger mirror and pair of G3 (vra_stability row, run; 63 to 68 before). Its error under the pulse current is +4.37 mV at ss, 1 nA and 15 fC at the trimmed code on the extracted core (+3.57 to +5.02 mV in 8 mismatch samples, from the INL command's print), against 1 mV; three larger buffers in its own run reached 0.6 to 1.0 mV but not the 60 deg margin at ff (design notes, VRA buffer under the pulse current), so it is open.
    * - R4
      - Noise added at S2 and Rp's kT/C reach OUT over S2's whole band.
      - major
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ENC of 1705, 1607 and 1865 e at tt, ss and ff against 350 e. The reference chain, mirrored 28:1 into the sink and 5:1 into the load without a filter, gave 1720 e at tt.
      - blocking
      - Sink, load and cascode gates behind 25 Mohm and 10 to 20 pF, bypassed while FRST is high. Sink w=224 l=4 and load l=4 for their 1/f noise.
-     - enc bench with the breakdown by block, run at tt, ss and ff on the extracted core: 233, 238 and 241 e. The CSA amplifier (85 e at tt), the VRA buffer (54 e), S1 (63 e) and S2 (51 e) stay over their budget lines, so the 200 e stretch is missed; the plan's own budget gives 211 e at ss, and two further changes run for their noise (design notes, noise against the 200 e stretch) came to 229.7 and 232.6 e at tt.
+     - enc bench with the breakdown by block, run at tt, ss and ff on the extracted core: 236.4, 243.8 and 241.8 e with the poly resistors at the run's temperature and the larger devices of G3 (233, 238 and 241 e before). The CSA amplifier (86 e at tt), the VRA buffer (57 e), S1 (52 e) and S2 (50 e) stay over their budget lines, so the 200 e stretch is missed; the plan's own budget gives 211 e at ss, and two further changes run for their noise (design notes, noise against the 200 e stretch) came to 229.7 and 232.6 e at tt.
    * - F2
      - .noise leaves every res_xhigh_po silent, so the ENC misses about 54 e.
      - major
@@ -182,3 +182,93 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - Mf's halves are driven from their sources, so n is the inverse of the follower's gain: the bench takes it as CSAOUT's step over FB's after the 10 fC charge, and searches the inner node alone.
      - model bench, run at tt, ss and ff on the extracted core (n 1.19 to 1.20, peak within 0.04 to 0.25 %); tests/test_model.py (the inner node at a given n, the end of its search, the follower's slope and the steps no follower gives), run.
+   * - G1
+     - At ss with mismatch (27 C, 1.8 V), 4 of 8 trim samples never woke: the bias detector's pull-up node good_n sat at 3.4e5 V from the power-down operating point on (a false solution of its 4 Mohm poly pull-up, whose only junction faced VSS), so OUT stayed at VSS and the trim read a baseline of -5 mV. The sign-off sampled mismatch at tt only.
+     - blocking
+     - An off PMOS drain on good_n (XDT3); every net at a poly terminal without a diffusion toward each rail found from the netlists (``citrel.netlist.unclamped_poly_nets``) and clamped (Z1, Z2, B2, vra_zero, degen, the divider's top, the shaper's resistor units); every transient bench, the trim, the INL and the model bench fail a run whose initial transient solution has a node more than 0.3 V outside the rails. FB in the drawn core is the one net left, started by node sets (``signoff/pending``, core_fb_junction).
+     - tests/test_poly_nodes.py and tests/test_logs_and_post.py (a log with a node at 3.4e5 V, a clean log, a log without the table), run. Trim and leakage rows with 8 samples at tt, ss and ff in the whole sign-off run of 25 December 2026, run on the extracted core: every one of the 96 trim runs and 24 leakage samples gave a figure.
+   * - G2
+     - The untrimmed gain's sigma from mismatch was 3.9 % of its mean (8 samples at tt, 55.3 to 62.2 mV/fC), which left the trim 1.1 to 1.4 sigma of reach beyond the process at ss and ff; S2's Ra (w=0.35) carried 3.8 % of mismatch and Rb 1.5 %.
+     - blocking
+     - Ra and Rb from one w=2.85 l=87.3 unit (Ra two in parallel, Rb three in series with five in parallel); R1, its trim bits and Rp from one w=1.41 unit and the divider at w=2.85, each multi-unit resistor given as one resistor of the same width and resistance. A row of the project's own, untrimmed_gain_spread, holds sigma over mean to 0.01 at every corner and the trim's four ends.
+     - trim bench with 8 samples at tt, ss and ff at 0 and 70 C and 1.7 and 1.9 V, run on the extracted core: sigma over mean 0.32 to 0.45 %; trimmed gain 59.15 to 60.92 mV/fC in the 96 runs (58.2 to 61.8).
+   * - G3
+     - OUT's baseline had a sigma of 68 to 70 mV at ss and ff (8 samples at 0.1 nA) against the plan's 40 mV for three sigma; a +3 sigma part would clip at ss, 1 nA and 15 fC.
+     - major
+     - S1's and S2's input pairs w=40 l=1.6 with mirrors w=6 l=3 and w=20 l=2.5, the VRA buffer's mirror w=32 l=2 and pair w=48 l=3 (offset 0.75 to 0.80 mV), the divider at w=2.85. A row of the project's own, baseline_spread, holds the sigma to 13.33 mV at every corner.
+     - leakage bench with 8 samples at tt, ss and ff and the split printed, run on the extracted core: sigma 11.20, 11.39 and 11.16 mV (three sigma 33.5 to 34.2 mV).
+   * - G4
+     - The model's Cf, N and epsilon are fitted from CSAOUT and S1OUT of the same 10 fC pulse whose OUT peak is the transistors' figure in model_peak, and S2 from a charge drawn out of SUM at the same code; only S2's shape is compared.
+     - major
+     - Parameters from block runs and the comparison against a whole-channel run at a charge and leakage that no fit reads.
+     - not yet run.
+   * - G5
+     - The VGF replica loop has 36 to 51 deg (row pending after three attempts), and the stability bench opens it at 1 nA only although its row names 0.1 and 1 nA; two channels double the gate load that it drives.
+     - major
+     - A compensation with one dominant pole at every corner, with the second channel's buffer in place, opened at both leakages.
+     - not yet run; vgf_stability stands in ``signoff/pending`` (39.1, 51.0 and 35.5 deg at tt, ss and ff in the whole sign-off run of 25 December 2026).
+   * - G6
+     - The drawn core has no fill-blocking layers and no boundary; chip fill in the array's gaps and over IN would upset the FB coupling that is matched to the copies' within 0.01 fF.
+     - major
+     - Fill blocks over the array, M1 and XCX, a boundary, a tap row between M1 and the array, M1's gate contacted at both ends, port labels on the label datatype.
+     - not yet run.
+   * - G7
+     - The wake-up figure can only take the time of the bench's first pulse or a later baseline time (208 us at tt and ff, 239.25 us at ss with the poly resistors at 0 C), so it shows the row met but not its margin.
+     - minor
+     - The baseline's settling time and the first pulse's error printed as figures; a pulse just after READY.
+     - not yet run.
+   * - G8
+     - The trim took a run as failed only on a line with "error"; a transient that aborts ("timestep too small") could leave a measure over a truncated window and become a gain.
+     - major
+     - Each trim transient fails on ngspice's abort words, a start outside the rails, and a last time point short of its stop time (``citrel.trim.check_transient``). The bisection sets the trim bits at the train's own code-change times, after a change 2 us after the stop had ended one ss sample's run with "Timestep too small".
+     - tests/test_trim.py (a truncated log, an aborted log, the search against a full scan over 200 random gain tables), run; trim bench with samples at every corner, run.
+   * - G9
+     - Power-down is measured only from a start with EN never high, and the start-up bench ramps the supply in 20 us only.
+     - minor
+     - Power-down after a wake-up; start-up on a 1 us and a 10 ms ramp.
+     - not yet run.
+   * - G10
+     - The poly noise companions left out the body's temperature coefficient, so the resistor noise read about 6 % low at 70 C and 3 % high at 0 C.
+     - minor
+     - The companions take the body's tc1 and tc2 through a resistor model with the kit's tnom.
+     - tests/test_poly_temperature.py (a companion's noise against 4kTR at 0, 27 and 70 C), run; enc bench at tt, ss and ff, run on the extracted core: 236.4, 243.8 and 241.8 e.
+   * - G11
+     - The datasheet's pulse plot at 0.5, 5 and 15 fC is the model's curves with one transistor point.
+     - minor
+     - The transistors' pulses, with the model's drawn over them.
+     - not yet run.
+   * - G12
+     - In ngspice the kit's res_xhigh_po body dropped the model's temperature coefficients, so every figure at 0 and 70 C had its poly resistors at 27 C (a 737.4 kohm resistor read the same at 0, 27 and 70 C).
+     - major
+     - ``scripts/make_companions.py`` writes ``benches/poly_bodies.sp`` (the coefficients at the run's res corner and every body, one list a cell) with the netlists; ``benches/poly_channel.ctl`` sets tc1, tc2 and dtemp on every body before any analysis and after every reset.
+     - tests/test_poly_temperature.py (one kit resistor at 0, 27 and 70 C at each res corner against the kit's coefficients within 0.1 %), run; every row at ss and ff before and after, run (design notes, poly resistors at temperature): the peaking time moved 7 % at ss and 10 % at ff, the wake-up at ss from 208 to 237.3 us.
+   * - G13
+     - The INL at ss and 1 nA over 8 samples ran from 0.03 to 0.80 % at code 7, while a part at ss runs at the code that the trim picks there; the largest was not the sample with the highest baseline.
+     - major
+     - The INL is a command that trims each sample first and runs its nine charges at that code, and prints each stage's INL, the baselines and VRA's excursion. A row of the project's own, inl_mismatch, holds the INL at ss and 1 nA in 8 samples to 1 %.
+     - inl bench with 8 samples at ss and 1 nA, run on the extracted core: 0.07 to 0.81 % at codes 1 and 2. The stage split and the waveforms place the spread in the branch's residual while Mf returns the 15 fC charge, which grows with the copies' mismatch, not in the baseline; a 10 ns time step gives 0.08 to 0.93 % (design notes, INL in the mismatch samples).
+   * - H1
+     - The trim switches park C1's unused segments on VR1, so a 15 fC charge puts 8 to 16 fC on a shared VR1, 1 to 2 mV at the other channel's OUT, and an overload 30 to 80 mV.
+     - major
+     - VR1's and VRA's filters per channel, from the shared divider; the crosstalk bench adds 60 fC in one channel at codes 0 and 15.
+     - not yet run; the pair stands in ``signoff/pending`` (citrel2).
+   * - H2
+     - Each of three crosstalk paths had 2 mV while the row is one 2 mV in all; the supply path (1 mV of supply reads as 1 fC) and the wiring path (37 aF from one OUT to the other's IN uses the whole budget) were missing.
+     - major
+     - One 2 mV split over the VGF, reference, supply and wiring paths, with floorplan spacing and estimated couplings in the pair's wiring cell; the channel's supply rejection reported.
+     - not yet run; the pair stands in ``signoff/pending`` (citrel2).
+   * - H3
+     - The plan's review took the poly body mismatch as 3.47 %/sqrt(W L), which leaves a third of the measured 3.9 % unexplained; the simulated models use 4.64 %/sqrt(W L).
+     - minor
+     - Each sample's gain split into S2's gain, CSAOUT's, S1OUT's and CP's steps before the resistors were redrawn.
+     - leakage bench with 8 samples and the split printed, run at tt, ss and ff before the redraw: S2's gain carried 2.36 % of sigma at every corner, S1OUT's step 0.79 % and CP's 1.04 % (design notes, untrimmed gain's spread).
+   * - H4
+     - The plan's causes of the baseline spread left out Rb/Ra's mismatch, which moves the baseline by the change of g times CP - VRA (about 28 mV by estimate).
+     - major
+     - Ra and Rb in the list, each sample split by node before resizing; Ra, Rb and the divider's VRA - VR1 segment at w = 2.85.
+     - leakage bench with 8 samples and the split printed, run at tt, ss and ff before and after the redraw: Rb and Ra's share 17.5 to 19.9 mV before, 2.1 to 2.4 mV after.
+   * - H5
+     - ENC with the other channel pulsing cannot be measured by .noise, and 600 uW is met by two unshared channels while only about 4 uA is shared.
+     - minor
+     - The pair's ENC from .noise of the whole pair at its working point; the pair's power held to twice the channel's less the shared bias's, both from runs of the same commit.
+     - not yet run; the pair stands in ``signoff/pending`` (citrel2).

@@ -21,8 +21,8 @@ def load():
 
 
 def kit_cells(module, names):
-    if not LIBERTY.exists():
-        pytest.skip("the kit's Liberty is not installed")
+    # a missing kit fails the test rather than skipping it
+    assert LIBERTY.exists(), f"the kit's Liberty {LIBERTY} is missing"
     groups, templates = module.liberty_cells(str(LIBERTY), names)
     return {name: module.Cell(name, groups[name], templates, {}) for name in names}
 
@@ -78,8 +78,8 @@ def test_unmapped_control_fails():
 
 
 def test_netlist_keeps_the_sequencer_ports(tmp_path):
-    if not NETLIST.exists() or not CELLS.exists():
-        pytest.skip("run make build first")
+    assert NETLIST.exists(), f"{NETLIST} is missing: run make build first"
+    assert CELLS.exists(), f"the kit's cell netlist {CELLS} is missing"
     module = load()
     output = tmp_path / "gates.spice"
     with open(NETLIST) as handle, open(output, "w") as out:

@@ -19,33 +19,40 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` that a clean clone's `.ci/run` made on 25 December 2026 on the commit that regenerates the datasheet with the met supply rows, with the four-segment feedback units, the compensated cascode booster and the fast saturation sense. That run took 1637 s (27 minutes) alone on the machine, with its rows in 1262 s and its three faults in 330 s; two earlier runs on the same circuits, made while other simulations shared the machine, gave the same figures in 1994 and 2140 s, and the datasheet was generated from the second of them. The INL, trim and trim-sweep figures come from charge trains from one wake-up, which agree with a wake-up for each charge or code within 0.07 % (`doc/design_notes.rst`, "Charge trains in the analog benches"). ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` of 25 December 2026 on the commit that changes the trim bits at the train's own times, run alone on the machine: 1502 s (25 minutes), with its rows in 1401 s and its three faults in 100 s. Every poly resistor has the kit's temperature coefficients at the run's temperature, the whole-circuit pulse and wake-up benches run the sequencer as its synthesised gates in XSPICE (the power, power-down and supply benches as transistors), and the INL, trim and trim-sweep figures come from charge trains from one wake-up (`doc/design_notes.rst`, "Poly resistors at temperature", "Gate-level sequencer in the pulse and wake-up benches" and "Charge trains in the analog benches"). Mismatch runs take 8 samples with fixed seeds at tt, ss and ff. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 60.00 | 53.78 | 67.93 | met |
-| Peaking time | 0.9 to 1.1 us at tt | 0.975 | 1.277 | 0.725 | met at tt |
-| ENC at 1 nA | at most 350 e, 200 e stretch | 233 | 238 | 241 | met, stretch missed |
-| INL over 0.5 to 15 fC, 0.1 / 1 nA | at most 1 % of full scale | 0.04 / 0.02 | 0.06 / 0.22 | 0.06 / 0.05 | met |
-| Gain change from 0.1 to 1 nA | at most 3 % | 0.25 | 0.35 | 0.25 | met, and 0.20 to 0.32 in 8 mismatch samples at tt |
-| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.91 to 60.50 | 59.78 to 60.12 | 59.76 to 60.33 | met, and 59.18 to 61.15 in 32 mismatch runs at tt |
-| Gain before trim, code 7 | reported | 59.91 to 60.50 | 53.26 to 53.89 | 68.07 to 68.80 | reported |
-| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 39.98, 2.35, 2.08 | 39.08, 2.86, 1.93 | 39.18, 2.34, 1.89 | met |
-| Wake-up from EN at 0.1 nA | at most 250 us | 208 | 208 | 208 | met |
-| Active power | at most 360 uW at tt | 276.1 | | | met |
-| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 5.7 | 4.8 | 44.3 | met |
-| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 / cascode booster | at least 60 deg | 65, 66 / 75 / 125 / 87 | 64, 66 / 76 / 128 / 88 | 66, 68 / 73 / 121 / 87 | met |
-| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 39 / 66 | 54 / 68 | 36 / 63 | VGF loop missed |
-| .ac operating point against the channel woken from power-down | at most 5 mV | 1.18 | 0.61 | 0.72 | met |
-| Bias start-up | at most 25 us | 1.59 | 2.02 | 1.27 | met |
+| Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.33 | 53.19 | 67.07 | met |
+| Peaking time | 0.9 to 1.1 us at tt | 0.956 | 1.345 | 0.644 | met at tt |
+| ENC at 1 nA | at most 350 e, 200 e stretch | 236 | 244 | 242 | met, stretch missed |
+| INL over 0.5 to 15 fC at the trimmed code, 0.1 / 1 nA | at most 1 % of full scale | 0.03 / 0.01 | 0.10 / 0.40 | 0.04 / 0.05 | met |
+| INL at the trimmed code, 1 nA, 8 mismatch samples | at most 1 % (project row) | | 0.07 to 0.81 | | met |
+| Gain change from 0.1 to 1 nA; in 8 mismatch samples | at most 3 % | 0.27; 0.25 to 0.32 | 0.34; 0.25 to 0.46 | 0.31; 0.29 to 0.33 | met |
+| Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.23 to 59.79 | 59.24 to 59.59 | 60.31 to 60.80 | met |
+| Gain after trim, the same four ends, 32 mismatch runs | 58.2 to 61.8 mV/fC | 59.15 to 60.79 | 59.16 to 60.67 | 59.15 to 60.92 | met |
+| Gain before trim, code 7, the same four ends; in 32 mismatch runs | reported | 59.23 to 59.79; 58.99 to 60.22 | 52.69 to 53.32; 52.42 to 53.71 | 67.24 to 67.89; 66.88 to 68.35 | reported |
+| Gain before trim, sigma over mean of 8 samples at each end | at most 1.0 % (project row) | 0.33 to 0.42 | 0.40 to 0.45 | 0.32 to 0.44 | met |
+| OUT's baseline at 0.1 nA, nominal; sigma of 8 samples | sigma at most 13.33 mV, so that three sigma is at most 40 mV (project row) | 329.3; 11.20 | 317.3; 11.39 | 342.9; 11.16 | met |
+| Code that the trim picks, nominal; in the samples | reported | 7; 6 or 7 | 2; 1 or 2 | 12; 12 or 13 | reported |
+| Trim span, largest and smallest step | at least 35.3 %, at most 3 %, at least 1 % | 40.67, 2.38, 2.01 | 39.80, 2.78, 1.99 | 39.73, 2.42, 1.85 | met |
+| Wake-up from EN at 0.1 nA | at most 250 us | 208 | 239.25 | 208 | met |
+| Active power | at most 360 uW at tt | 281.5 | | | met |
+| Power-down current, clock stopped | at most 500 nA, 100 nA stretch | 5.8 | 4.9 | 44.4 | met |
+| Phase margin, CSA at 1 and 0.1 nA / S1 / S2 / cascode booster | at least 60 deg | 64, 66 / 67 / 98 / 87 | 63, 65 / 70 / 101 / 88 | 64, 66 / 64 / 94 / 87 | met |
+| Phase margin, VGF replica loop / VRA buffer | at least 60 deg | 39 / 74 | 51 / 76 | 36 / 71 | VGF loop missed |
+| .ac operating point against the channel woken from power-down | at most 5 mV | 1.18 | 0.63 | 1.50 | met |
+| Bias start-up | at most 25 us | 1.63 | 2.22 | 1.21 | met |
 | Feedback unit against a branch copy | at most 1.5 % | 0.25 | 0.13 | 0.76 | met |
 | Copy error with mismatch, sigma of 8 samples | at most 1.8 % | 0.99 | | | met |
-| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.14 | 2.33 | 1.69 | missed |
-| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 0.06; 60.06 | 0.04 | 0.25 | met (model fitted from block runs) |
+| Charge into SUM against 20 times the input, 0.5 to 10 us | at most 0.5 % | 2.06 | 2.36 | 1.36 | missed |
+| Model peak at 10 fC against the transistors; model's gain at tt | at most 3 % (stretch); 57 to 63 mV/fC | 1.33; 60.16 | 0.83 | 0.98 | met (model fitted from block runs) |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran at each corner on the same circuits: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD (a 50 mV step at ff, outside the bench, leaves 66 ns; design review C2). Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 154 uA at tt. The trim search picks code 7 at tt, 2 at ss and 13 at ff. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The untrimmed gain's spread from mismatch, 3.9 % of its mean before, is 0.32 to 0.45 % now that every resistor that sets a gain or a ratio is drawn wide from one unit, and OUT's baseline sigma, 43 mV before, is 11.2 to 11.4 mV with S1's, S2's and the VRA buffer's input stages sized for about 1 mV of offset (`doc/design_notes.rst`, "Untrimmed gain's spread", "OUT's baseline spread" and "Spreads with mismatch at every corner"). The INL's spread over the samples comes from the branch's residual while Mf returns the largest charges, and grows with the copies' mismatch ("INL in the mismatch samples").
+
+The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran at each corner on the circuits before the changes for mismatch and temperature (the poly resistors' coefficients, the shaper's and bias's redrawn resistors and larger input stages), and was not run again on these: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD (a 50 mV step at ff, outside the bench, leaves 66 ns; design review C2). Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 156 uA at tt. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
@@ -57,9 +64,9 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 
 ## Model
 
-`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the clean-clone run of the results above its peak at 10 fC is within 0.06, 0.04 and 0.25 % of the transistors' at tt, ss and ff (model_peak, at most 3 %), its gain at tt is 60.06 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 224, 228 and 233 e against 233, 238 and 241 e from the same noise runs. Mf's slope factor n is taken as CSAOUT's step over FB's (the follower's gain inverted), since the discharges alone leave n and the inner node undetermined as a pair. A planted slip in C1's size moves the model's gain at tt to 66.5 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
+`citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the sign-off run of the results above its peak at 10 fC is within 1.33, 0.83 and 0.98 % of the transistors' at tt, ss and ff (model_peak, at most 3 %; 0.06, 0.04 and 0.25 % before the poly resistors had their temperature coefficients and the shaper its wide units), its gain at tt is 60.16 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 219.7, 228.8 and 225.8 e against 236.4, 243.8 and 241.8 e from the same noise runs. Mf's slope factor n is taken as CSAOUT's step over FB's (the follower's gain inverted), since the discharges alone leave n and the inner node undetermined as a pair. A planted slip in C1's size moves the model's gain at tt to 66.55 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
 
-`make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 430 e at 0.1 nA and 525 e at 1 nA, against 2.355 times the model's ENC (428 and 527 e); at 10^5 /s it is 549 and 662 e, figures that rest on the model's extrapolation of Mf's return tail; `doc/design_notes.rst` gives the source and the pile-up.
+`make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 430 e at 0.1 nA and 525 e at 1 nA, against 2.355 times the model's ENC (428 and 527 e); at 10^5 /s it is 549 and 662 e, figures that rest on the model's extrapolation of Mf's return tail, from the model as fitted before the changes for mismatch and temperature (`make spectrum` was not run again on these); `doc/design_notes.rst` gives the source and the pile-up.
 
 ## Ports
 
@@ -112,9 +119,9 @@ A single bench at one corner, while you work on a block, is `signoff sim signoff
 |---|---|
 | cells/ | one SPICE subcircuit a block: `citrel_core` (written by `scripts/make_core.py`), `citrel_csa`, `citrel_shaper`, `citrel_bias`, and the wiring cells `citrel_analog` and `citrel` |
 | rtl/ | the wake-up sequencer, synthesised to sky130_fd_sc_hd by the Makefile and written out as SPICE by `scripts/seq_spice.py` and as XSPICE gates for the pulse and wake-up benches by `scripts/seq_xspice.py` |
-| benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`), the analog benches' charge train (written by `scripts/train_pwl.py`) and the noise companions (written by `scripts/make_companions.py`) |
+| benches/ | plain ngspice decks, one a bench, the two fixtures they include, the bench clock (written by `scripts/clock_pwl.py`), the analog benches' charge train (written by `scripts/train_pwl.py`), the noise companions and the list of poly bodies with the kit's temperature coefficients (both written by `scripts/make_companions.py`), and the two scripts that set those coefficients on every body (`poly_temperature.ctl`, `poly_channel.ctl`) |
 | scripts/ | the writers named above; `draw_core.py` draws the core's layout with `core_devices.py` (transistors, taps, the poly resistor) and `core_caps.py` (the MIM array and XCX), and `plot_core.py` draws its picture |
-| citrel/ | the error-and-noise model, its bench and the pulse-height spectrum, the noise integration, the figures computed after each deck, and the trim search |
+| citrel/ | the error-and-noise model, its bench and the pulse-height spectrum, the noise integration, the figures computed after each deck with the check of each run's initial solution, the trim search, the INL of a trimmed part, and the netlist reader that finds the poly resistors' nodes without a junction |
 | signoff/ | the sign-off configurations of the channel (`citrel.toml`) and of the drawn core (`citrel_core.toml`), the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners |
 | flow/ | the sequencer's place-and-route configuration |
