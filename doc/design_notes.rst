@@ -483,6 +483,8 @@ At 10 /s at most 17 pulses in 10^5 arrive within a rise of the one before, and t
 
 At 10^5 /s, 9.2 % of the pulses arrive within 0.96 us (the pulse's rise at 0.1 nA) of the one before, and you will see the pile-up in the spectrum. Sums fill the range from the Compton edge up to the ceiling, and small pulses are lost on the tails of larger ones (11 % fewer readings than at 10 /s). At 1 nA the model's pulse rises again, on the ringing of Mf's return, above a thousandth of its peak until 14.3 us, so 76 % of the arrivals fall within that span. The Am-241 line moves up by 1.5 % at 0.1 nA and down by 0.6 % at 1 nA, and its FWHM grows by 28 and 26 %. These high-rate figures hang on the tails that Mf's return leaves on OUT after the fit's window (the first 2.2 us at 1 nA): with the earlier pair fitted from the discharges alone (an inner node of 6.8 Cf at tt) the same runs gave 493.5 and 633.9 e, growths of 15 and 21 %, while the 10 /s figures moved by under 0.2 %. The tails are the model's extrapolation, and no transistor run at 10^5 /s checks them. The run took 153 s of CPU, of which the two pulse tables took 24 and 45 s and the train at 10^5 /s and 1 nA 68 s.
 
+With the model fitted at tt after the poly resistors took their temperature coefficients and the shaper its wide units (``make model CORNER=tt``, 25 December 2026), ``make spectrum`` stops before the train: a 1 or 10 fC pulse at 0.1 nA rings about a ten-thousandth of its peak for about 1.5 ms (+2.0e-4 at 100 us, -1.2e-4 at 400 us, -1.5e-5 at 1.5 ms for 1 fC), past the pulse table's 500 us, through Mf's return and the fitted epsilon of 0.97 %. A table of 1 ms, tried and not kept, was still too short and took 2 minutes to build. The spectrum waits for the model's fit from block runs, and stands in ``signoff/pending``; the figures above are from the earlier fit.
+
 Poly resistors at temperature
 -----------------------------
 

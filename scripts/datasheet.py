@@ -241,7 +241,8 @@ def corner_text(row, corner):
     if len(numbers) == 1:
         return number(numbers[0])
     text = f"{number(min(numbers))} to {number(max(numbers))}"
-    samples = sum("sample" in where for where, _ in items)
+    # a mismatch run names its sample ("ss sample 3"); a statistic over samples names their count
+    samples = sum(bool(re.search(r"\bsample \d+", where)) for where, _ in items)
     if samples:
         text += f" ({samples} mismatch runs)"
     return text
@@ -854,7 +855,8 @@ def write(args):
         events = plot_wake(os.path.join(plots, "wakeup.png"), times, signals, wake_us,
                            footer(wake_source, wake_command))
         timing = [f"{label} at {value:.0f} us" for label, value in events.items()]
-        text = (f"From the wake-up bench on the {wake_source} with the transistor-level sequencer, in "
+        text = (f"From the wake-up bench on the {wake_source} with the sequencer as its synthesised gates "
+                f"(XSPICE, kit buffers on its outputs), in "
                 f"`{wake_command}`. Counted from EN's rise, {', '.join(timing[:-1])} and {timing[-1]}.")
         if wake_command != signoff_command:
             text += (" That run was made on its own, because the sign-off run predates the bench's record of "

@@ -138,3 +138,12 @@ def test_supply_rows_miss_a_figure_over_its_limit_in_either_order(tmp_path):
         assert ramp[-1] == "missed"
         step = next(row for row in rows if row[0].startswith("From a 100 mV upward supply step"))
         assert step[2:5] == ["no figure"] * 3 and step[-1] == "missed"
+
+
+def test_a_statistic_over_samples_is_not_counted_as_mismatch_runs():
+    row = datasheet.Row("untrimmed_gain_spread", "spread", "at most 0.01", "ratio", "met", False, "trim", ["tt"],
+                        {"tt": [("tt temp=0 vdd=1.7, sigma/mean of 8 samples", 0.0037),
+                                ("tt temp=70 vdd=1.9, sigma/mean of 8 samples", 0.0042)]})
+    assert datasheet.corner_text(row, "tt") == "0.0037 to 0.0042"
+    row.values["tt"] = [("tt sample 3", 59.5), ("tt sample 12", 60.2), ("tt", 60.0)]
+    assert datasheet.corner_text(row, "tt") == "59.5 to 60.2 (2 mismatch runs)"

@@ -66,7 +66,7 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 
 `citrel/model.py` is the channel's error-and-noise model: the charge amplifier's step, Mf as two subthreshold halves with the branch's copy error epsilon, S1's R1 || C1 scaled by the trim code, the Rp Cp and S2 sections with S2's gain and band limit, the output's ceiling, the baseline shift of 20 g R1 per ampere of leakage, and the series, parallel and 1/f noise integrated over the channel's own response. The model bench fits it at each corner from its own block runs on the extracted core and prints every parameter with the run it came from (`make model CORNER=tt`). In the sign-off run of the results above its peak at 10 fC is within 1.33, 0.83 and 0.98 % of the transistors' at tt, ss and ff (model_peak, at most 3 %; 0.06, 0.04 and 0.25 % before the poly resistors had their temperature coefficients and the shaper its wide units), its gain at tt is 60.16 mV/fC (the project's model_gain row, 57 to 63), and its ENC at 1 nA is 219.7, 228.8 and 225.8 e against 236.4, 243.8 and 241.8 e from the same noise runs. Mf's slope factor n is taken as CSAOUT's step over FB's (the follower's gain inverted), since the discharges alone leave n and the inner node undetermined as a pair. A planted slip in C1's size moves the model's gain at tt to 66.55 mV/fC and fails model_gain. `doc/design_notes.rst` gives the equations and the fits.
 
-`make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 430 e at 0.1 nA and 525 e at 1 nA, against 2.355 times the model's ENC (428 and 527 e); at 10^5 /s it is 549 and 662 e, figures that rest on the model's extrapolation of Mf's return tail, from the model as fitted before the changes for mismatch and temperature (`make spectrum` was not run again on these); `doc/design_notes.rst` gives the source and the pile-up.
+`make spectrum` runs the model over a pulse train. At 10 /s the Am-241 line's FWHM is 430 e at 0.1 nA and 525 e at 1 nA, against 2.355 times the model's ENC (428 and 527 e); at 10^5 /s it is 549 and 662 e, figures that rest on the model's extrapolation of Mf's return tail, from the model as fitted before the changes for mismatch and temperature; with the model fitted now `make spectrum` stops, since a pulse at 0.1 nA rings above a ten-thousandth of its peak past the pulse table's 500 us (`signoff/pending`, spectrum); `doc/design_notes.rst` gives the source and the pile-up.
 
 ## Ports
 
