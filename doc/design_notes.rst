@@ -752,3 +752,13 @@ The whole sign-off run of the section "Spreads with mismatch at every corner" to
      - 29
 
 The sequencer's bench and flow print no CPU figure. The trim takes half of the whole; each of its runs bisects on one wake-up at 27 C and 1.8 V (four to six charges) and then wakes again at the run's own supply and temperature for the trimmed and the nominal code. The pulse and wake-up benches, with the gate-level sequencer, take a third and under a half of what they took in the clean-clone run before it (1381 and about 1800 s), and the power bench, which keeps it, is now the longest single run. ``signoff run signoff/citrel_core.toml`` took 34 s, and the unit tests 18 s.
+
+Supply runs after the changes for mismatch
+------------------------------------------
+
+``make supply`` ran again at tt, ss and ff on the circuits of the section "Spreads with mismatch at every corner" (the poly resistors at the run's temperature, the shaper's and the bias's resistors drawn wide, the larger S1, S2 and VRA-buffer stages, the clamps on the poly nodes), with the transistor-level sequencer, 3390 to 3680 s of CPU a corner. At ss every supply row is met: READY rises 117 us after the end of the 2 ms ramp and 193 us after the 100 mV step, a 10 fC pulse 210.01 us after each is settled, and READY is never high over a railed CSAOUT. The other two corners give no figure:
+
+- At tt ngspice stopped at 1.906 ms (VDD 1.72 V) with "Timestep too small" and a step of 1.25e-18 s at the VRA buffer's output PMOS (XAO8) drain, just after FRST's first fall; OUT had been at 1.0 to 1.3 V from 1.2 ms on.
+- At ff, at 0.464 ms into the ramp (VDD 0.44 V, the channel still held in reset), one step put S1OUT at -1.39 V, and VR1 (-0.75 V), the divider's top and taps (-0.46 to -0.61 V) and VGF (-0.19 V) below VSS, where they stayed. BIASOK fell at 1.66 ms and never rose again, and OUT stayed at VSS. A copy of the deck with more nodes written out, and a second copy with the bias cell from before the changes (neither kept), placed the step: with the old bias cell every node stayed within the rails through the ramp.
+
+A node more than a junction's drop below VSS for a millisecond is not a state that the kit's junctions allow, so the ff run may have stepped onto a false solution of the poly resistors' behavioural bodies, which the divider now has 83 times the area of; but it was not settled whether it is that or a latch of the circuit, nor what stops the tt run. The runs before these changes met every supply row at every corner (README, the paragraph on the supply bench). Both stand open in ``signoff/pending`` (supply_runs).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, the model's runs after the fixes for S1 and C1 added M3, the runs of the signed-off channel at every corner with mismatch added G1 to G13, and a review of the revised plan (the trim's reach, the mismatch budgets, the poly-resistor rule, two channels on one bias) added H1 to H5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the clean-clone run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, the model's runs after the fixes for S1 and C1 added M3, the runs of the signed-off channel at every corner with mismatch added G1 to G13, and a review of the revised plan (the trim's reach, the mismatch budgets, the poly-resistor rule, two channels on one bias) added H1 to H5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the whole sign-off run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - The pair's ENC from .noise of the whole pair at its working point; the pair's power held to twice the channel's less the shared bias's, both from runs of the same commit.
      - not yet run; the pair stands in ``signoff/pending`` (citrel2).
+   * - S3
+     - With the circuits changed for mismatch and temperature (G1 to G3, G12), the whole-circuit supply ramp gives no figure at tt (ngspice stops at 1.906 ms with "Timestep too small" at the VRA buffer's output just after FRST's first fall) or at ff (at 0.464 ms into the ramp S1OUT steps to -1.39 V and VR1 and the divider's nodes to 0.19 to 0.75 V below VSS and stay there; BIASOK falls at 1.66 ms and never rises).
+     - major
+     - Not fixed. With the bias cell from before the changes the ff ramp keeps every node within the rails; whether the ff state is a false solution of the poly bodies or a latch, and the cause at tt, are open.
+     - ``make supply`` at tt, ss and ff, run: met at ss (210.01 us after the ramp and after the step); a copy of the deck at ff with more nodes written out, and one with the old bias cell, run (design notes, supply runs after the changes for mismatch). Stands in ``signoff/pending`` (supply_runs).

@@ -52,7 +52,7 @@ All figures are from the channel with the drawn core extracted (capacitance only
 
 The untrimmed gain's spread from mismatch, 3.9 % of its mean before, is 0.32 to 0.45 % now that every resistor that sets a gain or a ratio is drawn wide from one unit, and OUT's baseline sigma, 43 mV before, is 11.2 to 11.4 mV with S1's, S2's and the VRA buffer's input stages sized for about 1 mV of offset (`doc/design_notes.rst`, "Untrimmed gain's spread", "OUT's baseline spread" and "Spreads with mismatch at every corner"). The INL's spread over the samples comes from the branch's residual while Mf returns the largest charges, and grows with the copies' mismatch ("INL in the mismatch samples").
 
-The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran at each corner on the circuits before the changes for mismatch and temperature (the poly resistors' coefficients, the shaper's and bias's redrawn resistors and larger input stages), and was not run again on these: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD (a 50 mV step at ff, outside the bench, leaves 66 ns; design review C2). Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 156 uA at tt. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
+The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran again on these circuits on 25 December 2026. At ss it meets its rows (READY 117 us after the end of the 2 ms ramp and 193 us after the 100 mV step, a settled pulse 210.01 us after each, READY high for 0 us over a railed CSAOUT), but at tt ngspice stopped at 1.906 ms with "Timestep too small" at the VRA buffer's output just after FRST's fall, and at ff the solver put S1OUT at -1.39 V and VR1 and the divider's nodes 0.5 to 0.75 V below VSS at 0.46 ms into the ramp, where they stayed, so BIASOK fell at 1.66 ms and never rose: neither gives a figure, and both stand open in `signoff/pending` (supply_runs; `doc/design_notes.rst`, "Supply runs after the changes for mismatch"). Before those changes it ran at each corner: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD (a 50 mV step at ff, outside the bench, leaves 66 ns; design review C2). Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 156 uA at tt. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
 ## Core layout
 
