@@ -19,7 +19,7 @@ After EN the sequencer holds the fast reset (FRST) for 96 clock cycles while the
 
 ## Results
 
-All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` of 25 December 2026 on the commit that changes the trim bits at the train's own times, run alone on the machine: 1502 s (25 minutes), with its rows in 1401 s and its three faults in 100 s. Every poly resistor has the kit's temperature coefficients at the run's temperature, the whole-circuit pulse and wake-up benches run the sequencer as its synthesised gates in XSPICE (the power, power-down and supply benches as transistors), and the INL, trim and trim-sweep figures come from charge trains from one wake-up (`doc/design_notes.rst`, "Poly resistors at temperature", "Gate-level sequencer in the pulse and wake-up benches" and "Charge trains in the analog benches"). Mismatch runs take 8 samples with fixed seeds at tt, ss and ff. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
+All figures are from the channel with the drawn core extracted (capacitance only; the other blocks as schematics, with estimated loads for the routes between them), in the whole `signoff run signoff/citrel.toml` of 25 December 2026 on the commit that changes the trim bits at the train's own times, run alone on the machine: 1502 s (25 minutes), with its rows in 1401 s and its three faults in 100 s. The commits after it add the INL command's printed split by stage and change documents and tests, not the circuits or benches; the INL's 8 samples at ss, run again after, gave the same figures. The datasheet (`doc/datasheet.md`) is generated from the same run. Every poly resistor has the kit's temperature coefficients at the run's temperature, the whole-circuit pulse and wake-up benches run the sequencer as its synthesised gates in XSPICE (the power, power-down and supply benches as transistors), and the INL, trim and trim-sweep figures come from charge trains from one wake-up (`doc/design_notes.rst`, "Poly resistors at temperature", "Gate-level sequencer in the pulse and wake-up benches" and "Charge trains in the analog benches"). Mismatch runs take 8 samples with fixed seeds at tt, ss and ff. ngspice's .noise estimates the noise, with a 4kT/R companion across every poly resistor. Corners: tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with resistors and capacitors high, ff is 1.9 V and 70 C with them low.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
