@@ -761,4 +761,4 @@ Supply runs after the changes for mismatch
 - At tt ngspice stopped at 1.906 ms (VDD 1.72 V) with "Timestep too small" and a step of 1.25e-18 s at the VRA buffer's output PMOS (XAO8) drain, just after FRST's first fall; OUT had been at 1.0 to 1.3 V from 1.2 ms on.
 - At ff, at 0.464 ms into the ramp (VDD 0.44 V, the channel still held in reset), one step put S1OUT at -1.39 V, and VR1 (-0.75 V), the divider's top and taps (-0.46 to -0.61 V) and VGF (-0.19 V) below VSS, where they stayed. BIASOK fell at 1.66 ms and never rose again, and OUT stayed at VSS. A copy of the deck with more nodes written out, and a second copy with the bias cell from before the changes (neither kept), placed the step: with the old bias cell every node stayed within the rails through the ramp.
 
-A node more than a junction's drop below VSS for a millisecond is not a state that the kit's junctions allow, so the ff run may have stepped onto a false solution of the poly resistors' behavioural bodies, which the divider now has 83 times the area of; but it was not settled whether it is that or a latch of the circuit, nor what stops the tt run. The runs before these changes met every supply row at every corner (README, the paragraph on the supply bench). Both stand open in ``signoff/pending`` (supply_runs).
+A node more than a junction's drop below VSS for a millisecond is not a state that the kit's junctions allow. Copies of the deck at ff run to 0.52 ms (none kept) repeat the step at 463.68 us with the bias cell as it is, and each of three unrelated changes to that cell keeps every node within the rails: the divider's old narrow resistors, the VRA buffer's old sizes, or the new off clamps left out. A latch of the circuit would not hang on any one of these, so the ff run points to a step that the solver accepts onto a false solution, held by the poly resistors' behavioural bodies, rather than to a fault of the circuit; that is not yet shown, and what stops the tt run is not settled. The runs before these changes met every supply row at every corner (README, the paragraph on the supply bench). Both stand open in ``signoff/pending`` (supply_runs).

@@ -275,5 +275,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S3
      - With the circuits changed for mismatch and temperature (G1 to G3, G12), the whole-circuit supply ramp gives no figure at tt (ngspice stops at 1.906 ms with "Timestep too small" at the VRA buffer's output just after FRST's first fall) or at ff (at 0.464 ms into the ramp S1OUT steps to -1.39 V and VR1 and the divider's nodes to 0.19 to 0.75 V below VSS and stay there; BIASOK falls at 1.66 ms and never rises).
      - major
-     - Not fixed. With the bias cell from before the changes the ff ramp keeps every node within the rails; whether the ff state is a false solution of the poly bodies or a latch, and the cause at tt, are open.
-     - ``make supply`` at tt, ss and ff, run: met at ss (210.01 us after the ramp and after the step); a copy of the deck at ff with more nodes written out, and one with the old bias cell, run (design notes, supply runs after the changes for mismatch). Stands in ``signoff/pending`` (supply_runs).
+     - Not fixed. The ff step repeats in a copy run to 0.52 ms, and any one of three unrelated changes to the bias cell (the old divider, the old VRA buffer, the new clamps left out) removes it, which points to a false step of the solver rather than a latch; not yet shown, and the cause at tt is open.
+     - ``make supply`` at tt, ss and ff, run: met at ss (210.01 us after the ramp and after the step); copies of the deck at ff with more nodes written out, with the old bias cell, and run to 0.52 ms with each of three changes to the bias cell, run (design notes, supply runs after the changes for mismatch). Stands in ``signoff/pending`` (supply_runs).
