@@ -14,9 +14,7 @@ def stage_steps(session, pulse):
     return, S1OUT what the branch leaves of it, CP what Rp and Cp add, and OUT what S2, its
     headroom and the VRA buffer's error under the pulse current (times g - 1) add.
     """
-    start = trim.TRAIN_START + pulse * trim.TRAIN_PERIOD
-    before = f"at={start - 0.1e-6:.6g}"
-    window = f"from={start:.6g} to={start + 5e-6:.6g}"
+    before, window = trim.charge_window(pulse)
     csa_base = session.measure(f"meas tran csab{pulse} find v(xdut.csaout) {before}")
     csa_min = session.measure(f"meas tran csam{pulse} min v(xdut.csaout) {window}")
     s1_base = session.measure(f"meas tran s1b{pulse} find v(xdut.s1out) {before}")

@@ -151,12 +151,19 @@ def wake(session, vdd, temp, codes=(), charges=()):
     session.command(f"option temp = {temp}")
 
 
+def charge_window(pulse):
+    """The measures' baseline instant, 0.1 us before the train's charge number `pulse`, and
+    their window over the 5 us after it, as ngspice meas arguments."""
+    start = TRAIN_START + pulse * TRAIN_PERIOD
+    return f"at={start - 0.1e-6:.6g}", f"from={start:.6g} to={start + 5e-6:.6g}"
+
+
 def pulse_gain(session, pulse, code, vdd, temp, charge=CHARGE_FC):
     """Gain in mV/fC of the train's charge number `pulse`. A baseline outside 0.1 to 0.8 V is
     one of the poly resistors' false solutions and fails the run."""
-    start = TRAIN_START + pulse * TRAIN_PERIOD
-    base = session.measure(f"meas tran base{pulse} find v(out) at={start - 0.1e-6:.6g}")
-    peak = session.measure(f"meas tran peak{pulse} max v(out) from={start:.6g} to={start + 5e-6:.6g}")
+    before, window = charge_window(pulse)
+    base = session.measure(f"meas tran base{pulse} find v(out) {before}")
+    peak = session.measure(f"meas tran peak{pulse} max v(out) {window}")
     if not 0.1 < base < 0.8:
         raise SimulationError(f"baseline {base:.3f} V at code {code} is a false operating point")
     gain = (peak - base) / charge * 1e3
