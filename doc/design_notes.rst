@@ -555,7 +555,7 @@ Every row was then run at ss and ff on the commit that fails a run on a false st
      - 1.69
      - 1.47
 
-The peaking time moves most, by 7 % at ss and 10 % at ff, since R1 and Rp set both time constants. The wake-up at ss rises from 208 to 237.3 us, within the 250 us row but with little margin. OUT's baseline approaches its final value with a time constant of about 43 us at ss after SETTLE ends (Mf's return at 0.1 nA), and at 0 C its distance is about 1.3 times larger, 9.4 against 6.9 mV when the first pulse arrives at 210 us. It falls under 5 mV only at 239 us, past the 20 us that the figure leaves out after each pulse. The gains, the trim and the noise move by under 2 %.
+The peaking time moves most, by 7 % at ss and 10 % at ff, since R1 and Rp set both time constants. The wake-up at ss rises from 208 to 237.3 us, within the 250 us row but with little margin. OUT's baseline approaches its final value with a time constant of about 43 us at ss after SETTLE ends (Mf's return at 0.1 nA), and at 0 C its distance is about 1.3 times larger, 9.4 against 6.9 mV when the first pulse arrives at 210 us. It falls under 5 mV only at 239 us, past the 20 us that the figure leaves out after each pulse. READY rises about 201 us after EN at ss, 192 cycles after EN and BIASOK (section "Gate-level sequencer in the pulse and wake-up benches"), so at ss it marks the end of the sequence while OUT's baseline still settles, and pulses meet the wake-up row only from the wake-up time on. The gains, the trim and the noise move by under 2 %.
 
 False solutions found from the netlists
 ---------------------------------------
@@ -576,7 +576,7 @@ The search used to charge the channel once at each of the 16 codes in one wake-u
 INL at the trimmed code
 -----------------------
 
-A part runs at the code that the trim picks at 27 C and 1.8 V, which is 2 at ss and 13 at ff, and at code 2 the pulses are 11 % larger than at code 7. The INL bench is now a command, ``python3 -m citrel.inl``, that trims the sample as the trim bench does and then runs the nine charges at the run's own supply and temperature at that code. At ss and 1 nA it gives 0.39 % at code 2, against 0.22 % at code 7 before, and 0.07, 0.04 and 0.05 % at ss and 0.1 nA and at ff (``signoff sim signoff/citrel.toml inl --corner ss,ff``). The run took 57 s of CPU at ss and 1 nA, search included, where the deck had taken 98 s; the cause of the difference was not looked into.
+A part runs at the code that the trim picks at 27 C and 1.8 V, which is 2 at ss and 13 at ff, and at code 2 the pulses are 11 % larger than at code 7. The INL bench is now a command, ``python3 -m citrel.inl``, that trims the sample as the trim bench does and then runs the nine charges at the run's own supply and temperature at that code, in one train 20 us apart (section "Charge trains in the analog benches"). At ss and 1 nA it gives 0.39 % at code 2, against 0.22 % at code 7 before, and 0.07, 0.04 and 0.05 % at ss and 0.1 nA and at ff (``signoff sim signoff/citrel.toml inl --corner ss,ff``). The run took 57 s of CPU at ss and 1 nA, search included, where the deck had taken 98 s; the cause of the difference was not looked into.
 
 Untrimmed gain's spread
 -----------------------
@@ -681,6 +681,8 @@ The waveforms of each run, written by a copy of the command that was not kept, p
 So the INL's spread is the branch's residual while Mf returns the larger charges, which the copies cancel only as far as they match Mf: the cause that the design review proposed, not the baseline. The unit bench's copy error was not paired with these samples, since it simulates the core alone and whether a seed gives the same devices the same draws in both netlists was not checked; the bump is the measured stand-in.
 
 With a 10 ns limit on every time step of the train (a copy of the command, 256 s of CPU a run against 50 s), the INLs were 0.08 to 0.93 %: the 15 fC amplitude read 0.27 % higher in sample 7 and 0.07 % higher without mismatch, and CSAOUT 0.1 us before that charge lay 1.7 mV lower (1.1939 against 1.1956 V). CSAOUT is still returning from the 12 fC charge 20 us earlier, and the 0.2 us steps between the tick windows follow that tail less closely, which moves Mf's working point at the next charge. The row holds in both runs, but the command's figure in its worst sample is 0.12 % of full scale under the finer run's. The command keeps its steps, for CI's time.
+
+Both INL rows therefore bound the train and nothing wider. In it the nine charges come 20 us apart in rising order, and each lands on the return tail of the charge before, which moves Mf's working point at the next charge. Isolated charges, each from a settled channel as at a dosimeter's count rates, give a larger INL than the train, and with them some mismatch samples at ss and 1 nA, each trimmed at 27 C and 1.8 V, exceed 1 % of full scale. The specification's INL row names no mismatch and is met by the train; the project's row inl_mismatch is met in these 8 samples of the train and is no bound for every part. No bench or command of the project runs isolated charges.
 
 Cost of the benches with mismatch at every corner
 -------------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, the model's runs after the fixes for S1 and C1 added M3, the runs of the signed-off channel at every corner with mismatch added G1 to G13, and a review of the revised plan (the trim's reach, the mismatch budgets, the poly-resistor rule, two channels on one bias) added H1 to H5. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the whole sign-off run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked rows, and who worked concrete cases through it. A second review of the plan added case C1, a review of the first circuit and the revised plan added F1 to F11, the drawing of the core added L1 to L7, the first whole-circuit supply runs added S1 and their runs after its fix S2 and C2, the model's runs after the fixes for S1 and C1 added M3, the runs of the signed-off channel at every corner with mismatch added G1 to G13, a review of the revised plan (the trim's reach, the mismatch budgets, the poly-resistor rule, two channels on one bias) added H1 to H5, and a reading of the documents against whole-circuit runs added D1. Each finding below gives the failing case, its severity, the fix that was taken and the bench or run that covers it. "Run" means the named run was made at the corners given; its figures are from the schematic unless the row says "extracted core", and every bench has since run again on the extracted core in the whole sign-off run that the README names; "not yet run" means the covering bench or case does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - major
      - Not fixed. The ff step repeats in a copy run to 0.52 ms, and any one of three unrelated changes to the bias cell (the old divider, the old VRA buffer, the new clamps left out) removes it, which points to a false step of the solver rather than a latch; not yet shown, and the cause at tt is open.
      - ``make supply`` at tt, ss and ff, run: met at ss (210.01 us after the ramp and after the step); copies of the deck at ff with more nodes written out, with the old bias cell, and run to 0.52 ms with each of three changes to the bias cell, run (design notes, supply runs after the changes for mismatch). Stands in ``signoff/pending`` (supply_runs).
+   * - D1
+     - The documents read READY as a settled output, and the train's INL in 8 samples as a bound for isolated charges and every part.
+     - minor
+     - Documents narrowed to what the runs measure.
+     - documents only; no bench runs isolated charges.

@@ -253,6 +253,33 @@ def status_text(row):
     return f"{status} (stretch)" if row.stretch and row.status != "measured" else status
 
 
+# The inl command reads its nine charges from one train, 20 us apart in rising order, so each
+# charge lands on the return tail of the one before, which moves Mf's working point. Isolated
+# charges, each from a settled channel, give a larger INL, which the rows' own text leaves out.
+INL_TRAIN = "from a train of the nine charges 20 us apart, each on the tail of the charge before"
+ROW_NOTES = {
+    "inl": f"{INL_TRAIN}; isolated charges give a larger INL",
+    "inl_mismatch": f"{INL_TRAIN}; with isolated charges some samples at ss and 1 nA exceed 1 %",
+}
+# A met row whose samples bound only themselves and the way they were run, not every part
+MET_IN_SAMPLES = {"inl_mismatch": "of the train"}
+
+
+def row_text(row):
+    """A row's text with the conditions that its configuration's text leaves out."""
+    note = ROW_NOTES.get(row.name)
+    return f"{row.about}, {note}" if note else row.about
+
+
+def table_status(row):
+    """The status of the performance table, naming the samples that a met row holds in."""
+    text = status_text(row)
+    if row.status == "met" and row.name in MET_IN_SAMPLES:
+        samples = sum(bool(re.search(r"\bsample \d+", where)) for items in row.values.values() for where, _ in items)
+        text = f"met in these {samples} samples {MET_IN_SAMPLES[row.name]}"
+    return text
+
+
 def unmet(row):
     return row.status in ("missed", "not measured", "not in this run")
 
@@ -655,7 +682,8 @@ PORTS = [
     ("EN", "digital in", "high for active, low for power-down, asynchronous"),
     ("CLK", "digital in", "1 MHz, may stop in power-down"),
     ("TRIM[3:0]", "digital in", "gain code, 0 for the highest gain, 15 for the lowest, 7 nominal"),
-    ("READY", "digital out", "high once the channel has been reset and has settled"),
+    ("READY", "digital out", "high once the sequence has ended, 192 CLK cycles after EN and BIASOK; at ss OUT's "
+                             "baseline is still settling then (see the wake-up row)"),
 ]
 
 CONDITIONS = [
@@ -678,8 +706,11 @@ continuously at any leakage from 0.1 to 1 nA. A 4-bit code trims the gain in pro
 
 You wake the channel by raising EN with CLK running. The sequencer holds the fast reset (FRST) while \
 the bias settles, then raises SETTLE, which brings the feedback transistor to its working point, and \
-then raises READY. Pulses on OUT are valid from READY on. Drive TRIM[3:0] with the code that production \
-trim found at 27 C and 1.8 V. With EN low the channel is powered down and CLK may stop."""
+then raises READY, when the sequence ends, 192 CLK cycles after EN and BIASOK. OUT's \
+baseline is within 5 mV of its final value, and a 10 fC pulse within 1 % of its settled peak, by the \
+wake-up time in the Performance table, which comes after READY; at ss the baseline is still settling \
+when READY rises. Drive TRIM[3:0] with the code that production trim found at 27 C and 1.8 V. With EN \
+low the channel is powered down and CLK may stop."""
 
 
 def corner_rows(configuration):
@@ -814,8 +845,12 @@ def write(args):
     worst = max(figures.inl_pct(q, a) for q, a in points.values())
     sections.append(("Gain and INL against charge", "inl.png",
                      f"Each point is one charge of the inl bench's train on the {source('inl')} in `{signoff_command}`, "
-                     f"at each corner and at 0.1 and 1 nA. INL is the distance from the least-squares line as a "
-                     f"share of full scale, and its largest value is {worst:.2f} % against the 1 % limit."))
+                     f"at each corner and at 0.1 and 1 nA. The train holds the nine "
+                     f"charges 20 us apart in rising order, each on the return tail of the charge before, with "
+                     f"0.2 us time steps outside short windows round each charge. INL is the distance from the "
+                     f"least-squares line as a share of full scale, and its largest value is {worst:.2f} % against "
+                     f"the 1 % limit. Isolated charges, each from a settled channel, give a larger INL than the "
+                     f"train."))
 
     # noise
     breakdown = enc_breakdown(folder, corners)
@@ -930,8 +965,8 @@ def write(args):
         "temperature or mismatch samples. A stretch row gates nothing.",
         "",
         table(["Row", "Limit"] + corners + ["Unit", "Source", "Status"],
-              [[row.about, row.limit] + [corner_text(row, corner) for corner in corners]
-               + [row.unit, sources[row.bench], status_text(row)] for row in rows]),
+              [[row_text(row), row.limit] + [corner_text(row, corner) for corner in corners]
+               + [row.unit, sources[row.bench], table_status(row)] for row in rows]),
         "",
     ]
     supply, supply_corners = supply_rows(args.supply, args.supply_configuration, corners)
@@ -955,7 +990,7 @@ def write(args):
         for row in missing:
             figure = f"{row.worst} {row.unit} at {row.where}" if row.worst else "none"
             reason = pending_reason(pending, name, row.name) or "not on the open-items list"
-            unmet_rows.append((row.about + (" (stretch)" if row.stretch else ""), status_text(row), figure,
+            unmet_rows.append((row_text(row) + (" (stretch)" if row.stretch else ""), status_text(row), figure,
                                row.limit, reason))
         lines += [table(("Row", "Status", "Worst figure", "Limit", "Reason"), unmet_rows), ""]
     else:

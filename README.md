@@ -26,8 +26,8 @@ All figures are from the channel with the drawn core extracted (capacitance only
 | Charge gain at 10 fC, code 7, 0.1 nA | 57 to 63 mV/fC at tt, 52.2 to 70.6 at every corner | 59.33 | 53.19 | 67.07 | met |
 | Peaking time | 0.9 to 1.1 us at tt | 0.956 | 1.345 | 0.644 | met at tt |
 | ENC at 1 nA | at most 350 e, 200 e stretch | 236 | 244 | 242 | met, stretch missed |
-| INL over 0.5 to 15 fC at the trimmed code, 0.1 / 1 nA | at most 1 % of full scale | 0.03 / 0.01 | 0.10 / 0.40 | 0.04 / 0.05 | met |
-| INL at the trimmed code, 1 nA, 8 mismatch samples | at most 1 % (project row) | | 0.07 to 0.81 | | met |
+| INL over 0.5 to 15 fC at the trimmed code, 0.1 / 1 nA, from a train of the nine charges 20 us apart, each on the tail of the charge before; isolated charges give a larger INL | at most 1 % of full scale | 0.03 / 0.01 | 0.10 / 0.40 | 0.04 / 0.05 | met |
+| INL at the trimmed code, 1 nA, 8 mismatch samples, from the same train; with isolated charges some samples at ss and 1 nA exceed 1 % | at most 1 % (project row) | | 0.07 to 0.81 | | met in these 8 samples of the train |
 | Gain change from 0.1 to 1 nA; in 8 mismatch samples | at most 3 % | 0.27; 0.25 to 0.32 | 0.34; 0.25 to 0.46 | 0.31; 0.29 to 0.33 | met |
 | Gain after trim, 0 and 70 C, 1.7 and 1.9 V | 58.2 to 61.8 mV/fC | 59.23 to 59.79 | 59.24 to 59.59 | 60.31 to 60.80 | met |
 | Gain after trim, the same four ends, 32 mismatch runs | 58.2 to 61.8 mV/fC | 59.15 to 60.79 | 59.16 to 60.67 | 59.15 to 60.92 | met |
@@ -50,7 +50,7 @@ All figures are from the channel with the drawn core extracted (capacitance only
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | Sequencer slack, slow and fast, 5 % derate; violations | at least 0 ns; 0 | setup 497.1 / 498.9, hold 0.95 / 0.18; 0 | | | met |
 
-The untrimmed gain's spread from mismatch, 3.9 % of its mean before, is 0.32 to 0.45 % now that every resistor that sets a gain or a ratio is drawn wide from one unit, and OUT's baseline sigma, 43 mV before, is 11.2 to 11.4 mV with S1's, S2's and the VRA buffer's input stages sized for about 1 mV of offset (`doc/design_notes.rst`, "Untrimmed gain's spread", "OUT's baseline spread" and "Spreads with mismatch at every corner"). The INL's spread over the samples comes from the branch's residual while Mf returns the largest charges, and grows with the copies' mismatch ("INL in the mismatch samples").
+The untrimmed gain's spread from mismatch, 3.9 % of its mean before, is 0.32 to 0.45 % now that every resistor that sets a gain or a ratio is drawn wide from one unit, and OUT's baseline sigma, 43 mV before, is 11.2 to 11.4 mV with S1's, S2's and the VRA buffer's input stages sized for about 1 mV of offset (`doc/design_notes.rst`, "Untrimmed gain's spread", "OUT's baseline spread" and "Spreads with mismatch at every corner"). The INL's spread over the samples comes from the branch's residual while Mf returns the largest charges, and grows with the copies' mismatch ("INL in the mismatch samples"). Both INL rows read the inl command's train, in which each charge lands on the return tail of the one before and moves Mf's working point; isolated charges, each from a settled channel as at a dosimeter's count rates, give a larger INL, and with them some mismatch samples at ss and 1 nA exceed 1 % of full scale, so the 8 samples of the train are no bound for every part.
 
 The whole-circuit supply bench (`make supply`, outside CI, from `supply/citrel.toml`) ran again on these circuits on 25 December 2026. At ss it meets its rows (READY 117 us after the end of the 2 ms ramp and 193 us after the 100 mV step, a settled pulse 210.01 us after each, READY high for 0 us over a railed CSAOUT), but at tt ngspice stopped at 1.906 ms with "Timestep too small" at the VRA buffer's output just after FRST's fall, and at ff the solver put S1OUT at -1.39 V and VR1 and the divider's nodes 0.5 to 0.75 V below VSS at 0.46 ms into the ramp, where they stayed, so BIASOK fell at 1.66 ms and never rose: neither gives a figure, and both stand open in `signoff/pending` (supply_runs; `doc/design_notes.rst`, "Supply runs after the changes for mismatch"). Before those changes it ran at each corner: READY came 101, 122 and 133 us after the end of the 2 ms ramp at tt, ss and ff, and 192, 193 and 96 us after the 100 mV step, with a settled 10 fC pulse 210 us after each (supply_ramp and supply_step 210.01 us against 250), and READY was high for 0 us while CSAOUT was above 0.86 VDD (a 50 mV step at ff, outside the bench, leaves 66 ns; design review C2). Its first runs had found the charge amplifier oscillating in the restarts' reset and READY high for up to 0.11 us over a railed CSAOUT; the cascode booster's 2 pF and the fast sense on FOLD fixed both (`doc/design_notes.rst`, "Cascode booster's loop", "READY against a railed CSAOUT" and "Supply runs with the fixes"). At ff, at the stepped 2.0 V, the sequencer counted the restart at twice the clock's rate, which is open (design review S2). The channel draws about 156 uA at tt. The misses and the open items are listed with their reasons in `signoff/pending`, and the design failures met so far in `doc/design_notes.rst`.
 
@@ -78,7 +78,7 @@ The core (M1, the output follower and its sink, the pole capacitor, and the 21 f
 | EN | digital in | high for active, low for power-down, asynchronous |
 | CLK | digital in | 1 MHz; may stop in power-down |
 | TRIM[3:0] | digital in | gain code, 0 highest gain, 15 lowest, 7 nominal |
-| READY | digital out | high once the channel has been reset and has settled, 192 CLK cycles after EN and BIASOK |
+| READY | digital out | high once the sequence has ended, 192 CLK cycles after EN and BIASOK; at ss OUT's baseline is still settling then, and is within 5 mV of its final value only by the wake-up row's 239.25 us |
 
 ## Setting up and running
 
