@@ -230,6 +230,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def sample_count(items):
+    """How many of a row's (where, value) items are mismatch runs: such a run names its sample ("ss sample 3")."""
+    return sum(bool(re.search(r"\bsample \d+", where)) for where, _ in items)
+
+
 def corner_text(row, corner):
     """A row's figure at one corner: one value, a range, or 'missing' where the row is held but has none."""
     if corner not in row.corners:
@@ -241,8 +246,8 @@ def corner_text(row, corner):
     if len(numbers) == 1:
         return number(numbers[0])
     text = f"{number(min(numbers))} to {number(max(numbers))}"
-    # a mismatch run names its sample ("ss sample 3"); a statistic over samples names their count
-    samples = sum(bool(re.search(r"\bsample \d+", where)) for where, _ in items)
+    # a statistic over samples names no sample, so it counts none
+    samples = sample_count(items)
     if samples:
         text += f" ({samples} mismatch runs)"
     return text
@@ -275,7 +280,7 @@ def table_status(row):
     """The status of the performance table, naming the samples that a met row holds in."""
     text = status_text(row)
     if row.status == "met" and row.name in MET_IN_SAMPLES:
-        samples = sum(bool(re.search(r"\bsample \d+", where)) for items in row.values.values() for where, _ in items)
+        samples = sum(sample_count(items) for items in row.values.values())
         text = f"met in these {samples} samples {MET_IN_SAMPLES[row.name]}"
     return text
 
